@@ -1,0 +1,50 @@
+# gabramp
+PYTHON ?= python3
+CONFIG := signoff/gabramp.toml
+
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+PASSIVES ?= typical
+SIGNOFF_CORNER ?= tt
+
+.PHONY: all build test ramp ramp-step noise benches signoff plots lock extract model-check logic datasheet clean
+
+all: build test
+
+# sequencer, compiled and linted from source
+build: build/rtl/seq.vvp
+build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/seq.sv rtl/seq_cosim.sv --top-module seq_cosim
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole circuit at any condition: make ramp CORNER=ss VDD=1.71 TEMP=-20 PASSIVES=high
+ramp:
+	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES)
+
+ramp-step:
+	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --step-mv 20
+
+noise:
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) noise --corner ss_hot
+
+# one bench at one sign-off corner: make bench BENCH=int_ac SIGNOFF_CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(SIGNOFF_CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	$(PYTHON) scripts/plot_ramp.py build/signoff/gabramp.sim.ramp/spec/ramp/tt/ramp_codes.csv docs "schematic, ramp bench at tt"
+
+lock extract model-check logic datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+err_xfr: error amplifier through one period, transfer gain, residual and droop of VFB
+.include $ROOT/blocks/erramp.spice
+
+* the ramp's end at the instant AZ opens, and VL
+.param vend=0.52 vlow=0.5
+
+* one period of 8 ns cycles after a 512-cycle power-up: AZ opens at cycle 1692,
+* TRK at 1693, XFR from 1694 to 1750, AZ and TRK close at 1756
+.param tc=8n te=0.15n
+.param tpre={512*tc} tramp={656*tc} taz={1692*tc} ttrk={1693*tc}
+.param txon={1694*tc} txoff={1750*tc} tnext={1756*tc}
+
+Vdd VDD 0 {vdd}
+Ib VDD IB 10u
+
+* references through their source impedance
+Vvr VRS 0 1.3
+Rvr VRS VR 200
+Cvr VR 0 100p
+Vvl VLS 0 {vlow}
+Rvl VLS VL 200
+Cvl VL 0 100p
+Vvpre VPS 0 0.85
+Rvpre VPS VPRE 1k
+
+* far end of the ramp, falling from the end of hold
+Vsense SS 0 pwl(0 1.3 {tramp} 1.3 {taz} {vend} {ttrk} {vend - (1.3 - vend)*tc/(taz - tramp)})
+Rsense SS SENSE 1k
+
+* controls and their complements
+Vpre PRE 0 pwl(0 {vdd} {tpre} {vdd} {tpre + te} 0)
+Vpreb PREB 0 pwl(0 0 {tpre} 0 {tpre + te} {vdd})
+Vaz AZ 0 pwl(0 {vdd} {taz} {vdd} {taz + te} 0 {tnext} 0 {tnext + te} {vdd})
+Vazb AZB 0 pwl(0 0 {taz} 0 {taz + te} {vdd} {tnext} {vdd} {tnext + te} 0)
+Vtrk TRK 0 pwl(0 {vdd} {ttrk} {vdd} {ttrk + te} 0 {tnext} 0 {tnext + te} {vdd})
+Vtrkb TRKB 0 pwl(0 0 {ttrk} 0 {ttrk + te} {vdd} {tnext} {vdd} {tnext + te} 0)
+Vxfr XFR 0 pwl(0 0 {txon} 0 {txon + te} {vdd} {txoff} {vdd} {txoff + te} 0)
+Vxfrb XFRB 0 pwl(0 {vdd} {txon} {vdd} {txon + te} 0 {txoff} 0 {txoff + te} {vdd})
+
+Xe VDD 0 SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB erramp
+
+.control
+save v(vfb) v(sense) v(xe.xnet.n2) i(vdd)
+
+* run a ends above VL
+tran 0.5n 14928n
+let vfbs = -1
+let vfb0 = -1
+let vfb1 = -1
+let vend = -1
+let vn2 = -1
+let vearly = -1
+let idd = 1
+meas tran vfbs find v(vfb) at=4416n > /dev/null
+meas tran vfb0 find v(vfb) at=13530n > /dev/null
+meas tran vfb1 find v(vfb) at=14848n > /dev/null
+meas tran vend find v(sense) at=13535.95n > /dev/null
+meas tran vn2 find v(xe.xnet.n2) at=13535.95n > /dev/null
+meas tran vearly find v(sense) at=13528n > /dev/null
+meas tran idd avg i(vdd) from=4416n to=13530n > /dev/null
+if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd > 0
+  echo "ERROR: a measurement of run a failed"
+  quit 1
+end
+let dvfb = vfb1 - vfb0
+let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
+let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
+
+* run b ends below VL
+alterparam vend=0.48
+reset
+tran 0.5n 14928n
+let vfbs = -1
+let vfb0 = -1
+let vfb1 = -1
+let vend = -1
+let vn2 = -1
+let vearly = -1
+let idd = 1
+meas tran vfbs find v(vfb) at=4416n > /dev/null
+meas tran vfb0 find v(vfb) at=13530n > /dev/null
+meas tran vfb1 find v(vfb) at=14848n > /dev/null
+meas tran vend find v(sense) at=13535.95n > /dev/null
+meas tran vn2 find v(xe.xnet.n2) at=13535.95n > /dev/null
+meas tran vearly find v(sense) at=13528n > /dev/null
+meas tran idd avg i(vdd) from=4416n to=13530n > /dev/null
+if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd > 0
+  echo "ERROR: a measurement of run b failed"
+  quit 1
+end
+let dvfb = vfb1 - vfb0
+let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
+let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
+
+* the droop is measured over the ramp with AZ closed and scaled to a period
+let gain = (tran1.dvfb - tran2.dvfb)/(tran1.vend - tran2.vend)
+if gain <= 0
+  echo "ERROR: transfer gain is not positive"
+  quit 1
+end
+let resid_mv = 1000*(tran1.dvfb - gain*(tran1.vend - 0.5))/gain
+let droop_uv = 1e6*tran1.droop
+if abs(tran2.droop) > abs(tran1.droop)
+  let droop_uv = 1e6*tran2.droop
+end
+let lag_ns = 1e9*tran1.lag
+let idd_ua = -1e6*tran1.idd
+echo "run a: vend $&tran1.vend dvfb $&tran1.dvfb, run b: vend $&tran2.vend dvfb $&tran2.dvfb"
+echo "xfr_gain = $&gain"
+echo "resid_mv = $&resid_mv"
+echo "droop_uv = $&droop_uv"
+echo "trk_lag_ns = $&lag_ns"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

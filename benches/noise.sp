@@ -1,0 +1,83 @@
+gabramp ramp noise at mid-ramp (.noise estimate, 100 kHz to 50 MHz at the ladder end)
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
+* estimate at a frozen mid-ramp operating point. The switched capacitor C01 is frozen with both
+* switches open, and a kit poly resistor of 1/(f0 C01) from VREF to X stands in for it; its noise
+* approximates the switched capacitor's below f0/2.
+
+.include $ROOT/benches/lib/column_load.spice
+
+* KLU gives wrong .noise results
+.options sparse itl1=1000
+
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+
+* references through 200 ohm with 100 pF
+Vvh_s vh_s 0 1.3 ac 1
+Rvh vh_s vh 200
+Cvh vh 0 100p
+Vvl_s vl_s 0 0.5
+Rvl vl_s vl 200
+Cvl vl 0 100p
+Vvcm_s vcm_s 0 0.5
+Rvcm vcm_s vcm 200
+Cvcm vcm 0 100p
+Vvref_s vref_s 0 1.3
+Rvref vref_s vref 200
+Cvref vref 0 100p
+Vvpre vpre 0 0.85
+
+* control levels frozen mid-ramp: RUN on, RST off, AZ and TRK closed, C01's switches open
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
+XMvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvi vdd 0 vref vcm lo hi lo hi ib_vi vb0f vb1f x vi
+Xint vdd 0 vh vb0f vb1f lo hi hi lo ib_int ramp integrator
+Xerr vdd 0 sense vl vh hi lo hi lo lo hi lo hi vpre ib_err vfb erramp
+Xload ramp sense vddc 0 vddc vsig vbn column_load
+Ibn vddc vbn 2u
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vsig vsig 0 0.9
+
+* switched-capacitor stand-in, 1/(10 MHz x 122 fF) = 820 kohm
+Xrsc vref x 0 sky130_fd_pr__res_high_po w=0.5 l=1262
+
+* Mid-ramp DC path, bench only: 0.4 V in series with 1 MH across C1 carries I_REF from the summing
+* node to RAMP, so RAMP sits at 0.9 V with the op-amp in its own loop. The inductor is open at 100 kHz.
+Vmid xint.sum mid 0.4
+Lmid mid ramp 1e6
+
+.control
+op
+let vramp = v(ramp)
+let vsum = v(xint.sum)
+let iref = i(vmid)
+echo "ramp_v = $&vramp"
+if abs(vramp - 0.9) > 0.02
+  echo "noise: RAMP sits at $&vramp V, not at the 0.9 V of mid-ramp: the operating point is wrong"
+  quit 1
+end
+if abs(vsum - 1.3) > 0.02
+  echo "noise: the summing node sits at $&vsum V, not at VH: the op-amp has lost its loop"
+  quit 1
+end
+let mirror = iref * 1e6
+let vsd_source = v(vdd) - v(xint.ma)
+let vsd_cascode = v(xint.ma) - v(xint.sum)
+echo "mirror_ua = $&mirror"
+if abs(mirror / 0.9766 - 1) > 0.05
+  echo "noise: the mirror runs at $&mirror uA, more than 5 % from I_REF = C1 S = 0.9766 uA"
+  quit 1
+end
+if (vsd_source < 0.1) | (vsd_cascode < 0.1)
+  echo "noise: the mirror is out of saturation (V_SD $&vsd_source V and $&vsd_cascode V)"
+  quit 1
+end
+noise v(sense) vvh_s dec 40 100k 50meg
+setplot noise2
+let total = onoise_total * 1e6
+echo "noise_uvrms = $&total"
+.endc
+.end
