@@ -74,20 +74,29 @@ op
 let sat = 10
 foreach c xa1 xa2 xa3 xx1 xx2 xx3
   foreach d xm1 xm2 xm5 xm9 xm10 xm11 xm12 xm13
+    let m = 1000
     let m = abs(@m.{$c}.xota.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$c}.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+    if m > 999
+      echo "ERROR: no operating point for $d of $c"
+      quit 1
+    end
     if m < sat
       let sat = m
     end
   end
   foreach d xm3 xm4 xm7 xm8 xm14
+    let m = 1000
     let m = abs(@m.{$c}.xota.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$c}.xota.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
+    if m > 999
+      echo "ERROR: no operating point for $d of $c"
+      quit 1
+    end
     if m < sat
       let sat = m
     end
   end
 end
 let sat_mv = 1000*sat
-echo "sat_margin_mv = $&sat_mv"
 
 * run 1 injects a voltage, run 2 a current
 ac dec 40 1 1e9
@@ -149,5 +158,6 @@ echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_xfr_deg = $&pmx"
 echo "a0_db = $&a0_db"
+echo "sat_margin_mv = $&op1.sat_mv"
 .endc
 .end

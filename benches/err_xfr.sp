@@ -3,6 +3,7 @@ err_xfr: error amplifier through one period, transfer gain, residual and droop o
 
 * the ramp's end at the instant AZ opens, and VL
 .param vend=0.52 vlow=0.5
+.csparam vl_ref={vlow}
 
 * one period of 8 ns cycles after a 512-cycle power-up: AZ opens at cycle 1692,
 * TRK at 1693, XFR from 1694 to 1750, AZ and TRK close at 1756
@@ -92,13 +93,15 @@ let dvfb = vfb1 - vfb0
 let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
 let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
 
-* the droop is measured over the ramp with AZ closed and scaled to a period
+* transfer gain and the residual at V_end = VL, referred to V_end
 let gain = (tran1.dvfb - tran2.dvfb)/(tran1.vend - tran2.vend)
 if gain <= 0
   echo "ERROR: transfer gain is not positive"
   quit 1
 end
-let resid_mv = 1000*(tran1.dvfb - gain*(tran1.vend - 0.5))/gain
+let resid_mv = 1000*(tran1.dvfb - gain*(tran1.vend - vl_ref))/gain
+
+* droop over the ramp with AZ closed, scaled to a period
 let droop_uv = 1e6*tran1.droop
 if abs(tran2.droop) > abs(tran1.droop)
   let droop_uv = 1e6*tran2.droop
