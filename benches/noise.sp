@@ -68,7 +68,7 @@ let vsd_source = v(vdd) - v(xint.ma)
 let vsd_cascode = v(xint.ma) - v(xint.sum)
 echo "mirror_ua = $&mirror"
 if abs(mirror / 0.9766 - 1) > 0.05
-  echo "noise: the mirror runs at $&mirror uA, more than 5 % from I_REF = C1 S = 0.9766 uA"
+  echo "noise: the mirror runs at $&mirror uA, more than 5 % from I_REF (C1 S, 0.9766 uA)"
   quit 1
 end
 if (vsd_source < 0.1) | (vsd_cascode < 0.1)

@@ -23,8 +23,6 @@ VH, VL, VCM, VREF = 1.3, 0.5, 0.5, 1.3
 CLOCK = 8e-9
 N_POWERUP, N_RESET, N_HOLD, N_PRE, N_CODES, N_CAL = 512, 128, 16, 12, 1024, 64
 PERIOD_CYCLES = N_RESET + N_HOLD + N_PRE + N_CODES + N_CAL
-# the forward-path runs start with a shorter power-up: bias and V-I settle within it at every corner
-N_POWERUP_FORWARD = 256
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
@@ -280,13 +278,12 @@ def end_of_ramp(time_axis, waves, vdd, number):
     return {"instant": sampled, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
 
 
-def forward_path(corner, sweep_vfb, sweep_f0):
-    """Two one-period runs with VFB held at VPRE, a few percent either side of 10 MHz."""
-    vvp = compile_sequencer(corner, "seqfwd", N_POWERUP_FORWARD)
+def forward_path(corner, vvp, sweep_vfb, sweep_f0):
+    """Two runs of the whole run's first period with VFB held at VPRE, a few percent either side of 10 MHz."""
     targets = {"fwd_lo": 0.96 * F0_NOMINAL, "fwd_hi": 1.04 * F0_NOMINAL}
     presets = {name: rm.invert_monotonic(sweep_vfb, sweep_f0, f0) for name, f0 in targets.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(whole_run, corner, name, vpre, vvp, 1, False, N_POWERUP_FORWARD)
+        futures = {name: pool.submit(whole_run, corner, name, vpre, vvp, 1, False, N_POWERUP)
                    for name, vpre in presets.items()}
         runs = {name: future.result() for name, future in futures.items()}
     points = []
@@ -360,7 +357,8 @@ def main():
     if k_sign != 1:
         raise BenchError("f0 does not rise with VFB over the sweep")
 
-    points = forward_path(corner, sweep_vfb, sweep_f0)
+    vvp = compile_sequencer(corner, "seq", N_POWERUP)
+    points = forward_path(corner, vvp, sweep_vfb, sweep_f0)
     lock = preset(sweep_vfb, sweep_f0, points)
     vpre = lock["vpre"]
     if args.step_mv:
@@ -373,7 +371,6 @@ def main():
     print(f"loop_gain_design = {loop_gain:.4f}")
 
     # whole circuit from power-up
-    vvp = compile_sequencer(corner, "seq", N_POWERUP)
     time_axis, waves, elapsed = whole_run(corner, "whole", vpre, vvp, 2, True, N_POWERUP)
     first = end_of_ramp(time_axis, waves, corner["vdd"], 1)
     end, levels, inl, dnl = measured_ramp(time_axis, waves, corner["vdd"], 2)

@@ -44,3 +44,42 @@ receives them, so every `IB` pin sits near 0.5 to 0.7 V.
 
 Reference inputs at the top level: VH = 1.3 V, VL = 0.5 V, VREF = 1.3 V, VCM = 0.5 V, VPRE the preset. VR is
 tied to VH in the top level, never to VREF, whose pin carries C01's charge pulses.
+
+## Using it
+
+| what | command |
+|---|---|
+| set up and run the main job, the whole circuit at any condition | `make ramp CORNER=ss VDD=1.71 TEMP=-20 PASSIVES=high` |
+| run the tests | `make test` |
+| one bench at one sign-off corner | `make bench BENCH=int_ac SIGNOFF_CORNER=ss_cold` |
+| ramp noise at tt and ss_hot | `make noise` |
+| the whole sign-off, as CI runs it | `make signoff` |
+| plots of the last tt ramp run | `make plots` |
+
+`make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb` and `dnl_lsb`. Targets
+that are not built yet (`lock`, `extract`, `model-check`, `logic`, `datasheet`) say so and fail.
+
+The project needs these tools on PATH: ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus
+Verilog, Verilator (lint), Python 3 with NumPy and pytest (matplotlib for `make plots`), the SKY130 PDK under
+`PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Its verdict is its
+last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+## How the ramp bench works
+
+`ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs the blocks that the preset needs:
+a VCO sweep of f0 against VFB (which also prints the sign of K), and two runs of the whole circuit's first period
+with VFB held at VPRE, a few percent either side of 10 MHz, which give V_end per hertz and its intercept. From
+these it presets VPRE for V_end = VL. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
+through ngspice's `d_cosim`, every reference and the clock through a real source impedance with real edges,
+power-up, one calibrate period and one measured ramp into the column ladder and its eight comparator input
+pairs. The end error is SENSE at the instant AZ opens at the second code-1024 edge, less VL. INL and DNL come from
+SENSE sampled at the 1024 code edges of the second ramp (end-point line, LSB = 0.78125 mV). The supply current is
+the mean over one whole period.
+
+`ramp_step` is the same run with the preset moved so that the first ramp ends about 20 mV from VL. The loop must
+cut that error at least threefold in one calibrate period.
+
+## Results
+
+RESULTS_TABLE

@@ -1,0 +1,93 @@
+# Design notes
+
+Each design failure met so far, with its cause and its fix. Figures are from the schematic, in the bench and at
+the corner named.
+
+## integrator
+
+**Gain.** A0 was 59 dB at tt with the lvt load and output device at L = 0.5 µm, where gm/gds is near 20. We moved
+to a W/L = 48/3 pair, an lvt 16/2 load, an lvt 160/1 output device and 150 µA in the second stage. `int_ac` now
+gives 71 to 76 dB over the four corners and the swing.
+
+**Phase margin.** With Rz = 1 kΩ and Cc = 2 pF the margin was 69° at tt. Cc is now 1.5 pF and Rz about 8 kΩ. Note
+that gm1·Rz is above 1 at ss_cold, so the loop gain has a shelf near 0 dB past the zero. A longer Rz or a 30 µA tail
+moved the ss_cold crossover from 27 to 32–47 MHz and the margin down to 68–79°, so either change needs ss_cold
+checked again.
+
+**C1.** Two 50 µm plates exceed the 30 µm square that the kit's MIM generator draws, so C1 is eight plates of
+24.8 µm.
+
+**Bench reference.** A narrow lvt diode (0.42/8) for VB1 in the bench put the reference device at 0.66 V of V_SD,
+because a narrow lvt device has a much higher threshold than the 8 µm cascode. The bench uses an lvt 1/2 diode.
+
+**Loop break.** The L/C break at the op-amp gate takes the pair's gate capacitance off the summing node. With
+0.8 pF added there the ff_hot margin falls from 74.9° to 72.8°, so `int_ac` reads about 2° high.
+
+**Input noise.** e_n is 20.7 nV/√Hz at 1 MHz (tt, `.noise`), just over the 20 aimed at. A 30 µA tail would lower
+it but breaks the ss_cold margin above, so it is left as it is. The whole ramp's noise is within its row.
+
+## vi
+
+**IB pin.** The bias diode and its mirror were first drawn on an inner net, so the OTA tail had no current and X
+sat 135 mV above VCM. Both now sit on IB.
+
+**Loop break.** X is shared by the sink, the filter capacitor, the switch and the OTA input, so no wire inside the
+block can be cut from a bench. A 10 kΩ gate resistor in front of the input pair gives `vi_ac` a place to inject:
+an AC current across it acts as a series voltage in the loop, and its far end drives only a gate. It agreed with a
+cut copy under a 1e9 H / 1 F break within 0.2°.
+
+**X offset against I_REF.** A standard-threshold sink with 0.2 V of degeneration put the sink gate near 1 V and the
+OTA's output-side input device close to triode. X moved by −1.4 to +5.2 mV over I_REF 0.74 to 1.22 µA, a 0.35 %
+bow of I_REF against f0. An lvt sink, a 4/4 input pair and a degenerated mirror load bring the bow to 0.08 %.
+
+**Settling after an f0 step.** The first cut crossed over at 165 kHz with its zero at 80 kHz, and a 0.4 % step in
+f0 left 0.13 LSB of INL on a ramp 1.3 µs later. With a 4 µA tail, Rz = 200 kΩ and Cc = 5 pF the crossover is
+0.5 MHz at 72° and the same step leaves 0.03 LSB. Ripple rose to 0.35 % at 10 MHz, inside 5 %.
+
+**Regulation at 20 MHz.** At ss_cold 2.4 µA through 200 kΩ of sink degeneration left 0.07 V across the sink, so X
+sat at 0.552 V. The degeneration is 100 kΩ.
+
+**VB1 from IB.** Feeding the VB1 branch from the bias current would keep M0r's V_SD off f0, but the bias current
+spreads from 8.1 to 13.8 µA over the corners, so V_SD would spread from 0.12 to 0.25 V. The branch keeps a copy of
+I_REF, which puts M0r at 0.17 to 0.18 V in `vi_ac` at every corner.
+
+## erramp
+
+**Gain.** A five-transistor first stage with an lvt PMOS common-source output reached only 64 dB (72 dB at L = 2),
+because the output PMOS sits at 0.4 to 0.5 V of V_SD with OUT at 1.3 V. The first stage is now a folded cascode and
+the second an NMOS common-source stage with a long PMOS current-source load. A0 is 108 to 117 dB.
+
+**Transfer loop break.** An L/C break gave noise for the loop gain of the transfer connection, because the island
+is purely capacitive there and henry-scale branches leave the AC matrix ill-conditioned. `err_ac` uses Tian's
+double injection, with 1 GΩ DC paths for the island and the held VFB. A 1 TΩ path first let the off switches'
+leakage pull OUT to 0 V.
+
+**Transfer settling.** With a 10 µA tail the OTA slewed 2 pF at 2.4 V/µs against the 0.45 V step from 1.3 V to
+VFB, and the transfer left 0.94 mV of residual. A 20 µA tail, a strong-inversion pair, Cc = 1.2 pF and Rz of
+about 6 kΩ settle it. The bench also read VFB only 32 cycles after AZ closed again, before the island recovered,
+and now reads it 100 cycles into reset.
+
+**Sampling kick.** V_end read 75 ps into the AZ edge picked up the switch's kick through TRK (0.6 mV). The bench
+reads it just before the edge.
+
+**XFR injection.** The output switch put −0.13 fC on VFB as it opened, because the NMOS half has the larger
+overdrive near 0.85 V. The NMOS half is now 0.42 µm. The residual is sensitive to the AZ dummy: 0.2 µm of dummy
+width moves it by 0.4 mV.
+
+**Tail margin.** With the pair in strong inversion the tail had 53 mV of saturation margin at ss_hot. The bias
+diode, tail and bias-leg sinks now run at a quarter of the current density.
+
+## vco
+
+**Gap.** Delay inverters at L = 4 µm with 10 fF made a 16 ns non-overlap gap. At L = 0.5 µm the gap is 1.1 ns
+(ff_hot) to 2.1 ns (ss_cold).
+
+**Spread of f0.** With MIM stage loads, VFB at lock minus the V-I device's threshold scales as f0·R·C, which spread
+1.67 times over the corners, so ss_cold reached only 12.5 MHz at 1.25 V and K/f0 fell to 1.45 /V. MOS gate
+capacitors as the stage load leave only the resistor's spread, and K/f0 at lock is 1.68 to 1.89 /V.
+
+## benches
+
+**Measures as figures.** Every ngspice `meas` prints a `name = value` line, which the sign-off tool records as a
+figure. The decks compute with vector arithmetic, or send `meas` output to /dev/null, and quit with an error when
+a check fails.
