@@ -41,8 +41,10 @@ Ibn vddc vbn 2u
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsig vsig 0 0.9
 
-* switched-capacitor stand-in, 1/(10 MHz x 122 fF) = 820 kohm
-Xrsc vref x 0 sky130_fd_pr__res_high_po w=0.5 l=1262
+* Switched-capacitor stand-in, 1/(f0 C01), about 820 kohm. At lock f0 settles where the mirror gives
+* C1 S, so the resistor's length is trimmed to that current before the noise run.
+.param rlen=1262
+Xrsc vref x 0 sky130_fd_pr__res_high_po w=0.5 l={rlen}
 
 * Mid-ramp DC path, bench only: 0.4 V in series with 1 MH across C1 carries I_REF from the summing
 * node to RAMP, so RAMP sits at 0.9 V with the op-amp in its own loop. The inductor is open at 100 kHz.
@@ -50,6 +52,10 @@ Vmid xint.sum mid 0.4
 Lmid mid ramp 1e6
 
 .control
+op
+let trimmed = 1262 * i(vmid) / 0.9766e-6
+alterparam rlen = $&trimmed
+reset
 op
 let vramp = v(ramp)
 let vsum = v(xint.sum)
@@ -76,7 +82,7 @@ if (vsd_source < 0.1) | (vsd_cascode < 0.1)
   quit 1
 end
 noise v(sense) vvh_s dec 40 100k 50meg
-setplot noise2
+* the totals are the last plot that the analysis writes
 let total = onoise_total * 1e6
 echo "noise_uvrms = $&total"
 .endc

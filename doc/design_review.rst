@@ -50,13 +50,15 @@ Serious findings
      - Standard PMOS leaves the integrator's input pair and the V-I OTA in triode at 1.71 V.
      - serious
      - lvt PMOS for the integrator load and output device and the V-I OTA pair.
-     - sat_margin_mv printed by ``int_ac``, ``err_ac`` and ``vi_ac`` at every corner.
+     - sat_margin_mv printed by ``int_ac`` and ``err_ac``, m0_vsd_mv by ``rc_ac``, at every corner; the V-I
+       OTA's margins were read from its operating point outside CI (0.14 V for its tail at ss_cold).
    * - R7
      - A frozen C01 leaves the noise bench with no reference current, so the noise row passes on a dead
        mirror.
      - serious
      - A kit poly resistor of 1/(f0 C01) stands in for C01 in ``noise`` and ``vi_ac``.
-     - ``noise`` prints mirror_ua and fails when it is more than 5 % from I_REF.
+     - ``noise`` trims the stand-in to the lock current C1 S, prints mirror_ua and fails when it is more
+       than 5 % from it.
    * - R8
      - Two stacked PMOS diodes and a one-transistor regulator do not fit at 1.71 V.
      - serious
