@@ -267,15 +267,20 @@ def whole_run(corner, name, vpre, vvp, periods, pre_from_sequencer, powerup):
 
 
 def end_of_ramp(time_axis, waves, vdd, number):
-    """SENSE and VL where AZ opens at the number-th code-1024 edge, and the f0 of that ramp."""
-    sampled = rm.nth_edge(time_axis, waves["az"], vdd / 2, "fall", number)
+    """SENSE and VL at the number-th code-1024 clock edge, and the f0 of that ramp.
+
+    The end is read at the clock edge itself: the buffered AZ line opens the switch a little later, and
+    its kick through TRK would otherwise be read as part of V_end.
+    """
     code0 = rm.nth_edge(time_axis, waves["code0"], 0.9, "rise", number)
-    if not code0 < sampled:
-        raise rm.WaveformError("code 0 does not come before the sampling edge")
-    sense = float(rm.sample(time_axis, waves["sense"], [sampled])[0])
-    vl = float(rm.sample(time_axis, waves["vl"], [sampled])[0])
-    f0 = rm.frequency(time_axis, waves["ph1"], vdd / 2, code0, sampled)
-    return {"instant": sampled, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
+    edge = code0 + N_CODES * CLOCK
+    opened = rm.nth_edge(time_axis, waves["az"], vdd / 2, "fall", number)
+    if not edge <= opened <= edge + 2e-9:
+        raise rm.WaveformError(f"AZ opens {(opened - edge) * 1e9:.2f} ns from the code-1024 edge, not just after it")
+    sense = float(rm.sample(time_axis, waves["sense"], [edge])[0])
+    vl = float(rm.sample(time_axis, waves["vl"], [edge])[0])
+    f0 = rm.frequency(time_axis, waves["ph1"], vdd / 2, code0, edge)
+    return {"instant": edge, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
 
 
 def forward_path(corner, vvp, sweep_vfb, sweep_f0):

@@ -177,7 +177,7 @@ def sequence_waves(vend_first, vend_second):
         ramp_part = (time >= start) & (time <= stop)
         sense[ramp_part] = 1.3 - (1.3 - vend) * (time[ramp_part] - start) / (stop - start)
         sense[(time > stop) & (time < start + 9.9e-6)] = vend
-        az[(time > stop) & (time < stop + 1e-6)] = 0.0
+        az[(time > stop + 0.2e-9) & (time < stop + 1e-6)] = 0.0
         code0[(time >= start) & (time < start + 8e-9)] = 1.8
     ph1 = np.where((time * 10e6) % 1.0 < 0.5, 1.8, 0.0)
     return time, {"sense": sense, "az": az, "code0": code0, "vl": np.full_like(time, 0.5), "ph1": ph1}
@@ -213,3 +213,10 @@ def test_preset_refuses_a_forward_path_of_the_wrong_sign():
     points = [(0.83, 9.6e6, 0.49), (0.87, 10.4e6, 0.51)]
     with pytest.raises(rm.WaveformError):
         ramp.preset(sweep_vfb, sweep_f0, points)
+
+
+def test_end_of_ramp_refuses_a_late_sampling_edge():
+    time, waves = sequence_waves(0.520, 0.501)
+    waves["az"] = np.roll(waves["az"], 2000)
+    with pytest.raises(rm.WaveformError):
+        ramp.end_of_ramp(time, waves, 1.8, 1)
