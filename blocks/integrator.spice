@@ -43,6 +43,12 @@ XC1h SUM RAMP sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XMr1 SUM RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt for drive at 1.3 V in ss
 XMr2 SUM RST SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes back half the channel charge
 
+* Start step: P sits at the dump level through reset and hold and falls to VSS at the RUN edge, which
+* lifts RAMP by Cs/C1 times that level. Code 0 then lands at VH instead of one pre-roll lag of slope below it.
+XCs SUM P sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54  $ 44 fF against 9.96 pF lifts RAMP 5.8 mV, the pre-roll shortfall at tt
+XMp1 P RSTB dump VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ small, charges P within reset
+XMp2 P RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small, the step need not be fast
+
 * mirror source device and regulated cascode
 XM0 MA VB0F VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the vi reference device
 XMc mo vc MA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the vi cascode
@@ -80,4 +86,5 @@ Cw4 mo VSS 5f
 Cw5 dump VSS 5f
 Cw6 vc VSS 3f
 Cw7 MA VSS 3f
+Cw8 P VSS 2f
 .ends integrator_core
