@@ -122,8 +122,11 @@ Second review (Q1 to Q4)
      - Start-of-ramp errors (integrator offset, the pre-roll) become slope error, about 0.7 % low with no
        offset, which no row measures.
      - serious
-     - Not fixed yet: it needs an offset-cancelled integrator reset and a start about 5.5 mV above VH.
-     - ``ramp`` prints slope_error_pct; the project row ``slope`` is unmet and stands in ``signoff/pending``.
+     - A 44 fF step into the summing node at the RUN edge lifts the start by the pre-roll shortfall, so
+       code 0 lands at VH. The integrator's offset is not cancelled in reset yet, so under mismatch the start
+       still moves by that offset.
+     - project row ``slope`` on ``ramp`` at every corner; integrator mismatch is pending with the mismatch
+       bench.
 
 Minor findings
 --------------

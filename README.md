@@ -45,6 +45,22 @@ receives them, so every `IB` pin sits near 0.5 to 0.7 V.
 Reference inputs at the top level: VH = 1.3 V, VL = 0.5 V, VREF = 1.3 V, VCM = 0.5 V, VPRE the preset. VR is
 tied to VH in the top level, never to VREF, whose pin carries C01's charge pulses.
 
+## Sequence
+
+`rtl/seq.sv` runs every period from the 125 MHz column clock. Its counts are parameters.
+
+| phase | cycles | switches |
+|---|---|---|
+| power-up, once | 512 | PRE connects VPRE to VFB (it opens one cycle before the end); RST, AZ and TRK closed |
+| reset and auto-zero | 128 | RST shorts C1; AZ holds the error amplifier in unity gain; TRK charges C2 to SENSE |
+| hold | 16 | RST open; AZ and TRK closed |
+| ramp | 12 + 1024 | RUN steers I_REF into the summing node; `code0` marks cycle 12; AZ opens at the code-1024 edge, TRK one cycle later |
+| calibrate | 64 | XFR for 56 cycles from the second cycle: C2's near plate to VL, the OTA output to VFB |
+
+One period is 1244 cycles (9.95 µs), and `ready` rises after 16 periods. In the transistor runs the sequencer runs
+in Icarus through ngspice's `d_cosim`, and each bridge drives a kit buffer (`sky130_fd_sc_hd__buf_2` and `__inv_2`
+in `blocks/gabramp.spice`), never an analog node.
+
 ## Using it
 
 | what | command |
@@ -82,4 +98,47 @@ cut that error at least threefold in one calibrate period.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block simulated from its SPICE netlist, no layout extracted yet), from
+one run of `signoff run signoff/gabramp.toml`. The figures of `ramp` and `ramp_step` come from whole-circuit
+transients, the noise from a `.noise` estimate at a mid-ramp operating point.
+
+| row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.258 | 0.017 | 0.271 | 0.284 | `ramp` |
+| INL, LSB (≤ 1) | 0.105 | 0.078 | 0.083 | 0.121 | `ramp` |
+| DNL, LSB (≤ 0.25) | 0.013 | 0.053 | 0.055 | 0.022 | `ramp` |
+| supply current, mA (≤ 1.2 at tt) | 0.357 | 0.282 | 0.358 | 0.479 | `ramp` |
+| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.4 | | 103.0 | | `noise` |
+| integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V | 86.8 | 87.4 | 90.3 | 74.8 | `int_ac` |
+| error amplifier phase margin, deg (≥ 55) | 65.6 | 65.6 | 65.9 | 64.3 | `err_ac` |
+| V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
+| mirror regulator phase margin, deg (≥ 55) | 86.6 | 87.5 | 87.6 | 85.7 | `rc_ac` |
+| bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
+| model agreement, mV (≤ 1) | pending | pending | pending | pending | the model is not built yet |
+| lock from f0 ± 25 %, periods (≤ 12) | pending | pending | pending | pending | the model is not built yet |
+| end error under mismatch, mV (± 2.0, 3 sigma) | pending | | | | the model is not built yet |
+
+Project rows, which guard findings of the design review:
+
+| row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|
+| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.629 | 0.630 | 0.630 | 0.628 | `err_xfr` |
+| transfer-connection phase margin, deg (≥ 55) | 80.7 | 73.6 | 77.9 | 81.8 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.034 | 0.040 | 0.084 | 0.012 | `ramp` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 21.1 | | | | `ramp_step` |
+
+Other figures of the same run: the loop gain L from the block runs is 0.95 to 1.07 at the four corners, and the
+whole circuit measured 1.05 at tt (`ramp_step`); lock f0 is 8.95 to 9.11 MHz with VFB from 0.737 V (ff_hot) to
+0.886 V (ss_cold); the preset put the first ramp's end within 2.3 mV of VL at every corner.
+
+The measured ramp at tt (`ramp`, schematic) is plotted in `docs/ramp_inl_dnl.png`, and its first and last codes
+in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run).
+
+### Run times
+
+| run | time | where |
+|---|---|---|
+| `ramp` at tt alone (`signoff sim`): VCO sweep, two forward-path periods in parallel, whole run | 16 min 55 s | 8-core machine, two ngspice threads |
+| the whole-circuit transient inside it (24 µs) | 9 min 37 s | one ngspice thread |
+| the same transient after the start step was added to the integrator | 9 min 26 s | one ngspice thread |
+| `signoff run signoff/gabramp.toml`, every bench at every corner and the planted fault | 21 min 42 s | 8-core machine |

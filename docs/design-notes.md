@@ -51,6 +51,21 @@ sat at 0.552 V. The degeneration is 100 kΩ.
 spreads from 8.1 to 13.8 µA over the corners, so V_SD would spread from 0.12 to 0.25 V. The branch keeps a copy of
 I_REF, which puts M0r at 0.17 to 0.18 V in `vi_ac` at every corner.
 
+**Power-up.** In the first whole-circuit runs the first ramp fell at 0.15 mV a code over its first 100 codes and
+0.82 mV over its last 100, because I_REF was not settled 5 µs after the supply started. The filter capacitors on
+VB0F and VB1F start at VDD and only the 1 µA copy current pulled them down, X's 4 pF charged from 0 V through C01
+alone, and the loop's 160 kHz zero left a slow tail. Each filter node now has a start-up aid (a detector that pulls
+the node down until the mirror conducts, whose gate sits at 0 V in operation), a follower clamps the sink gate so
+the compensation capacitor never winds down to VSS, the clamp's current charges X up to VCM, and the loop crosses
+over at 1.4 MHz with its zero near 0.5 MHz. I_REF settles within 0.1 % 3.1 to 3.9 µs after the supply starts at the
+four corners. The price is 59 to 60° of phase margin in `vi_ac` (was 72°) and up to 4.1 % of ripple at 7 MHz,
+ff_hot. A ripple filter between the sink gate and the copies was tried and dropped, because the sink gate is the
+compensation node and the margin fell to 34°.
+
+**Filter start-up aid.** A single detector for both filter nodes tripped only once VB0F was low enough, and its
+shared aid pulled VB1F 0.6 V too low, which recovers only through the 165 kΩ of the VB1 branch. Each node has its
+own detector and aid.
+
 ## erramp
 
 **Gain.** A five-transistor first stage with an lvt PMOS common-source output reached only 64 dB (72 dB at L = 2),
@@ -85,6 +100,30 @@ diode, tail and bias-leg sinks now run at a quarter of the current density.
 **Spread of f0.** With MIM stage loads, VFB at lock minus the V-I device's threshold scales as f0·R·C, which spread
 1.67 times over the corners, so ss_cold reached only 12.5 MHz at 1.25 V and K/f0 fell to 1.45 /V. MOS gate
 capacitors as the stage load leave only the resistor's spread, and K/f0 at lock is 1.68 to 1.89 /V.
+
+## whole circuit
+
+**Preset from an unsettled forward path.** With vi still settling, the two forward-path runs gave V_end per hertz
+of −114 mV/MHz instead of about −88, the preset missed by 80 mV, and the loop gain computed from the block runs
+was 1.40. With vi settled the preset lands within 2.6 mV and L is 0.95 to 1.07 at the four corners. The
+forward-path runs now repeat the whole run's first period exactly, power-up included.
+
+**INL after a large correction.** After that 80 mV correction the second ramp showed 1.1 LSB of INL: f0 moved by
+10 % in the calibrate period, and I_REF was still settling when the ramp started. It is gone once the preset is
+close (0.07 to 0.1 LSB).
+
+**Slope.** Code 0 sat 5.8 mV below VH (the pre-roll of 96 ns less about 40 ns of lag, at the ramp's slope), so the
+slope from code 0 to the code-1024 edge was 0.7 % low. The integrator now lifts RAMP by that amount at the RUN edge:
+44 fF from the summing node to a node that holds the dump level (about VH) through reset and falls to VSS with RUN.
+At tt code 0 now sits at 1.3000 V and the slope is 0.03 % off. The integrator's own offset is not cancelled, so
+under mismatch the start still moves by that offset.
+
+**End-voltage read.** V_end was first read where the buffered AZ line crossed mid-supply, which caught the start of
+the AZ switch's kick through TRK. It is now read at the code-1024 clock edge.
+
+**XFR edge.** At the XFR edge the OTA's output, which sat at VR in auto-zero, is joined to VFB, and VFB jumps to
+about 1.13 V for some tens of nanoseconds before the loop pulls it back. The VCO and vi see this, but vi settles
+before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
 
 ## benches
 
