@@ -7,8 +7,9 @@ VDD ?= 1.8
 TEMP ?= 27
 PASSIVES ?= typical
 SIGNOFF_CORNER ?= tt
+CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step noise benches signoff plots lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step noise bench signoff plots lock extract model-check logic datasheet clean
 
 all: build test
 
@@ -41,7 +42,7 @@ signoff:
 	signoff run $(CONFIG)
 
 plots:
-	$(PYTHON) scripts/plot_ramp.py build/signoff/gabramp.sim.ramp/spec/ramp/tt/ramp_codes.csv docs "schematic, ramp bench at tt"
+	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "schematic, ramp bench at tt"
 
 lock extract model-check logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
