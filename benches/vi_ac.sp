@@ -34,6 +34,47 @@ Iinj xvi.xs xvi.xg dc 0 ac 1u
 
 .control
 op
+
+* saturation margin of the OTA, sink and reference stacks (BSIM4 gives magnitudes for PMOS too)
+let margin = 10
+let headroom = @m.xvi.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let headroom = @m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+if abs(headroom) < margin
+  let margin = abs(headroom)
+end
+let margin_mv = 1000 * margin
+set sat_text = "$&margin_mv"
 let iref_ua = i(vout)*1e6
 let x_offset_mv = (v(x) - v(vcm))*1e3
 set iref_text = "$&iref_ua"
@@ -73,5 +114,6 @@ echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "iref_ua = $iref_text"
 echo "x_offset_mv = $offset_text"
+echo "sat_margin_mv = $sat_text"
 .endc
 .end

@@ -50,8 +50,8 @@ Serious findings
      - Standard PMOS leaves the integrator's input pair and the V-I OTA in triode at 1.71 V.
      - serious
      - lvt PMOS for the integrator load and output device and the V-I OTA pair.
-     - sat_margin_mv printed by ``int_ac`` and ``err_ac``, m0_vsd_mv by ``rc_ac``, at every corner; the V-I
-       OTA's margins were read from its operating point outside CI (0.14 V for its tail at ss_cold).
+     - sat_margin_mv printed by ``int_ac``, ``err_ac`` and ``vi_ac`` (V-I OTA, sink and reference), m0_vsd_mv
+       by ``rc_ac``, at every corner. The VCO and bias stacks print none.
    * - R7
      - A frozen C01 leaves the noise bench with no reference current, so the noise row passes on a dead
        mirror.
