@@ -134,6 +134,24 @@ whole circuit measured 1.05 at tt (`ramp_step`); lock f0 is 8.95 to 9.11 MHz wit
 The measured ramp at tt (`ramp`, schematic) is plotted in `docs/ramp_inl_dnl.png`, and its first and last codes
 in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run).
 
+### Crossings outside CI
+
+Each block's shortest bench was also run once at the crossings that the specification's ranges allow, outside
+CI, on the schematic: ff 1.89 V −20 °C, ff 1.71 V 85 °C, ss 1.71 V −20 °C and 85 °C with low passives, and
+ff 1.89 V 85 °C with high passives (the integrator and vi at these or close ones, the bias by `startup`, the
+error amplifier by `err_ac` and `err_xfr`, the VCO by the ramp bench's sweep).
+
+| block | worst figure at the crossings | where |
+|---|---|---|
+| integrator | phase margin 74.9°, A0 69.2 dB | ff 1.71 V 85 °C |
+| vi | phase margin 57.8°, I_REF settled in 4.1 µs | over the crossings |
+| bias | start-up 0.25 µs | over the crossings |
+| erramp | phase margin 59.8°, transfer 70.6°, residual 0.49 mV, droop 57 µV a period | ss −20 °C low passives; ff 1.71 V 85 °C |
+| vco | K/f0 1.49 /V at 10 MHz, so L would be about 0.75 | ff 1.89 V 85 °C high passives |
+
+The VCO's K/f0 at ff 1.89 V 85 °C with high passives is under the 1.6 to 2.4 /V that keeps L within 0.8 to 1.2.
+It is not mended yet and stands in `signoff/pending`. Everything else at the crossings meets its row.
+
 ### Run times
 
 | run | time | where |
