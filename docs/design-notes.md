@@ -130,8 +130,8 @@ before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
 **VCO gain at ff hot with high passives.** At ff 1.89 V 85 °C with high passives (a crossing, run outside CI) the
 VFB for 10 MHz moves up to 0.97 V, where f0 grows nearly linearly with VFB, and K/f0 falls to 1.49 /V. The loop
 gain would then be about 0.75, under its 0.8 to 1.2 window, so lock would take more periods. The high poly
-resistance of the V-I device's source resistor is the likely cause, since the same process at low passives gives
-2.16 /V. It is not mended yet and stands in `signoff/pending`.
+resistance of the V-I device's source resistor is the likely cause, since ff_hot (the same process, supply and temperature with low passives)
+gives 2.07 /V at lock in the ramp bench. It is not mended yet and stands in `signoff/pending`.
 
 ## benches
 
