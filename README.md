@@ -159,4 +159,5 @@ It is not mended yet and stands in `signoff/pending`. Everything else at the cro
 | `ramp` at tt alone (`signoff sim`): VCO sweep, two forward-path periods in parallel, whole run | 16 min 55 s | 8-core machine, two ngspice threads |
 | the whole-circuit transient inside it (24 µs) | 9 min 37 s | one ngspice thread |
 | the same transient after the start step was added to the integrator | 9 min 26 s | one ngspice thread |
-| `signoff run signoff/gabramp.toml`, every bench at every corner and the planted fault | 21 min 42 s | 8-core machine |
+| `signoff run signoff/gabramp.toml`, every bench at every corner and the planted fault | 21 min 42 s | 8-core machine, beside other work |
+| `.ci/run` on a fresh clone with an empty HOME, the same sign-off included | 14 min 54 s | 8-core machine |
