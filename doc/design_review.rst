@@ -39,7 +39,8 @@ Serious findings
      - The preset misses the far-end lag, and one period keeps \|1 - L\| of the preset's error.
      - serious
      - Forward path from one block run at two f0 (V_end per hertz and intercept); L held within 0.8 to 1.2.
-     - ``ramp`` prints loop_gain_design at every corner; ``ramp_step`` prints loop_gain_measured at tt;
+     - ``ramp`` prints loop_gain at every corner, from its own transfer, VCO and forward-path runs;
+       ``ramp_step`` prints loop_gain_measured at tt;
        model_agreement is pending until the model exists.
    * - R5
      - Switches at Vref = 1.0 V do not conduct at ss_cold, and the tracking path lags.

@@ -26,7 +26,6 @@ PERIOD_CYCLES = N_RESET + N_HOLD + N_PRE + N_CODES + N_CAL
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
-C2_OVER_C4 = 0.625
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -241,6 +240,19 @@ def vco_sweep(corner):
     return np.array(SWEEP_VFB), np.array(frequencies)
 
 
+def transfer_gain(corner):
+    """The error amplifier's signed transfer gain dVFB/(V_end - VL), from its own one-period bench deck."""
+    with open(os.path.join(ROOT, "benches", "err_xfr.sp")) as handle:
+        lines = handle.read().splitlines()
+    # the netlist already holds the blocks, so the deck's own includes of them are dropped
+    body = [line for line in lines[1:] if not line.strip().lower().startswith(".include $root/blocks/")]
+    text = "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
+    figures = figures_in(run_deck(corner, "err_xfr", text))
+    if "xfr_gain" not in figures:
+        raise BenchError("the transfer run printed no xfr_gain")
+    return figures["xfr_gain"]
+
+
 def whole_run(corner, name, vpre, vvp, periods, pre_from_sequencer, powerup):
     """Power-up, then whole periods, ending a few cycles after the code-1024 edge of the last ramp."""
     cycles = powerup + (periods - 1) * PERIOD_CYCLES + (N_RESET + N_HOLD + N_PRE + N_CODES) + 4
@@ -368,12 +380,14 @@ def main():
     vpre = lock["vpre"]
     if args.step_mv:
         vpre = vpre + args.step_mv * 1e-3 / (-lock["per_hertz"] * lock["k"])
-    loop_gain = C2_OVER_C4 * (-lock["per_hertz"]) * lock["k"]
+    gain = transfer_gain(corner)
+    loop_gain = gain * (-lock["per_hertz"]) * lock["k"]
     print(f"vend_per_mhz_mv = {lock['per_hertz'] * 1e9:.4f}")
     print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
     print(f"k_over_f0_per_v = {lock['k_over_f0']:.4f}")
     print(f"vpre_v = {vpre:.5f}")
-    print(f"loop_gain_design = {loop_gain:.4f}")
+    print(f"xfr_gain = {gain:.4f}")
+    print(f"loop_gain = {loop_gain:.4f}")
 
     # whole circuit from power-up
     time_axis, waves, elapsed = whole_run(corner, "whole", vpre, vvp, 2, True, N_POWERUP)

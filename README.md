@@ -84,9 +84,11 @@ last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 ## How the ramp bench works
 
 `ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs the blocks that the preset needs:
-a VCO sweep of f0 against VFB (which also prints the sign of K), and two runs of the whole circuit's first period
+a VCO sweep of f0 against VFB (which also prints the sign of K), the error amplifier's one-period transfer deck
+(`err_xfr`, for the signed transfer gain), and two runs of the whole circuit's first period
 with VFB held at VPRE, a few percent either side of 10 MHz, which give V_end per hertz and its intercept. From
-these it presets VPRE for V_end = VL. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
+these it presets VPRE for V_end = VL and prints the loop gain L, the product of the transfer gain, K and
+V_end per hertz. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
 through ngspice's `d_cosim`, every reference and the clock through a real source impedance with real edges,
 power-up, one calibrate period and one measured ramp into the column ladder and its eight comparator input
 pairs. The end error is SENSE at the instant AZ opens at the second code-1024 edge, less VL. INL and DNL come from
