@@ -129,7 +129,7 @@ Project rows, which guard findings of the design review:
 | slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.034 | 0.040 | 0.084 | 0.012 | `ramp` |
 | cut of a 20 mV end error in one calibrate period (≥ 3) | 21.1 | | | | `ramp_step` |
 
-Other figures of the same run: the loop gain L from the block runs is 0.95 to 1.07 at the four corners, and the
+Other figures of the same run: the loop gain L from the block runs is 0.95 to 1.08 at the four corners, and the
 whole circuit measured 1.05 at tt (`ramp_step`); lock f0 is 8.95 to 9.11 MHz with VFB from 0.737 V (ff_hot) to
 0.886 V (ss_cold); the preset put the first ramp's end within 2.3 mV of VL at every corner.
 
@@ -162,4 +162,4 @@ It is not mended yet and stands in `signoff/pending`. Everything else at the cro
 | the whole-circuit transient inside it (24 µs) | 9 min 37 s | one ngspice thread |
 | the same transient after the start step was added to the integrator | 9 min 26 s | one ngspice thread |
 | `signoff run signoff/gabramp.toml`, every bench at every corner and the planted fault | 21 min 42 s | 8-core machine, beside other work |
-| `.ci/run` on a fresh clone with an empty HOME, the same sign-off included | 14 min 54 s | 8-core machine |
+| `.ci/run` on a fresh clone with an empty HOME, the same sign-off included | 14 min 41 s | 8-core machine |
