@@ -53,6 +53,14 @@ Lmid mid ramp 1e6
 
 .control
 op
+
+* The untrimmed stand-in already sits within the resistor's corner spread of the lock current. A current far
+* from it means a dead or railed reference, which trimming must not hide.
+let untrimmed = i(vmid) / 0.9766e-6
+if abs(untrimmed - 1) > 0.25
+  echo "noise: the untrimmed stand-in gives $&untrimmed of the lock current; the reference is not working"
+  quit 1
+end
 let trimmed = 1262 * i(vmid) / 0.9766e-6
 alterparam rlen = $&trimmed
 reset

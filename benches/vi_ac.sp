@@ -35,43 +35,43 @@ Iinj xvi.xs xvi.xg dc 0 ac 1u
 .control
 op
 
-* saturation margin of the OTA, sink and reference stacks (BSIM4 gives magnitudes for PMOS too)
+* saturation margin of the OTA, sink and reference stacks, signed: a device in triode reads below zero
 let margin = 10
-let headroom = @m.xvi.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvi.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvi.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvi.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xvi.xm0r.msky130_fd_pr__pfet_01v8[vdsat])
+if headroom < margin
+  let margin = headroom
 end
-let headroom = @m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if abs(headroom) < margin
-  let margin = abs(headroom)
+let headroom = abs(@m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvi.xm1r.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if headroom < margin
+  let margin = headroom
 end
 let margin_mv = 1000 * margin
 set sat_text = "$&margin_mv"

@@ -58,8 +58,8 @@ Serious findings
        mirror.
      - serious
      - A kit poly resistor of 1/(f0 C01) stands in for C01 in ``noise`` and ``vi_ac``.
-     - ``noise`` trims the stand-in to the lock current C1 S, prints mirror_ua and fails when it is more
-       than 5 % from it.
+     - ``noise`` fails when the untrimmed stand-in gives a current more than 25 % from the lock current
+       C1 S, trims it to that current, prints mirror_ua and fails when it is more than 5 % from it.
    * - R8
      - Two stacked PMOS diodes and a one-transistor regulator do not fit at 1.71 V.
      - serious

@@ -138,3 +138,10 @@ gives 2.07 /V at lock in the ramp bench. It is not mended yet and stands in `sig
 **Measures as figures.** Every ngspice `meas` prints a `name = value` line, which the sign-off tool records as a
 figure. The decks compute with vector arithmetic, or send `meas` output to /dev/null, and quit with an error when
 a check fails.
+
+**Signed margins.** `vi_ac`'s saturation margin first took the magnitude of V_DS − V_DSAT, which would read a
+device in triode as saturated. It is now signed, from the magnitudes of V_DS and V_DSAT.
+
+**Trimmed noise stand-in.** Trimming the stand-in resistor to the lock current made the mirror-current check
+nearly true by construction. The bench now fails first when the untrimmed resistor gives a current more than
+25 % from the lock current (a dead or railed reference read 16 % of it and failed).
