@@ -7,6 +7,10 @@ VDD ?= 1.8
 TEMP ?= 27
 PASSIVES ?= typical
 SIGNOFF_CORNER ?= tt
+
+# Make exports a variable set on its command line, and Icarus takes TEMP and TMP as its temporary folder,
+# so make ramp TEMP=-20 would break every iverilog call below it.
+unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
 .PHONY: all build test ramp ramp-step noise bench signoff plots lock extract model-check logic datasheet clean

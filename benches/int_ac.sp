@@ -1,5 +1,5 @@
 int_ac: integrator loop gain with C1, the column load and C2, at RAMP = vramp
-.include $ROOT/blocks/integrator.spice
+.include $ROOT/blocks/integrator_core.spice
 .include $ROOT/benches/lib/column_load.spice
 
 .param vramp=0.9

@@ -4,6 +4,7 @@ gabramp ramp noise at mid-ramp (.noise estimate, 100 kHz to 50 MHz at the ladder
 * switches open, and a kit poly resistor of 1/(f0 C01) from VREF to X stands in for it; its noise
 * approximates the switched capacitor's below f0/2.
 
+.include $ROOT/blocks/integrator.spice
 .include $ROOT/benches/lib/column_load.spice
 
 * KLU gives wrong .noise results

@@ -1,5 +1,5 @@
 rc_ac: loop gain of the mirror's cascode regulator, and the mirror's output resistance
-.include $ROOT/blocks/integrator.spice
+.include $ROOT/blocks/integrator_core.spice
 .include $ROOT/benches/lib/column_load.spice
 
 .param vramp=0.9

@@ -17,7 +17,7 @@ import ramp_measure as rm  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BLOCKS = ["bias", "vi", "integrator", "erramp", "vco"]
+BLOCKS = ["bias", "vi", "integrator_core", "erramp", "vco"]
 
 VH, VL, VCM, VREF = 1.3, 0.5, 0.5, 1.3
 CLOCK = 8e-9
@@ -94,6 +94,7 @@ def prelude(corner, title):
         title,
         f".include {corner['header']}",
         f".include {corner['netlist']}",
+        f".include {ROOT}/blocks/integrator.spice",
         f".include {ROOT}/blocks/gabramp.spice",
         f".include {ROOT}/benches/lib/column_load.spice",
         f".include {STDCELLS}",
@@ -201,7 +202,9 @@ def compile_sequencer(corner, name, powerup):
     command = ["iverilog", "-g2012", f"-Pseq_cosim.N_POWERUP={powerup}", "-o",
                os.path.join(corner["dir"], vvp),
                os.path.join(ROOT, "rtl", "seq.sv"), os.path.join(ROOT, "rtl", "seq_cosim.sv")]
-    result = subprocess.run(command, capture_output=True, text=True)
+    # Icarus reads TEMP and TMP as its temporary folder, and a temperature there (TEMP=-20) breaks it
+    environment = {key: value for key, value in os.environ.items() if key not in ("TEMP", "TMP")}
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     return vvp
