@@ -31,7 +31,7 @@ XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 Ib1 vb1 0 1u
 
 * integrator, loop broken at the op-amp input gate
-Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum inn ma ma integrator_core
+Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum inn ma ma vh integrator_core
 Lbreak sum inn 1e9
 Cbreak inn inj 1
 Vinj inj 0 dc 0 ac 1

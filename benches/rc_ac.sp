@@ -31,7 +31,7 @@ XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 Ib1 vb1 0 1u
 
 * integrator in its ramp state, regulator loop broken at the sense gate
-Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum sum ma mag integrator_core
+Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum sum ma mag vh integrator_core
 Lbreak ma mag 1e9
 Cbreak mag inj 1
 Vinj inj 0 dc 0 ac 1
@@ -40,7 +40,7 @@ Lhold hold ramp 1e12
 Xload ramp sense vdd 0 vdd vsig vbn column_load
 
 * second copy with its summing node driven, for the output resistance of the mirror
-Xout vdd 0 vh vb0 vb1 rst rstb run runb ib2 rampo sumo vh mo mo integrator_core
+Xout vdd 0 vh vb0 vb1 rst rstb run runb ib2 rampo sumo vh mo mo vh integrator_core
 Vsumo sumo 0 dc 1.3 ac 0
 Vrampo rampo 0 {vramp}
 

@@ -2,7 +2,8 @@
 
 * The loop benches break the op-amp input (INN) from the summing node (SUM) and the
 * regulator's sense gate (MAG) from the mirror node (MA); the block ties each pair.
-.subckt integrator_core VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG
+* INP is the op-amp's non-inverting input, which the offset store drives.
+.subckt integrator_core VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP
 
 * bias
 XMb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference for every sink, 10 uA in
@@ -15,7 +16,7 @@ XMb6 fr IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 p
 
 * op-amp first stage
 XM1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ large area for flicker, long for first-stage gain
-XM2 o1 VH tail VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ matches XM1
+XM2 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  $ matches XM1
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt and wide, so the pair keeps its V_DS at ss_cold
 XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches XM3
 
