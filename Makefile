@@ -13,7 +13,7 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step noise bench signoff plots lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step loop-gain whole noise bench signoff plots lock extract model-check logic datasheet clean
 
 all: build test
 
@@ -34,6 +34,21 @@ ramp:
 ramp-step:
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --step-mv 20
 
+# the block runs alone: preset, VCO gain and loop gain at any condition
+loop-gain:
+	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --blocks-only
+
+# the whole-circuit deck alone from a preset: make whole VPRE=0.79
+VPRE ?= 0.85
+whole:
+	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --vpre $(VPRE)
+
+# the whole circuit from f0 25 % off, both signs, twelve periods; writes build/lock/CONDITION/lock.csv
+PERIODS ?= 12
+lock:
+	$(PYTHON) scripts/lock_run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) \
+		--periods $(PERIODS) --start-pct -25 25
+
 noise:
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) noise --corner ss_hot
@@ -48,7 +63,7 @@ signoff:
 plots:
 	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "schematic, ramp bench at tt"
 
-lock extract model-check logic datasheet:
+extract model-check logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

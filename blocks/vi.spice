@@ -59,8 +59,8 @@ XM0R N0 VB0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 XM1R VB0 VB1 N0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the integrator's cascode
 
 * VB1 sits one drop of XRB below a replica of XM1R, so XM0R keeps that drop
-* as its source-drain voltage. The drop follows I_REF, about 0.17 V at lock.
-XRB VDD NB VSS sky130_fd_pr__res_high_po w=0.35 l=165  $ 165 kOhm times I_REF
+* as its source-drain voltage. The drop follows I_REF, about 0.2 V at lock.
+XRB VDD NB VSS sky130_fd_pr__res_high_po w=0.35 l=190  $ 190 kOhm times I_REF, so XM0R keeps 50 mV of saturation margin at ss_hot
 XM1B VB1 VB1 NB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica of XM1R at the same current
 
 * gate low-pass, near 0.7 MHz

@@ -94,12 +94,34 @@ def prelude(corner, title):
         title,
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f".include {ROOT}/blocks/integrator.spice",
-        f".include {ROOT}/blocks/gabramp.spice",
-        f".include {ROOT}/benches/lib/column_load.spice",
-        f".include {STDCELLS}",
         "",
     ])
+
+
+def deck_from_file(corner, path, params=None, name=None):
+    """A bench deck of the project set up for this corner: the corner's header and netlist in place of the
+    deck's own includes of the blocks that the netlist holds, $ROOT and $PDK_ROOT spelled out, the given
+    .param values replacing the deck's defaults, and its wrdata file named after the run where it has one."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    with open(corner["netlist"]) as handle:
+        defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read()))
+    body = []
+    for line in lines[1:]:
+        block = re.match(r"(?i)^\s*\.include\s+\$ROOT/blocks/(\w+)\.spice\s*$", line)
+        if block and block.group(1).lower() in {name.lower() for name in defined}:
+            continue
+        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", PDK_ROOT)
+        if name:
+            line = re.sub(r"(?i)^(\s*wrdata\s+)\S+", lambda match: f"{match.group(1)}{name}.txt", line)
+        body.append(line)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"(?i)^(\s*\.param\b.*?\s){name}=\S+")
+        hits = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise BenchError(f"{path}: parameter {name} is set on {len(hits)} .param lines, not one")
+        body[hits[0]] = pattern.sub(lambda match: f"{match.group(1)}{name}={value}", body[hits[0]])
+    return "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
 
 
 def run_deck(corner, name, text):
@@ -121,7 +143,7 @@ def run_deck(corner, name, text):
 
 
 def run_parallel(corner, decks):
-    workers = max(1, min(len(decks), int(os.environ.get("RAMP_JOBS", "2"))))
+    workers = max(1, min(len(decks), int(os.environ.get("RAMP_JOBS", "3"))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_deck, corner, name, text) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -136,65 +158,7 @@ def figures_in(output):
     return found
 
 
-# bench parts
-
-def references(vpre, vdd):
-    """Reference pins through 200 ohm with 100 pF at the pin; supplies ramp up from zero."""
-    lines = [
-        "* supplies from zero",
-        f"Vdd vdd 0 pwl(0 0 0.4u {vdd})",
-        f"Vddc vddc 0 pwl(0 0 0.4u {vdd})",
-        "",
-        "* references",
-    ]
-    for pin, value in (("vh", VH), ("vl", VL), ("vcm", VCM), ("vref", VREF), ("vpre", vpre)):
-        lines += [f"V{pin}_s {pin}_s 0 {value:.6f}", f"R{pin}_s {pin}_s {pin} 200", f"C{pin}_s {pin} 0 100p"]
-    lines += [
-        "",
-        "* column comparator bias and signal side",
-        "Ibn vddc vbn 2u",
-        "XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Vsig vsig 0 0.9",
-        "",
-    ]
-    return lines
-
-
-def sequencer(vvp, pre_from_sequencer):
-    """The sequencer in Icarus through d_cosim; the clock reaches it through 50 ohm with 150 ps edges."""
-    lines = [
-        "* 125 MHz clock and reset",
-        "Vclk clk_s 0 pulse(0 1.8 4n 0.15n 0.15n 3.85n 8n)",
-        "Rclk clk_s clk 50",
-        "Cclk clk 0 20f",
-        f"Vrstn rstn 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 0.2e-9:.3e} 1.8)",
-        "aadc [rstn clk] [rstn_d clk_d] to_logic",
-        ".model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12",
-        "* the first node of a d_cosim vector is its most significant bit",
-        "aseq [rstn_d clk_d] [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq",
-        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-        "adac [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [ready code0 xfr run trk az rst seqpre] to_analog",
-        ".model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p",
-        "Rready ready 0 1meg",
-        "* comparator auto-zero during reset",
-        "Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2",
-        "",
-    ]
-    if pre_from_sequencer:
-        lines += ["Rpre seqpre pre 1", ""]
-    else:
-        lines += ["* VFB held at VPRE for the whole run", "Vpre_hold pre 0 pwl(0 0 0.4u 1.8)",
-                  "Rseqpre seqpre 0 1meg", ""]
-    return lines
-
-
-def circuit():
-    return [
-        "Xtop vdd 0 vh vl vcm vref vpre pre rst az trk run xfr ramp sense vfb gabramp",
-        "Xload ramp sense vddc 0 cazb vsig vbn column_load",
-        "",
-    ]
-
+# block runs
 
 def compile_sequencer(corner, name, powerup):
     # ngspice lowers the case of sim_args, so the compiled file sits in the run folder under a plain name
@@ -210,79 +174,54 @@ def compile_sequencer(corner, name, powerup):
     return vvp
 
 
-# block runs
+def stop_time(periods):
+    """Power-up, then whole periods, ending a few cycles after the code-1024 edge of the last ramp."""
+    cycles = N_POWERUP + (periods - 1) * PERIOD_CYCLES + (N_RESET + N_HOLD + N_PRE + N_CODES) + 4
+    return RELEASE + 16e-9 + cycles * CLOCK
 
-def vco_sweep(corner):
-    decks = {}
-    for vfb in SWEEP_VFB:
-        name = f"vco_{int(round(vfb * 100)):03d}"
-        decks[name] = "\n".join([
-            prelude(corner, f"vco sweep at VFB = {vfb} V").rstrip(),
-            f"Vdd vdd 0 pwl(0 0 0.3u {corner['vdd']})",
-            f"Vfb vfb 0 {vfb}",
-            "Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias",
-            "Xvco vdd 0 vfb ib_vco ph1 ph1b ph2 ph2b vco",
-            "* vi's switch gates as the load",
-            "Cph1 ph1 0 20f", "Cph2 ph2 0 20f", "Cph1b ph1b 0 20f", "Cph2b ph2b 0 20f",
-            "* other bias outputs into their diodes",
-            "XMd1 ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "XMd2 ib_err ib_err 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "XMd3 ib_vi ib_vi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            ".control",
-            "tran 0.1n 4u",
-            f"wrdata {name}.txt v(ph1)",
-            ".endc",
-            ".end",
-            "",
-        ])
-    run_parallel(corner, decks)
+
+def sweep_decks(corner):
+    names = [f"vco_{int(round(vfb * 100)):03d}" for vfb in SWEEP_VFB]
+    return {name: deck_from_file(corner, "benches/vco_sweep.sp", {"vfb": f"{vfb:g}"}, name)
+            for name, vfb in zip(names, SWEEP_VFB)}
+
+
+def forward_decks(corner):
+    """The forward path clocked by the bench a few percent either side of 10 MHz."""
+    runs = (("fwd_lo", 0.96 * F0_NOMINAL), ("fwd_hi", 1.04 * F0_NOMINAL))
+    return {name: deck_from_file(corner, "benches/forward.sp", {"f0": f"{f0:.6e}", "tstop": f"{stop_time(1):.6e}"},
+                                 name)
+            for name, f0 in runs}
+
+
+def sweep_curve(corner, names):
     frequencies = []
-    for vfb, name in zip(SWEEP_VFB, decks):
+    for name in names:
         time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"), ["ph1"])
         frequencies.append(rm.frequency(time_axis, waves["ph1"], corner["vdd"] / 2, 1.5e-6, 4e-6))
     return np.array(SWEEP_VFB), np.array(frequencies)
 
 
-def transfer_gain(corner):
-    """The error amplifier's signed transfer gain dVFB/(V_end - VL), from its own one-period bench deck."""
-    with open(os.path.join(ROOT, "benches", "err_xfr.sp")) as handle:
-        lines = handle.read().splitlines()
-    # the netlist already holds the blocks, so the deck's own includes of them are dropped
-    body = [line for line in lines[1:] if not line.strip().lower().startswith(".include $root/blocks/")]
-    text = "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
-    figures = figures_in(run_deck(corner, "err_xfr", text))
+def forward_points(corner, names, vdd):
+    """(f0, V_end) of each forward run; the f0 is the one measured on PH1 over the ramp."""
+    points = []
+    for name in names:
+        time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"),
+                                           ["sense", "ramp", "az", "code0", "ph1"])
+        end = end_of_ramp(time_axis, waves, vdd, 1)
+        points.append((end["f0"], end["vend"]))
+    return points
+
+
+def transfer_figures(output):
+    figures = figures_in(output)
     if "xfr_gain" not in figures:
         raise BenchError("the transfer run printed no xfr_gain")
-    return figures["xfr_gain"]
-
-
-def whole_run(corner, name, vpre, vvp, periods, pre_from_sequencer, powerup):
-    """Power-up, then whole periods, ending a few cycles after the code-1024 edge of the last ramp."""
-    cycles = powerup + (periods - 1) * PERIOD_CYCLES + (N_RESET + N_HOLD + N_PRE + N_CODES) + 4
-    stop = RELEASE + 16e-9 + cycles * CLOCK
-    text = "\n".join([
-        prelude(corner, f"gabramp whole circuit, VPRE = {vpre:.6f} V").rstrip(),
-        *references(vpre, corner["vdd"]),
-        *sequencer(vvp, pre_from_sequencer),
-        *circuit(),
-        ".control",
-        "save v(sense) v(ramp) v(vfb) v(xtop.az_t) v(code0) i(vdd) v(vl) v(vh) v(xtop.ph1)",
-        f"tran 0.5n {stop:.4e} 0 0.5n",
-        f"wrdata {name}.txt v(sense) v(ramp) v(vfb) v(xtop.az_t) v(code0) i(vdd) v(vl) v(vh) v(xtop.ph1)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    started = time.time()
-    run_deck(corner, name, text)
-    elapsed = time.time() - started
-    names = ["sense", "ramp", "vfb", "az", "code0", "idd", "vl", "vh", "ph1"]
-    time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"), names)
-    return time_axis, waves, elapsed
+    return figures
 
 
 def end_of_ramp(time_axis, waves, vdd, number):
-    """SENSE and VL at the number-th code-1024 clock edge, and the f0 of that ramp.
+    """SENSE at the number-th code-1024 clock edge, and the f0 of that ramp.
 
     The end is read at the clock edge itself: the buffered AZ line opens the switch a little later, and
     its kick through TRK would otherwise be read as part of V_end.
@@ -293,48 +232,36 @@ def end_of_ramp(time_axis, waves, vdd, number):
     if not edge <= opened <= edge + 2e-9:
         raise rm.WaveformError(f"AZ opens {(opened - edge) * 1e9:.2f} ns from the code-1024 edge, not just after it")
     sense = float(rm.sample(time_axis, waves["sense"], [edge])[0])
-    vl = float(rm.sample(time_axis, waves["vl"], [edge])[0])
+    vl = float(rm.sample(time_axis, waves["vl"], [edge])[0]) if "vl" in waves else VL
     f0 = rm.frequency(time_axis, waves["ph1"], vdd / 2, code0, edge)
     return {"instant": edge, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
 
 
-def forward_path(corner, vvp, sweep_vfb, sweep_f0):
-    """Two runs of the whole run's first period with VFB held at VPRE, a few percent either side of 10 MHz."""
-    targets = {"fwd_lo": 0.96 * F0_NOMINAL, "fwd_hi": 1.04 * F0_NOMINAL}
-    presets = {name: rm.invert_monotonic(sweep_vfb, sweep_f0, f0) for name, f0 in targets.items()}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(whole_run, corner, name, vpre, vvp, 1, False, N_POWERUP)
-                   for name, vpre in presets.items()}
-        runs = {name: future.result() for name, future in futures.items()}
-    points = []
-    for name, (time_axis, waves, _) in runs.items():
-        end = end_of_ramp(time_axis, waves, corner["vdd"], 1)
-        points.append((presets[name], end["f0"], end["vend"]))
-    return points
-
-
 def preset(sweep_vfb, sweep_f0, points):
-    """VPRE for V_end = VL: the forward line V_end(f0), then the sweep's f0(VFB) scaled to the in-situ f0."""
-    vpre_points = [p[0] for p in points]
-    f0_points = [p[1] for p in points]
-    vend_points = [p[2] for p in points]
-    per_hertz, intercept = rm.line_through(f0_points, vend_points)
+    """VPRE for V_end = VL: the forward line V_end(f0), then the sweep's f0(VFB) read backwards.
+
+    f0 is close to linear in VFB, so ln f0 bends and linear interpolation in it would read f0 low between
+    sweep points; a monotone cubic through the sweep follows it instead.
+    """
+    per_hertz, intercept = rm.line_through([p[0] for p in points], [p[1] for p in points])
     if per_hertz >= 0:
         raise rm.WaveformError(f"V_end rises with f0 ({per_hertz * 1e6:.4g} V/MHz): the forward path is broken")
     f0_lock = (VL - intercept) / per_hertz
-
-    # The sweep runs the VCO alone: scale it to the frequencies seen in the whole circuit. f0 is close to
-    # exponential in VFB, so it is interpolated in log f0, and K/f0 is the local slope of log f0.
-    log_f0 = np.log(sweep_f0)
-    sweep_at_points = np.exp(np.interp(vpre_points, sweep_vfb, log_f0))
-    scale_slope, scale_intercept = rm.line_through(vpre_points, np.array(f0_points) / sweep_at_points)
-    fine_vfb = np.linspace(sweep_vfb[0], sweep_vfb[-1], 801)
-    fine_f0 = np.exp(np.interp(fine_vfb, sweep_vfb, log_f0)) * (scale_slope * fine_vfb + scale_intercept)
-    vpre = rm.invert_monotonic(fine_vfb, fine_f0, f0_lock)
-    k_over_f0 = float(np.interp(vpre, sweep_vfb, np.gradient(log_f0, sweep_vfb)))
-    gain = k_over_f0 * f0_lock
+    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
+    vpre = curve.inverse(f0_lock)
+    gain = curve.slope(vpre)
     return {"vpre": vpre, "f0_lock": f0_lock, "per_hertz": per_hertz, "intercept": intercept,
-            "k": gain, "k_over_f0": k_over_f0}
+            "k": gain, "k_over_f0": gain / f0_lock}
+
+
+def whole_run(corner, vpre, periods, name="whole"):
+    started = time.time()
+    run_deck(corner, name, deck_from_file(corner, "benches/gabramp_tb.sp",
+                                          {"vpre": f"{vpre:.6f}", "tstop": f"{stop_time(periods):.6e}"}, name))
+    elapsed = time.time() - started
+    names = ["sense", "ramp", "vfb", "az", "code0", "idd", "vl", "vh", "ph1"]
+    time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"), names)
+    return time_axis, waves, elapsed
 
 
 def measured_ramp(time_axis, waves, vdd, number):
@@ -361,39 +288,51 @@ def main():
     parser.add_argument("--passives", default="typical", choices=["typical", "high", "low"])
     parser.add_argument("--step-mv", type=float, default=0.0,
                         help="move the preset so that the first ramp ends this far from VL")
+    parser.add_argument("--vpre", type=float,
+                        help="run the whole-circuit deck alone from this preset, without the block runs")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="stop after the block runs: the preset and the loop gain at this condition")
     args = parser.parse_args()
 
     corner = corner_from_environment() or corner_from_arguments(args)
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    compile_sequencer(corner, "seq", N_POWERUP)
 
-    # block runs at this corner
-    sweep_vfb, sweep_f0 = vco_sweep(corner)
-    k_sign = 1 if np.all(np.diff(sweep_f0) > 0) else (-1 if np.all(np.diff(sweep_f0) < 0) else 0)
-    print(f"vco_k_sign = {k_sign}")
-    print(f"vco_f0_min_mhz = {sweep_f0.min() / 1e6:.4f}")
-    print(f"vco_f0_max_mhz = {sweep_f0.max() / 1e6:.4f}")
-    if k_sign != 1:
-        raise BenchError("f0 does not rise with VFB over the sweep")
+    if args.vpre is not None:
+        vpre = args.vpre
+    else:
+        # block runs at this corner: the VCO sweep, the forward path at two f0 and the transfer, side by side
+        sweeps = sweep_decks(corner)
+        forwards = forward_decks(corner)
+        decks = {**forwards, **sweeps, "err_xfr": deck_from_file(corner, "benches/err_xfr.sp")}
+        outputs = run_parallel(corner, decks)
+        sweep_vfb, sweep_f0 = sweep_curve(corner, sweeps)
+        k_sign = 1 if np.all(np.diff(sweep_f0) > 0) else (-1 if np.all(np.diff(sweep_f0) < 0) else 0)
+        print(f"vco_k_sign = {k_sign}")
+        print(f"vco_f0_min_mhz = {sweep_f0.min() / 1e6:.4f}")
+        print(f"vco_f0_max_mhz = {sweep_f0.max() / 1e6:.4f}")
+        if k_sign != 1:
+            raise BenchError("f0 does not rise with VFB over the sweep")
 
-    vvp = compile_sequencer(corner, "seq", N_POWERUP)
-    points = forward_path(corner, vvp, sweep_vfb, sweep_f0)
-    lock = preset(sweep_vfb, sweep_f0, points)
-    vpre = lock["vpre"]
-    if args.step_mv:
-        vpre = vpre + args.step_mv * 1e-3 / (-lock["per_hertz"] * lock["k"])
-    gain = transfer_gain(corner)
-    loop_gain = gain * (-lock["per_hertz"]) * lock["k"]
-    print(f"vend_per_mhz_mv = {lock['per_hertz'] * 1e9:.4f}")
-    print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
-    print(f"k_over_f0_per_v = {lock['k_over_f0']:.4f}")
+        lock = preset(sweep_vfb, sweep_f0, forward_points(corner, forwards, corner["vdd"]))
+        vpre = lock["vpre"]
+        if args.step_mv:
+            vpre = vpre + args.step_mv * 1e-3 / (-lock["per_hertz"] * lock["k"])
+        gain = transfer_figures(outputs["err_xfr"])["xfr_gain"]
+        loop_gain = gain * (-lock["per_hertz"]) * lock["k"]
+        print(f"vend_per_mhz_mv = {lock['per_hertz'] * 1e9:.4f}")
+        print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
+        print(f"k_over_f0_per_v = {lock['k_over_f0']:.4f}")
+        print(f"xfr_gain = {gain:.4f}")
+        print(f"loop_gain = {loop_gain:.4f}")
     print(f"vpre_v = {vpre:.5f}")
-    print(f"xfr_gain = {gain:.4f}")
-    print(f"loop_gain = {loop_gain:.4f}")
+    if args.blocks_only:
+        return
 
     # whole circuit from power-up
-    time_axis, waves, elapsed = whole_run(corner, "whole", vpre, vvp, 2, True, N_POWERUP)
+    time_axis, waves, elapsed = whole_run(corner, vpre, 2)
     first = end_of_ramp(time_axis, waves, corner["vdd"], 1)
     end, levels, inl, dnl = measured_ramp(time_axis, waves, corner["vdd"], 2)
     write_codes(corner, levels, inl, dnl)

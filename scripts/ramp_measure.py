@@ -163,3 +163,79 @@ def is_number(text):
         return math.isfinite(float(text))
     except ValueError:
         return False
+
+
+class MonotoneCurve:
+    """Monotone cubic through the points of a strictly monotonic y(x), with its slope and its inverse.
+
+    The end slopes and the inner slopes follow Fritsch and Carlson, so the curve never overshoots between
+    points, and a straight line is reproduced exactly.
+    """
+
+    def __init__(self, x, y):
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+            raise WaveformError("a monotone curve needs three points or more, x and y of one length")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise WaveformError("the curve's points are not all finite")
+        order = np.argsort(x)
+        x, y = x[order], y[order]
+        if np.any(np.diff(x) <= 0):
+            raise WaveformError("the curve's x values are not distinct")
+        secants = np.diff(y) / np.diff(x)
+        if not (np.all(secants > 0) or np.all(secants < 0)):
+            raise WaveformError("the curve is not strictly monotonic")
+        self.x, self.y = x, y
+        self.rising = bool(secants[0] > 0)
+        self.slopes = self._slopes(np.diff(x), secants)
+
+    @staticmethod
+    def _slopes(h, secants):
+        slopes = np.empty(secants.size + 1)
+        for k in range(1, secants.size):
+            w1 = 2 * h[k] + h[k - 1]
+            w2 = h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / secants[k - 1] + w2 / secants[k])
+
+        def end(h0, h1, s0, s1):
+            slope = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+            if np.sign(slope) != np.sign(s0):
+                return 0.0
+            if np.sign(s0) != np.sign(s1) and abs(slope) > 3 * abs(s0):
+                return 3 * s0
+            return slope
+
+        slopes[0] = end(h[0], h[1], secants[0], secants[1])
+        slopes[-1] = end(h[-1], h[-2], secants[-1], secants[-2])
+        return slopes
+
+    def _segment(self, point):
+        if not self.x[0] <= point <= self.x[-1]:
+            raise WaveformError(f"{point:.6g} lies outside the curve's {self.x[0]:.6g}..{self.x[-1]:.6g}")
+        k = min(int(np.searchsorted(self.x, point, side="right")) - 1, self.x.size - 2)
+        h = self.x[k + 1] - self.x[k]
+        return k, h, (point - self.x[k]) / h
+
+    def value(self, point):
+        k, h, t = self._segment(float(point))
+        return float((2 * t**3 - 3 * t**2 + 1) * self.y[k] + (t**3 - 2 * t**2 + t) * h * self.slopes[k]
+                     + (-2 * t**3 + 3 * t**2) * self.y[k + 1] + (t**3 - t**2) * h * self.slopes[k + 1])
+
+    def slope(self, point):
+        k, h, t = self._segment(float(point))
+        return float(((6 * t**2 - 6 * t) * self.y[k] + (-6 * t**2 + 6 * t) * self.y[k + 1]) / h
+                     + (3 * t**2 - 4 * t + 1) * self.slopes[k] + (3 * t**2 - 2 * t) * self.slopes[k + 1])
+
+    def inverse(self, target):
+        low, high = self.y[0], self.y[-1]
+        if not min(low, high) <= target <= max(low, high):
+            raise WaveformError(f"target {target:.6g} lies outside {min(low, high):.6g}..{max(low, high):.6g}")
+        left, right = self.x[0], self.x[-1]
+        for _ in range(200):
+            middle = 0.5 * (left + right)
+            if (self.value(middle) < target) == self.rising:
+                left = middle
+            else:
+                right = middle
+        return 0.5 * (left + right)

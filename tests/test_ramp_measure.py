@@ -197,20 +197,17 @@ def test_preset_finds_lock_on_a_known_forward_line():
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
     # V_end falls 80 mV per MHz and equals VL at exactly 10.2 MHz
     per_hertz = -80e-3 / 1e6
-    points = []
-    for f0 in (9.6e6, 10.4e6):
-        vpre = rm.invert_monotonic(sweep_vfb, sweep_f0, f0)
-        points.append((vpre, f0, 0.5 + per_hertz * (f0 - 10.2e6)))
+    points = [(f0, 0.5 + per_hertz * (f0 - 10.2e6)) for f0 in (9.6e6, 10.4e6)]
     lock = ramp.preset(sweep_vfb, sweep_f0, points)
     assert lock["f0_lock"] == pytest.approx(10.2e6, rel=1e-6)
-    assert lock["vpre"] == pytest.approx(0.85 + np.log(1.02) / 2.0, abs=3e-3)
+    assert lock["vpre"] == pytest.approx(0.85 + np.log(1.02) / 2.0, abs=1e-3)
     assert lock["k_over_f0"] == pytest.approx(2.0, rel=0.05)
 
 
 def test_preset_refuses_a_forward_path_of_the_wrong_sign():
     sweep_vfb = np.linspace(0.45, 1.25, 9)
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
-    points = [(0.83, 9.6e6, 0.49), (0.87, 10.4e6, 0.51)]
+    points = [(9.6e6, 0.49), (10.4e6, 0.51)]
     with pytest.raises(rm.WaveformError):
         ramp.preset(sweep_vfb, sweep_f0, points)
 
@@ -220,3 +217,82 @@ def test_end_of_ramp_refuses_a_late_sampling_edge():
     waves["az"] = np.roll(waves["az"], 2000)
     with pytest.raises(rm.WaveformError):
         ramp.end_of_ramp(time, waves, 1.8, 1)
+
+
+# monotone curve of f0 against VFB
+
+def test_monotone_curve_reproduces_a_line():
+    vfb = np.arange(0.45, 1.26, 0.1)
+    f0 = 10e6 * (1 + 2.0 * (vfb - 0.85))
+    curve = rm.MonotoneCurve(vfb, f0)
+    assert curve.value(0.8123) == pytest.approx(10e6 * (1 + 2.0 * (0.8123 - 0.85)), rel=1e-12)
+    assert curve.slope(0.8123) == pytest.approx(20e6, rel=1e-9)
+    assert curve.inverse(10e6) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_monotone_curve_follows_a_bent_curve_closer_than_log_interpolation():
+    # a VCO whose f0 is close to linear in VFB bends ln f0, which is what interpolation in ln f0 got wrong
+    def true_f0(v):
+        return 10e6 * (1 + 2.0 * (v - 0.85) + 0.6 * (v - 0.85) ** 2)
+    vfb = np.arange(0.45, 1.26, 0.1)
+    curve = rm.MonotoneCurve(vfb, true_f0(vfb))
+    points = np.linspace(0.46, 1.24, 157)
+    cubic = max(abs(curve.value(v) / true_f0(v) - 1) for v in points)
+    logarithmic = max(abs(np.exp(np.interp(v, vfb, np.log(true_f0(vfb)))) / true_f0(v) - 1) for v in points)
+    assert cubic < 5e-4
+    assert logarithmic > 5 * cubic
+
+
+def test_monotone_curve_falling_and_in_either_order():
+    vfb = np.array([1.2, 0.4, 0.8, 1.0, 0.6])
+    f0 = 20e6 - 8e6 * vfb
+    curve = rm.MonotoneCurve(vfb, f0)
+    assert not curve.rising
+    assert curve.slope(0.7) == pytest.approx(-8e6, rel=1e-9)
+    assert curve.inverse(20e6 - 8e6 * 0.9) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_monotone_curve_refuses_bad_points():
+    with pytest.raises(rm.WaveformError):
+        rm.MonotoneCurve([0.4, 0.5, 0.6, 0.7], [1.0, 2.0, 1.5, 3.0])
+    with pytest.raises(rm.WaveformError):
+        rm.MonotoneCurve([0.4, 0.5], [1.0, 2.0])
+    with pytest.raises(rm.WaveformError):
+        rm.MonotoneCurve([0.4, 0.5, 0.6], [1.0, float("nan"), 3.0])
+    curve = rm.MonotoneCurve([0.4, 0.5, 0.6], [1.0, 2.0, 3.0])
+    with pytest.raises(rm.WaveformError):
+        curve.value(0.7)
+    with pytest.raises(rm.WaveformError):
+        curve.inverse(3.5)
+
+
+# decks from the project's bench files
+
+def deck_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vi A B\n.ends vi\n.SUBCKT bias A\n.ends bias\n")
+    return {"header": str(tmp_path / "header.spice"), "netlist": str(netlist)}
+
+
+def test_deck_from_file_sets_parameters_and_drops_the_netlist_blocks(tmp_path):
+    text = ramp.deck_from_file(deck_corner(tmp_path), "benches/forward.sp",
+                               {"f0": "9.600000e+06", "tstop": "1.4e-05"}, "fwd_lo")
+    lines = text.splitlines()
+    assert lines[0].startswith("gabramp forward path")
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert not any("blocks/vi.spice" in line or "blocks/bias.spice" in line for line in lines)
+    assert any(line.endswith("blocks/integrator.spice") and ramp.ROOT in line for line in lines)
+    assert any(line.startswith(".param f0=9.600000e+06 ") for line in lines)
+    assert any(line.startswith(".param") and "tstop=1.4e-05" in line for line in lines)
+    assert "wrdata fwd_lo.txt" in text and "forward.txt" not in text
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+
+
+def test_deck_from_file_refuses_an_unknown_parameter(tmp_path):
+    with pytest.raises(ramp.BenchError):
+        ramp.deck_from_file(deck_corner(tmp_path), "benches/forward.sp", {"f_zero": "1e7"})
+
+
+def test_deck_from_file_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(OSError):
+        ramp.deck_from_file(deck_corner(tmp_path), "benches/no_such_deck.sp")

@@ -1,0 +1,93 @@
+gabramp forward path: vi, integrator, column load and C2 through the first period, clocked at f0 by the bench
+* The VCO and the error amplifier are left out, so V_end against f0 comes from the parts that set it.
+* scripts/ramp.py runs this deck at two f0 for the forward line V_end = a + b f0.
+
+.include $ROOT/blocks/bias.spice
+.include $ROOT/blocks/vi.spice
+.include $ROOT/blocks/integrator_core.spice
+.include $ROOT/blocks/integrator.spice
+.include $ROOT/benches/lib/column_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* clock rate of the switched capacitor, reset release, stop time (power-up and one period, past code 1024)
+.param f0=10meg release=0.6u tstop=14.184u
+.param tph={1/f0} gap=1.5n edge=0.2n
+.csparam tstop={tstop}
+
+* supplies from zero
+Vdd vdd 0 pwl(0 0 0.4u {vdd})
+Vddc vddc 0 pwl(0 0 0.4u {vdd})
+
+* references through 200 Ohm, decoupled at the pin
+Vvh_s vh_s 0 1.3
+Rvh_s vh_s vh 200
+Cvh_s vh 0 100p
+Vvcm_s vcm_s 0 0.5
+Rvcm_s vcm_s vcm 200
+Cvcm_s vcm 0 100p
+Vvref_s vref_s 0 1.3
+Rvref_s vref_s vref 200
+Cvref_s vref 0 100p
+
+* Two non-overlapping phases and their complements, as the VCO's drivers give them, from the
+* end of the supply ramp. PH1 charges C01 to VREF, PH2 dumps it into X.
+Vph1 ph1_s 0 pulse(0 {vdd} 0.4u {edge} {edge} {tph/2 - gap - edge} {tph})
+Vph1b ph1b_s 0 pulse({vdd} 0 0.4u {edge} {edge} {tph/2 - gap - edge} {tph})
+Vph2 ph2_s 0 pulse(0 {vdd} {0.4u + tph/2} {edge} {edge} {tph/2 - gap - edge} {tph})
+Vph2b ph2b_s 0 pulse({vdd} 0 {0.4u + tph/2} {edge} {edge} {tph/2 - gap - edge} {tph})
+Rph1 ph1_s ph1 100
+Rph1b ph1b_s ph1b 100
+Rph2 ph2_s ph2 100
+Rph2b ph2b_s ph2b 100
+
+* column comparator bias and signal side
+Ibn vddc vbn 2u
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vsig vsig 0 0.9
+
+* 125 MHz clock through 50 Ohm with 150 ps edges, and reset
+Vclk clk_s 0 pulse(0 1.8 4n 0.15n 0.15n 3.85n 8n)
+Rclk clk_s clk 50
+Cclk clk 0 20f
+Vrstn rstn 0 pwl(0 0 {release} 0 {release + 0.2n} 1.8)
+
+* sequencer in Icarus; the first node of a d_cosim vector is its most significant bit
+aadc [rstn clk] [rstn_d clk_d] to_logic
+.model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
+aseq [rstn_d clk_d] [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
+.model seq d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay=1e-12
+adac [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [ready code0 xfr run trk az rst pre] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
+Rready ready 0 1meg
+Rxfr xfr 0 1meg
+Rtrk trk 0 1meg
+Rpre pre 0 1meg
+
+* the integrator's control lines through kit cells, as in the top level
+Xbuf_rst rst 0 0 vdd vdd rst_t sky130_fd_sc_hd__buf_2
+Xinv_rst rst 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
+Xbuf_run run 0 0 vdd vdd run_t sky130_fd_sc_hd__buf_2
+Xinv_run run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
+Xbuf_az az 0 0 vdd vdd az_t sky130_fd_sc_hd__buf_2
+Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
+
+* the blocks of the forward path, with the top level's wire loads on the mirror gates
+Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
+XMd_err ib_err ib_err 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi
+Xint vdd 0 vh vb0f vb1f rst_t rst_b run_t run_b ib_int ramp integrator
+Cw_vb0f vb0f 0 20f
+Cw_vb1f vb1f 0 20f
+
+* column load, and C2 tracking the far end against the island, which sits near VR
+Xload ramp sense vddc 0 cazb vsig vbn column_load
+XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Vc2 c2ref 0 1.3
+
+.control
+save v(sense) v(ramp) v(az_t) v(code0) v(ph1)
+tran 0.5n $&tstop 0 0.5n
+wrdata forward.txt v(sense) v(ramp) v(az_t) v(code0) v(ph1)
+.endc
+.end

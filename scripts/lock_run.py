@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Lock of the whole circuit on transistors from a VCO start f0 off by a given percent (make lock)."""
+
+import argparse
+import concurrent.futures
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ramp  # noqa: E402
+import ramp_measure as rm  # noqa: E402
+
+BOUND_MV = 2.0
+
+
+def lock_period(errors_mv, bound_mv=BOUND_MV):
+    """The first period (counted from 1) after which |error| stays within the bound; None if it never does."""
+    if len(errors_mv) == 0:
+        raise rm.WaveformError("no periods to judge")
+    locked = None
+    for period, error in enumerate(errors_mv, start=1):
+        if abs(error) <= bound_mv:
+            if locked is None:
+                locked = period
+        else:
+            locked = None
+    return locked
+
+
+def trajectory(time_axis, waves, vdd, periods):
+    """End error, VFB and f0 of each ramp, read at its code-1024 edge."""
+    rows = []
+    for number in range(1, periods + 1):
+        end = ramp.end_of_ramp(time_axis, waves, vdd, number)
+        vfb = float(rm.sample(time_axis, waves["vfb"], [end["instant"]])[0])
+        rows.append({"period": number, "error_mv": (end["vend"] - end["vl"]) * 1e3, "vfb_v": vfb,
+                     "f0_mhz": end["f0"] / 1e6})
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--passives", default="typical", choices=["typical", "high", "low"])
+    parser.add_argument("--periods", type=int, default=12)
+    parser.add_argument("--start-pct", type=float, nargs="+", default=[-25.0, 25.0])
+    args = parser.parse_args()
+
+    corner = ramp.corner_from_arguments(args)
+    corner["dir"] = corner["dir"].replace(os.path.join("build", "ramp"), os.path.join("build", "lock"))
+    os.makedirs(corner["dir"], exist_ok=True)
+    with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
+        handle.write(ramp.SPICEINIT)
+    ramp.compile_sequencer(corner, "seq", ramp.N_POWERUP)
+
+    # lock point of this corner from the VCO sweep and the forward path
+    sweeps = ramp.sweep_decks(corner)
+    forwards = ramp.forward_decks(corner)
+    ramp.run_parallel(corner, {**forwards, **sweeps})
+    sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
+    lock = ramp.preset(sweep_vfb, sweep_f0, ramp.forward_points(corner, forwards, corner["vdd"]))
+    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
+    print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
+    print(f"vfb_lock_v = {lock['vpre']:.5f}")
+
+    # whole circuit from each start, side by side
+    starts = {f"lock_{'p' if pct > 0 else 'm'}{abs(pct):g}": pct for pct in args.start_pct}
+    presets = {name: curve.inverse((1 + pct / 100) * lock["f0_lock"]) for name, pct in starts.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
+        futures = {name: pool.submit(ramp.whole_run, corner, presets[name], args.periods, name) for name in starts}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    table = os.path.join(corner["dir"], "lock.csv")
+    with open(table, "w") as handle:
+        handle.write("start_pct,period,error_mv,vfb_v,f0_mhz\n")
+        for name, (time_axis, waves, elapsed) in runs.items():
+            rows = trajectory(time_axis, waves, corner["vdd"], args.periods)
+            for row in rows:
+                handle.write(f"{starts[name]:g},{row['period']},{row['error_mv']:.4f},{row['vfb_v']:.5f},"
+                             f"{row['f0_mhz']:.5f}\n")
+            locked = lock_period([row["error_mv"] for row in rows])
+            label = f"{'p' if starts[name] > 0 else 'm'}{abs(starts[name]):g}"
+            print(f"vpre_{label}_v = {presets[name]:.5f}")
+            print(f"lock_periods_{label} = {locked if locked is not None else 'never'}")
+            print(f"run_seconds_{label} = {elapsed:.0f}")
+    print(f"trajectories in {table}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ramp.BenchError, rm.WaveformError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -66,14 +66,20 @@ in `blocks/gabramp.spice`), never an analog node.
 | what | command |
 |---|---|
 | set up and run the main job, the whole circuit at any condition | `make ramp CORNER=ss VDD=1.71 TEMP=-20 PASSIVES=high` |
+| the block runs alone (preset, K/f0, loop gain) at any condition | `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high` |
+| the whole-circuit testbench alone from a preset | `make whole VPRE=0.79` |
+| the whole circuit from f0 25 % off, both signs, twelve periods | `make lock` |
 | run the tests | `make test` |
 | one bench at one sign-off corner | `make bench BENCH=int_ac SIGNOFF_CORNER=ss_cold` |
 | ramp noise at tt and ss_hot | `make noise` |
 | the whole sign-off, as CI runs it | `make signoff` |
 | plots of the last tt ramp run | `make plots` |
 
-`make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb` and `dnl_lsb`. Targets
-that are not built yet (`lock`, `extract`, `model-check`, `logic`, `datasheet`) say so and fail.
+`make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb` and `dnl_lsb`. The
+whole-circuit testbench is the plain deck `benches/gabramp_tb.sp` (references, clock, the sequencer's bridges,
+the top level and the column load), and `make whole` runs it alone with the corner's header and the compiled
+sequencer in `build/ramp/`. `make lock` writes each period's end error, VFB and f0 to `build/lock/*/lock.csv`.
+Targets that are not built yet (`extract`, `model-check`, `logic`, `datasheet`) say so and fail.
 
 The project needs these tools on PATH: ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus
 Verilog, Verilator (lint), Python 3 with NumPy and pytest (matplotlib for `make plots`), the SKY130 PDK under
@@ -83,12 +89,13 @@ last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## How the ramp bench works
 
-`ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs the blocks that the preset needs:
-a VCO sweep of f0 against VFB (which also prints the sign of K), the error amplifier's one-period transfer deck
-(`err_xfr`, for the signed transfer gain), and two runs of the whole circuit's first period
-with VFB held at VPRE, a few percent either side of 10 MHz, which give V_end per hertz and its intercept. From
-these it presets VPRE for V_end = VL and prints the loop gain L, the product of the transfer gain, K and
-V_end per hertz. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
+`ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs, side by side, the blocks that the
+preset needs: a VCO sweep of f0 against VFB (`benches/vco_sweep.sp` at nine VFB, which also gives the sign of K),
+the error amplifier's one-period transfer deck (`err_xfr`, for the signed transfer gain), and the forward path
+(`benches/forward.sp`: bias, vi, integrator, the column load and C2, with the sequencer's RST and RUN, clocked by
+the bench at 9.6 and 10.4 MHz), which gives V_end per hertz and its intercept. From these it presets VPRE for
+V_end = VL, reading the sweep through a monotone cubic, and prints the loop gain L, the product of the transfer
+gain, K and V_end per hertz. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
 through ngspice's `d_cosim`, every reference and the clock through a real source impedance with real edges,
 power-up, one calibrate period and one measured ramp into the column ladder and its eight comparator input
 pairs. The end error is SENSE at the instant AZ opens at the second code-1024 edge, less VL. INL and DNL come from
