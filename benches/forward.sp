@@ -1,11 +1,13 @@
 gabramp forward path: vi, integrator, column load and C2 through the first period, clocked at f0 by the bench
-* The VCO and the error amplifier are left out, so V_end against f0 comes from the parts that set it.
+* The VCO is left out and VFB is held, so V_end against f0 comes from the parts that set it. The error
+* amplifier stays as the far end's load, its C2 tracking SENSE through TRK onto the auto-zeroed island.
 * scripts/ramp.py runs this deck at two f0 for the forward line V_end = a + b f0.
 
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/vi.spice
 .include $ROOT/blocks/integrator_core.spice
 .include $ROOT/blocks/integrator.spice
+.include $ROOT/blocks/erramp.spice
 .include $ROOT/benches/lib/column_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -19,6 +21,12 @@ Vdd vdd 0 pwl(0 0 0.4u {vdd})
 Vddc vddc 0 pwl(0 0 0.4u {vdd})
 
 * references through 200 Ohm, decoupled at the pin
+Vvl_s vl_s 0 0.5
+Rvl_s vl_s vl 200
+Cvl_s vl 0 100p
+Vvpre_s vpre_s 0 0.85
+Rvpre_s vpre_s vpre 200
+Cvpre_s vpre 0 100p
 Vvh_s vh_s 0 1.3
 Rvh_s vh_s vh 200
 Cvh_s vh 0 100p
@@ -59,31 +67,35 @@ aseq [rstn_d clk_d] [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
 adac [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [ready code0 xfr run trk az rst pre] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 Rready ready 0 1meg
-Rxfr xfr 0 1meg
-Rtrk trk 0 1meg
-Rpre pre 0 1meg
 
-* the integrator's control lines through kit cells, as in the top level
+* control lines through kit cells, as in the top level
+Xbuf_pre pre 0 0 vdd vdd pre_t sky130_fd_sc_hd__buf_2
+Xinv_pre pre 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_2
 Xbuf_rst rst 0 0 vdd vdd rst_t sky130_fd_sc_hd__buf_2
 Xinv_rst rst 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
+Xbuf_az az 0 0 vdd vdd az_t sky130_fd_sc_hd__buf_2
+Xinv_az az 0 0 vdd vdd az_b sky130_fd_sc_hd__inv_2
+Xbuf_trk trk 0 0 vdd vdd trk_t sky130_fd_sc_hd__buf_2
+Xinv_trk trk 0 0 vdd vdd trk_b sky130_fd_sc_hd__inv_2
 Xbuf_run run 0 0 vdd vdd run_t sky130_fd_sc_hd__buf_2
 Xinv_run run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
-Xbuf_az az 0 0 vdd vdd az_t sky130_fd_sc_hd__buf_2
+Xbuf_xfr xfr 0 0 vdd vdd xfr_t sky130_fd_sc_hd__buf_2
+Xinv_xfr xfr 0 0 vdd vdd xfr_b sky130_fd_sc_hd__inv_2
 Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
 
-* the blocks of the forward path, with the top level's wire loads on the mirror gates
+* the blocks of the forward path as the top level joins them, with its wire loads on the mirror gates;
+* the run ends before XFR, so VFB stays at the preset
 Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
-XMd_err ib_err ib_err 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi
 Xint vdd 0 vh vb0f vb1f rst_t rst_b run_t run_b ib_int ramp integrator
+Xerr vdd 0 sense vl vh az_t az_b trk_t trk_b xfr_t xfr_b pre_t pre_b vpre ib_err vfb erramp
 Cw_vb0f vb0f 0 20f
 Cw_vb1f vb1f 0 20f
+Cw_vfb vfb 0 10f
 
-* column load, and C2 tracking the far end against the island, which sits near VR
+* column load
 Xload ramp sense vddc 0 cazb vsig vbn column_load
-XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Vc2 c2ref 0 1.3
 
 .control
 save v(sense) v(ramp) v(az_t) v(code0) v(ph1)

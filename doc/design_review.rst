@@ -129,6 +129,97 @@ Second review (Q1 to Q4)
      - project row ``slope`` on ``ramp`` at every corner; integrator mismatch is pending with the mismatch
        bench.
 
+Review of the first whole circuit (S1 to S7)
+--------------------------------------------
+
+The blocks and benches of the first whole circuit were read as a designer would read them, and S1, S2, S3 and S7
+were reproduced by runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``make ramp CORNER=ff VDD=1.89 TEMP=-20`` stopped at the sequencer's compile, because Make exports TEMP
+       and Icarus takes it as its temporary folder.
+     - serious
+     - The Makefile no longer exports TEMP and TMP, and ``scripts/ramp.py`` drops both from the environment it
+       gives Icarus.
+     - ``tests/test_make_temp.py`` compiles through Make with TEMP=-20 and through the ramp bench's own compile
+       step with TEMP=-20 set, and checks that Icarus still fails with such a TEMP.
+   * - S2
+     - The OTA's noise sampled at the AZ and XFR openings reaches V_end through C_tot/C2, about 1.4 mV rms a
+       period at tt, and a loop with L near 1 passes it to the next ramp as row noise.
+     - serious
+     - Not built yet: a ``.noise`` estimate of the sampled noise and a quieter error amplifier.
+     - Pending (``signoff/pending``).
+   * - S3
+     - The integrator's offset sets the ramp's start: sigma 1.04 mV at tt in a 30-sample run, 0.4 % of slope at
+       3 sigma against +/-0.1 %.
+     - serious
+     - Not built yet: the op-amp's offset stored in reset.
+     - Pending (``slope_mismatch`` in ``signoff/pending``).
+   * - S4
+     - A loop with L = 0.3 still passes end_error after one period from a close preset, and ``loop_cut`` runs
+       at tt alone.
+     - serious
+     - A project row holds the loop gain within 0.8 to 1.2 at every corner.
+     - project row ``loop_gain`` on ``ramp`` at every corner.
+   * - S5
+     - Saturation margins, the residual, the droop and the ripple on VR printed but gated nothing; ``vi_ac`` read
+       47.9 mV of margin at ss_hot.
+     - serious
+     - Project rows at every corner. The vi reference's VB1 drop is 190 kOhm times I_REF (was 165 kOhm), which
+       gives its source device 73 mV of margin at ss_hot. The margins also take in the integrator's regulator
+       and dump buffer and the error amplifier's output stage and folded sources.
+     - project rows ``sat_integrator``, ``sat_error_amp``, ``sat_vi`` (each at least 50 mV), ``mirror_vsd``
+       (at least 100 mV), ``residual`` (+/-0.7 mV), ``droop`` (+/-200 uV) and ``vr_ripple`` (at most 100 uV).
+   * - S6
+     - K/f0 read 1.49 /V at the ff 1.89 V 85 C crossing with high passives, so L would be about 0.75.
+     - minor
+     - That figure was read at 10 MHz from a slope of ln f0 between sweep points 0.1 V apart. Read at the
+       crossing's own lock f0 (8.92 MHz) from a monotone cubic through the sweep, K/f0 is 1.63 /V and L is 0.81.
+     - ``make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high``, run outside CI; the crossings table of the
+       README.
+   * - S7
+     - A clean-clone CI beside two more whole-circuit runs took 41 minutes, and ``ramp`` passed its 40-minute
+       time-out at every corner.
+     - serious
+     - The forward path is a block run (``benches/forward.sp``, clocked by the bench at two f0), which runs
+       beside the VCO sweep and ``err_xfr``. The block runs took 2.3 minutes at tt against 5.3 before.
+     - The CI time in the README, from a clean-clone run.
+
+Review of the plan's second part (P3, P4)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - ``lock`` with whole first periods, ``mismatch`` with a sweep a sample and the model's fault came to about
+       385 core-minutes against the 240 of a 30-minute CI on 8 cores.
+     - serious
+     - ``mismatch`` runs ``err_xfr``, a mirror operating point and a short integrator run a sample; the forward
+       path is a block run; ``lock`` on the model will run no whole-circuit period.
+     - The CI time in the README.
+   * - P4
+     - The drawn core as planned broke its benches and LVS: ``@m`` parameters that extraction renumbers, C1's
+       first terminal on the bottom plates, Rz at a width that no generator draws.
+     - serious
+     - Not built yet: the core's benches read node voltages only, SUM on the top plates, Rz at 1.41 um.
+     - Pending (``layout`` in ``signoff/pending``).
+
 Minor findings
 --------------
 
