@@ -13,7 +13,7 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step loop-gain whole noise bench signoff plots lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots lock extract model-check logic datasheet clean
 
 all: build test
 
@@ -37,6 +37,10 @@ ramp-step:
 # the block runs alone: preset, VCO gain and loop gain at any condition
 loop-gain:
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --blocks-only
+
+# one bench deck at the crossings of the ranges, outside CI: make crossings BENCH=vi_ac
+crossings:
+	$(PYTHON) scripts/crossings.py $(BENCH)
 
 # the whole-circuit deck alone from a preset: make whole VPRE=0.79
 VPRE ?= 0.85

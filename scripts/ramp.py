@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -17,7 +18,8 @@ import ramp_measure as rm  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BLOCKS = ["bias", "vi", "integrator_core", "erramp", "vco"]
+with open(os.path.join(ROOT, "signoff", "gabramp.toml"), "rb") as _config:
+    BLOCKS = tomllib.load(_config)["library"]["cells"]
 
 VH, VL, VCM, VREF = 1.3, 0.5, 0.5, 1.3
 CLOCK = 8e-9
@@ -57,7 +59,7 @@ def corner_from_environment():
 def corner_from_arguments(args):
     """Builds a header and netlist for a condition outside the sign-off corners (make ramp)."""
     name = f"{args.process}_{args.vdd:g}v_{args.temp:g}c_{args.passives}"
-    folder = os.path.join(ROOT, "build", "ramp", name)
+    folder = os.path.join(ROOT, "build", getattr(args, "folder", "ramp"), name)
     os.makedirs(folder, exist_ok=True)
     passives = {"typical": ("nom", "nom", "res_typical__cap_typical"),
                 "high": ("high", "high", "res_high__cap_high"),

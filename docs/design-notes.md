@@ -44,6 +44,10 @@ bow of I_REF against f0. An lvt sink, a 4/4 input pair and a degenerated mirror 
 f0 left 0.13 LSB of INL on a ramp 1.3 µs later. With a 4 µA tail, Rz = 200 kΩ and Cc = 5 pF the crossover is
 0.5 MHz at 72° and the same step leaves 0.03 LSB. Ripple rose to 0.35 % at 10 MHz, inside 5 %.
 
+**Reference margin at ss_hot.** With the VB1 drop at 165 kΩ times I_REF the reference device XM0R had 47.9 mV of
+saturation margin at ss_hot in `vi_ac`. At 190 kΩ it has 72.6 mV, and 67 to 92 mV at the other corners. The
+integrator's source device follows the same drop, and its cascode had 161 mV of margin at ss_cold to give.
+
 **Regulation at 20 MHz.** At ss_cold 2.4 µA through 200 kΩ of sink degeneration left 0.07 V across the sink, so X
 sat at 0.552 V. The degeneration is 100 kΩ.
 
@@ -127,13 +131,29 @@ before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
 
 ## crossings
 
-**VCO gain at ff hot with high passives.** At ff 1.89 V 85 °C with high passives (a crossing, run outside CI) the
-VFB for 10 MHz moves up to 0.97 V, where f0 grows nearly linearly with VFB, and K/f0 falls to 1.49 /V. The loop
-gain would then be about 0.75, under its 0.8 to 1.2 window, so lock would take more periods. The high poly
-resistance of the V-I device's source resistor is the likely cause, since ff_hot (the same process, supply and temperature with low passives)
-gives 2.07 /V at lock in the ramp bench. It is not mended yet and stands in `signoff/pending`.
+**VCO gain at ff hot with high passives.** At ff 1.89 V 85 °C with high passives (a crossing, run outside CI)
+K/f0 first read 1.49 /V, which would put the loop gain near 0.75. That figure was read at 10 MHz, from the slope
+of ln f0 between sweep points 0.1 V apart. The crossing locks at 8.92 MHz, and a monotone cubic through the same
+sweep gives 1.63 /V there and L = 0.81 (`make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high`, schematic).
+The other crossings give L = 1.15 to 1.17 with low passives, so the VCO's poly resistor moves L by about 40 %
+between the passive corners, and the window of 0.8 to 1.2 holds with little to spare at both ends.
 
 ## benches
+
+**TEMP and Icarus.** `make ramp CORNER=ff VDD=1.89 TEMP=-20` stopped at the sequencer's compile. Make exports a
+variable set on its command line, and iverilog takes TEMP as its temporary folder. The Makefile now unexports TEMP
+and TMP, and the ramp bench removes both from the environment that it gives iverilog.
+
+**VCO curve between sweep points.** Linear interpolation in ln f0 read f0 0.44 % low at 9.6 MHz (tt), about 4 mV
+of V_end, because f0 is close to linear in VFB. The bench used to scale the sweep to the f0 that two whole-circuit
+periods measured, which hid the error. A monotone cubic through the sweep reads the in-circuit f0 within 0.01 %.
+
+**Forward path as a block run.** Two whole first periods took 5.3 minutes of the ramp bench at tt. The forward
+path now runs as a block (`benches/forward.sp`: bias, vi, integrator, error amplifier as the far-end load, column
+load), clocked by bench phases at 9.6 and 10.4 MHz beside the VCO sweep and `err_xfr`, and the block runs take
+2.3 minutes. Its V_end reads 1.7 mV above the whole circuit's at the same f0 at tt, with or without the error
+amplifier on SENSE, so the difference comes with the clock phases (the bench's edges and gaps against the VCO's
+drivers). The first ramp then ends 1.5 mV from VL, and one calibrate period leaves (1 − L) of it: 0.02 mV at tt.
 
 **Measures as figures.** Every ngspice `meas` prints a `name = value` line, which the sign-off tool records as a
 figure. The decks compute with vector arithmetic, or send `meas` output to /dev/null, and quit with an error when
