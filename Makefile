@@ -13,7 +13,7 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step noise bench signoff plots lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step noise bench signoff plots layout lock extract model-check logic datasheet clean
 
 all: build test
 
@@ -48,7 +48,18 @@ signoff:
 plots:
 	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "schematic, ramp bench at tt"
 
-lock extract model-check logic datasheet:
+# integrator core, drawn from the kit's generators; the GDS is built, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/integrator_core.gds
+build/gds/integrator_core.gds: layout/integrator_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null
+	test -s $@
+
+extract: layout
+	signoff extract signoff/integrator.toml integrator_core
+
+lock model-check logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

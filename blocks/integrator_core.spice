@@ -22,7 +22,7 @@ XM4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 
 * op-amp output stage and compensation
 XM5 RAMP o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ low V_DSAT for gain with RAMP at 1.3 V
-XRz o1 cz VSS sky130_fd_pr__res_high_po w=1 l=24  $ about 8 kOhm for phase margin at ff_hot; a larger value pushes the ss_cold crossover out
+XRz o1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=34  $ about 8 kOhm for phase margin at ff_hot; a larger value pushes the ss_cold crossover out; 1.41 um is a width the kit draws
 XCc1 cz RAMP sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4  $ 1.5 pF with gm1 sets the UGF, 12 to 28 MHz over corners
 XCc2 cz RAMP sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
