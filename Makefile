@@ -17,8 +17,8 @@ CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
 all: build test
 
-# sequencer, compiled and linted from source
-build: build/rtl/seq.vvp
+# sequencer, compiled and linted from source, and the drawn integrator core
+build: build/rtl/seq.vvp build/gds/integrator_core.gds
 build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv

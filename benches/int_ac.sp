@@ -44,44 +44,85 @@ Lhold hold ramp 1e12
 Xload ramp sense vdd 0 vdd vsig vbn column_load
 XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
+* Saturation copies: a bench-side device of the same type and size for each core device whose margin is read,
+* its terminals driven from the core's nodes through controlled sources. The core's own devices are renamed in the
+* extracted netlist, so the copies give V_DS and V_DSAT under names that hold for both netlists, and they do not
+* load the core.
+Ed1 c_d1 0 xint.d1 0 1
+Einn c_inn 0 inn 0 1
+Etail c_tail 0 xint.tail 0 1
+Eo1 c_o1 0 xint.o1 0 1
+Evh c_vh 0 vh 0 1
+Eramp c_ramp 0 ramp 0 1
+Eib c_ib 0 ib 0 1
+Ema c_ma 0 ma 0 1
+Evb0 c_vb0 0 vb0 0 1
+Emo c_mo 0 xint.mo 0 1
+Evc c_vc 0 xint.vc 0 1
+Ertail c_rtail 0 xint.rtail 0 1
+Efa c_fa 0 xint.fa 0 1
+Efr c_fr 0 xint.fr 0 1
+Era c_ra 0 xint.ra 0 1
+Erm c_rm 0 xint.rm 0 1
+Ebm c_bm 0 xint.bm 0 1
+Ebtail c_btail 0 xint.btail 0 1
+Edump c_dump 0 xint.dump 0 1
+
+* op-amp
+Xcm1 c_d1 c_inn c_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+Xcm2 c_o1 c_vh c_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+Xcm3 c_d1 c_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcm4 c_o1 c_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcm5 c_ramp c_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+Xcmb1 c_tail c_ib 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xcmb2 c_ramp c_ib 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* mirror source device and cascode
+Xcm0 c_ma c_vb0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcmc c_mo c_vc c_ma vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* regulator tail, followers, pair and load
+Xcmb4 c_rtail c_ib 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcmb5 c_fa c_ib 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcmb6 c_fr c_ib 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcmf1 vdd c_ma c_fa 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmf2 vdd c_ra c_fr 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmg1 c_rm c_fr c_rtail 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcmg2 c_vc c_fa c_rtail 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcmg3 c_rm c_rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmg4 c_vc c_rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dump buffer and its tail
+Xcmd1 c_bm c_vh c_btail 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmd2 c_dump c_dump c_btail 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmd3 c_bm c_bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmd4 c_dump c_bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmb3 c_btail c_ib 0 0 sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .control
 op
 
-* saturation margin of the op-amp and mirror devices (BSIM4 gives both as magnitudes for PMOS too)
+* signed saturation margin V_DS - V_DSAT of the copies, negative for a device in triode
+* (BSIM4 gives both as magnitudes for PMOS too)
 let margin = 10
-let headroom = @m.xint.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-if headroom < margin
-  let margin = headroom
+foreach d xcm1 xcm2 xcmb1 xcmb2 xcmb4 xcmb5 xcmb6 xcmg1 xcmg2 xcmd1 xcmd2 xcmb3
+  let headroom = @m.{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
+  if headroom < margin
+    let margin = headroom
+  end
 end
-let headroom = @m.xint.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-if headroom < margin
-  let margin = headroom
+foreach d xcmf1 xcmf2
+  let headroom = @m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  if headroom < margin
+    let margin = headroom
+  end
 end
-let headroom = @m.xint.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if headroom < margin
-  let margin = headroom
+foreach d xcm3 xcm4 xcm5 xcmc xcmg3 xcmg4 xcmd3 xcmd4
+  let headroom = @m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  if headroom < margin
+    let margin = headroom
+  end
 end
-let headroom = @m.xint.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @m.xint.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @m.xint.xmb1.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xmb1.msky130_fd_pr__nfet_01v8[vdsat]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @m.xint.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @m.xint.xm0.msky130_fd_pr__pfet_01v8[vds] - @m.xint.xm0.msky130_fd_pr__pfet_01v8[vdsat]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @m.xint.xmc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let headroom = @m.xcm0.msky130_fd_pr__pfet_01v8[vds] - @m.xcm0.msky130_fd_pr__pfet_01v8[vdsat]
 if headroom < margin
   let margin = headroom
 end

@@ -75,13 +75,4 @@ XMd3 bm bm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMd4 dump bm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XMd3
 XCd dump VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF for phase margin and the RUN edges
 
-* wire loads
-Cw1 SUM VSS 5f
-Cw2 RAMP VSS 20f
-Cw3 o1 VSS 5f
-Cw4 mo VSS 5f
-Cw5 dump VSS 5f
-Cw6 vc VSS 3f
-Cw7 MA VSS 3f
-Cw8 P VSS 2f
 .ends integrator_core
