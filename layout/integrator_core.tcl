@@ -11,6 +11,7 @@ if {[catch {
     file mkdir [file dirname $gds_file]
 
     load integrator_core
+    units internal
     snap internal
 
     # geometry helpers, in microns on the 5 nm grid
