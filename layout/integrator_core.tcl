@@ -1,9 +1,9 @@
-# integrator_core: kit devices in four rows under C1, straight wires in the channels between them
+# integrator_core: kit devices in three rows under C1, straight wires in the channels between them
 #
 # Every device terminal drops a vertical metal2 stub into the channel beside its row: sources and bulk go down,
-# drains and gates go up. Each channel holds one metal3 track a net for the row above and one for the row below,
-# and a metal4 trunk a net at the left joins the tracks of a net across channels. VSS is a metal3 ring and VDD a
-# metal4 ring outside it.
+# drains and gates go up. A net's stubs meet on a metal3 track in that channel, and one metal4 trunk near the
+# middle of its stubs joins its tracks across channels. Tracks that do not overlap share a line of the channel.
+# VSS is a metal3 ring and VDD a metal4 ring outside it; their trunks end on the rings' lower sides.
 
 # a Tcl error stops the build, so no partial GDS is taken for the block
 if {[catch {
@@ -66,6 +66,7 @@ if {[catch {
     # Devices of a row: kind, instance, model, w (one finger), l, fingers, nets.
     # MOS nets are D G S B, a MIM's are top and bottom plate, the resistor's its two ends and bulk.
 
+    # p-type row; the first-stage load XM3 (A) and XM4 (B) is split in two, A B B A between dummies
     set row1 {
         {cap Cs cap_mim_m3_1 4.54 4.54 1 {SUM P}}
         {mos XMr1 pfet_01v8_lvt 2 0.35 1 {SUM RSTB RAMP VDD}}
@@ -74,10 +75,6 @@ if {[catch {
         {mos XMs2 pfet_01v8_lvt 1 0.35 1 {dump RUN mo VDD}}
         {mos XMp1 pfet_01v8_lvt 0.55 0.35 1 {P RSTB dump VDD}}
         {mos XM5 pfet_01v8_lvt 10 1 16 {RAMP o1 VDD VDD}}
-    }
-
-    # first-stage load: XM3 (A) and XM4 (B) split in two, A B B A between dummies
-    set row2 {
         {mos XM34d0 pfet_01v8_lvt 8 2 1 {VDD VDD VDD VDD}}
         {mos XM3a pfet_01v8_lvt 8 2 1 {d1 d1 VDD VDD}}
         {mos XM4a pfet_01v8_lvt 8 2 1 {o1 d1 VDD VDD}}
@@ -95,7 +92,7 @@ if {[catch {
     }
 
     # input pair: XM1 (A) and XM2 (B) in four fingers each, A B B A A B B A between dummies
-    set row3 {
+    set row2 {
         {mos XM12d0 nfet_01v8 12 3 1 {VSS VSS VSS VSS}}
         {mos XM1a nfet_01v8 12 3 1 {d1 INN tail VSS}}
         {mos XM2a nfet_01v8 12 3 1 {o1 INP tail VSS}}
@@ -113,7 +110,7 @@ if {[catch {
         {cap Cd cap_mim_m3_1 16 16 1 {dump VSS}}
     }
 
-    set row4 {
+    set row3 {
         {mos XMb3 nfet_01v8 3.2 1 1 {btail IB VSS VSS}}
         {mos XMb4 nfet_01v8 0.8 1 1 {rtail IB VSS VSS}}
         {mos XMb5 nfet_01v8 0.8 1 1 {fa IB VSS VSS}}
@@ -129,7 +126,7 @@ if {[catch {
         {res XRz res_high_po_1p41 1.41 34 1 {o1 cz VSS}}
     }
 
-    set rows [list $row1 $row2 $row3 $row4]
+    set rows [list $row1 $row2 $row3]
 
     # extent of a device about its centre (half width, half height) and its terminals:
     # {net up|down x y start}, start being via1 (metal1 pad), m4 (MIM top plate) or tab (MIM bottom plate)
@@ -244,77 +241,171 @@ if {[catch {
         }
     }
 
-    # first pass: x of every device and the nets of each channel zone
-
+    # first pass: x of every device and the stubs of each channel zone
     set nrows [llength $rows]
-    set x_dev0 0.0
+    set x_dev0 6.5
     set zone_nets [dict create]
+    set stub_x [dict create]
+    set m4_blocks {}
     set row_shapes {}
+    set x_max 0.0
+
+    # channel zones and rows stacked from the bottom: channel c's lower zone serves row c, its upper zone row c-1
+    proc level {channel zone} {
+        upvar nrows nrows
+        return [expr {3 * ($nrows - $channel) - ($zone eq "lower" ? 1 : 0)}]
+    }
+    proc add_stub {key net x} {
+        upvar zone_nets zone_nets stub_x stub_x
+        if {![dict exists $zone_nets $key] || [lsearch -exact [dict get $zone_nets $key] $net] < 0} {
+            dict lappend zone_nets $key $net
+        }
+        dict lappend stub_x "$key $net" $x
+    }
+
     for {set r 0} {$r < $nrows} {incr r} {
         set shapes {}
-        set x 0.0
+        set x $x_dev0
         set hmax 0.0
+        set row_level [expr {[level $r lower] - 1}]
         foreach dev [lindex $rows $r] {
             lassign [device_shape $dev] hx hy terms
             set gap [expr {[lindex $dev 0] eq "cap" ? $cap_gap : $dev_gap}]
-            if {$x > 0} { set x [expr {$x + $gap}] }
-            lappend shapes [list $dev [expr {$x + $hx}] $hx $hy $terms]
+            if {$x > $x_dev0} { set x [expr {$x + $gap}] }
+            set xc [expr {$x + $hx}]
+            lappend shapes [list $dev $xc $hx $hy $terms]
             set x [expr {$x + 2 * $hx}]
             set hmax [expr {max($hmax, $hy)}]
+            if {[lindex $dev 0] eq "cap"} {
+                lappend m4_blocks [list [expr {$xc - $hx}] [expr {$xc + $hx}] $row_level $row_level]
+            }
             foreach t $terms {
-                lassign $t net dir
-                # channel r lies above row r, channel r+1 below it
+                lassign $t net dir tx ty start
                 if {$dir eq "up"} { set key "$r lower" } else { set key "[expr {$r + 1}] upper" }
-                if {![dict exists $zone_nets $key] || [lsearch -exact [dict get $zone_nets $key] $net] < 0} {
-                    dict lappend zone_nets $key $net
+                add_stub $key $net [expr {$xc + $tx}]
+                if {$start eq "m4"} {
+                    lappend m4_blocks [list [expr {$xc + $tx - 0.2}] [expr {$xc + $tx + 0.2}] $row_level [level $r lower]]
                 }
             }
         }
-        lappend row_shapes [list $shapes $hmax $x]
+        set x_max [expr {max($x_max, $x)}]
+        lappend row_shapes [list $shapes $hmax]
     }
 
-    # the C1 array and Cc reach channel 0 with SUM, RAMP and cz
-    dict set zone_nets "0 upper" {SUM RAMP cz}
+    # C1 in two rows of four plates above channel 0, Cc1 and Cc2 stacked beside it
+    set c1_w 24.8
+    set cc_w 19.4
+    set c1_pitch_x [expr {$c1_w + 1.86}]
+    set c1_pitch_y [expr {$c1_w + 1.0}]
+    set c1_x0 $x_dev0
+    set cc_x0 [expr {$c1_x0 + 4 * $c1_pitch_x}]
+    set sum_x [expr {$c1_x0 + 0.5 * $c1_pitch_x - 0.73}]
+    set ramp_x [expr {$c1_x0 + 3.5 * $c1_pitch_x + 3.0}]
+    set cz_x [expr {$cc_x0 + ($cc_w + 1.86) / 2.0 - 0.73}]
+    add_stub "0 upper" SUM $sum_x
+    add_stub "0 upper" RAMP $ramp_x
+    add_stub "0 upper" cz $cz_x
+    set top_level [level 0 upper]
+    lappend m4_blocks [list [expr {$sum_x - 0.5}] [expr {$sum_x + 0.5}] $top_level $top_level]
+    lappend m4_blocks [list [expr {$cz_x - 0.2}] [expr {$cz_x + 0.2}] $top_level $top_level]
 
-    # nets that need a trunk: in more than one zone, supplies aside
-    set zone_count [dict create]
+    # a metal4 trunk for each net in more than one zone, and for the supplies, which it takes down to their rings
+    set trunk_levels [dict create]
+    set net_x [dict create]
     dict for {key nets} $zone_nets {
-        foreach net $nets { dict incr zone_count $net }
+        set l [level {*}$key]
+        foreach net $nets {
+            if {[dict exists $trunk_levels $net]} {
+                lassign [dict get $trunk_levels $net] l0 l1 count
+                dict set trunk_levels $net [list [expr {min($l0, $l)}] [expr {max($l1, $l)}] [incr count]]
+            } else {
+                dict set trunk_levels $net [list $l $l 1]
+            }
+            dict lappend net_x $net {*}[dict get $stub_x "$key $net"]
+        }
     }
-    set trunk_nets {}
-    dict for {net count} $zone_count {
-        if {$count > 1 && $net ne "VDD" && $net ne "VSS"} { lappend trunk_nets $net }
+    set trunk_order {}
+    dict for {net levels} $trunk_levels {
+        lassign $levels l0 l1 count
+        if {$net eq "VDD" || $net eq "VSS"} {
+            set l0 -1
+        } elseif {$count < 2} {
+            continue
+        }
+        dict set trunk_levels $net [list $l0 $l1]
+        lappend trunk_order [list $net [expr {$l1 - $l0}]]
     }
-    set trunk_nets [lsort $trunk_nets]
 
-    # x plan: VDD ring, VSS ring, VDD via column, trunks, devices
-    set vdd_ring_x0 0.0
-    set vdd_ring_x1 1.5
-    set vss_ring_x0 2.2
-    set vss_ring_x1 3.7
-    set vdd_via_x 4.5
-    set trunk_x0 5.5
+    # trunks on a 0.7 um column grid, each as near the middle of its stubs as the columns already taken allow
     set trunk_x [dict create]
-    set i 0
-    foreach net $trunk_nets {
-        dict set trunk_x $net [expr {$trunk_x0 + $i * $track_pitch}]
-        incr i
+    set taken {}
+    foreach item [lsort -integer -decreasing -index 1 $trunk_order] {
+        set net [lindex $item 0]
+        lassign [dict get $trunk_levels $net] l0 l1
+        set xs [lsort -real [dict get $net_x $net]]
+        set want [lindex $xs [expr {[llength $xs] / 2}]]
+        set ncol [expr {int(($x_max - $x_dev0) / $track_pitch)}]
+        set best {}
+        for {set k 0} {$k < $ncol} {incr k} {
+            set x [expr {$x_dev0 + 0.4 + $k * $track_pitch}]
+            set free 1
+            foreach t $taken {
+                lassign $t tx t0 t1
+                if {abs($tx - $x) < 0.01 && !($l1 < $t0 || $t1 < $l0)} { set free 0 }
+            }
+            foreach b $m4_blocks {
+                lassign $b bx0 bx1 b0 b1
+                if {$x > $bx0 - 0.5 && $x < $bx1 + 0.5 && !($l1 < $b0 || $b1 < $l0)} { set free 0 }
+            }
+            if {$free && ($best eq "" || abs($x - $want) < abs($best - $want))} { set best $x }
+        }
+        if {$best eq ""} { error "no free trunk column for $net" }
+        dict set trunk_x $net $best
+        lappend taken [list $best $l0 $l1]
     }
-    set x_dev0 [expr {$trunk_x0 + [llength $trunk_nets] * $track_pitch + 1.5}]
 
-    # y plan, from the bottom channel up: track y of each net in each zone, and the centre of each row
+    # tracks: each net's span in a zone, from its trunk to its last stub, packed left to right into the fewest rows
+    set track_slot [dict create]
+    set zone_slots [dict create]
+    dict for {key nets} $zone_nets {
+        set spans {}
+        foreach net $nets {
+            set xs [dict get $stub_x "$key $net"]
+            if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+            set a [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set b [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $a + 1.2)}]
+            lappend spans [list $net $a $b]
+        }
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net a b
+            set slot -1
+            for {set s 0} {$s < [llength $ends]} {incr s} {
+                if {[lindex $ends $s] + 0.4 <= $a} { set slot $s; break }
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $b
+            } else {
+                lset ends $slot $b
+            }
+            dict set track_slot "$key $net" [list $slot $a $b]
+        }
+        dict set zone_slots $key [llength $ends]
+    }
+
+    # y plan, from the bottom channel up
     set track_y [dict create]
     set y_bottom_track 6.0
     set y $y_bottom_track
     set row_y {}
     proc zone_tracks {key y} {
-        upvar zone_nets zone_nets track_y track_y track_pitch track_pitch
-        if {![dict exists $zone_nets $key]} { return $y }
+        upvar zone_slots zone_slots track_slot track_slot track_y track_y track_pitch track_pitch zone_nets zone_nets
+        if {![dict exists $zone_slots $key]} { return $y }
         foreach net [dict get $zone_nets $key] {
-            dict set track_y "$key $net" $y
-            set y [expr {$y + $track_pitch}]
+            dict set track_y "$key $net" [expr {$y + [lindex [dict get $track_slot "$key $net"] 0] * $track_pitch}]
         }
-        return $y
+        return [expr {$y + [dict get $zone_slots $key] * $track_pitch}]
     }
     set y [zone_tracks "$nrows upper" $y]
     for {set r [expr {$nrows - 1}]} {$r >= 0} {incr r -1} {
@@ -329,16 +420,14 @@ if {[catch {
     set y_top_track [expr {$y - $track_pitch}]
 
     # devices and their stubs
-    set x_max 0.0
     for {set r 0} {$r < $nrows} {incr r} {
-        lassign [lindex $row_shapes $r] shapes hmax width
+        lassign [lindex $row_shapes $r] shapes hmax
         set yc [lindex $row_y $r]
         set pfet_x0 {}
         set pfet_x1 {}
         set pfet_h 0.0
         foreach s $shapes {
-            lassign $s dev xrel hx hy terms
-            set xc [expr {$x_dev0 + $xrel}]
+            lassign $s dev xc hx hy terms
             place_device $dev $xc $yc
             if {[string match p* [lindex $dev 2]]} {
                 if {$pfet_x0 eq ""} { set pfet_x0 [expr {$xc - $hx}] }
@@ -358,9 +447,7 @@ if {[catch {
                     vwire m2 $x $y0 $yt $stub_w
                     via2 $x $yt
                 }
-                dict lappend track_x "$key $net" $x
             }
-            set x_max [expr {max($x_max, $xc + $hx)}]
         }
 
         # one n-well under the row's p-type devices, so the wells of neighbours merge
@@ -369,13 +456,8 @@ if {[catch {
         }
     }
 
-    # C1 in two rows of four plates, Cc1 and Cc2 stacked beside it; bottom plates are one metal3 sheet (RAMP)
-    set c1_w 24.8
-    set cc_w 19.4
-    set c1_pitch_x [expr {$c1_w + 1.86}]
-    set c1_pitch_y [expr {$c1_w + 1.0}]
+    # C1 and Cc; bottom plates are one metal3 sheet (RAMP)
     set cap_y0 [expr {$y_top_track + 2.8}]
-    set c1_x0 $x_dev0
     for {set row 0} {$row < 2} {incr row} {
         for {set col 0} {$col < 4} {incr col} {
             set xc [expr {$c1_x0 + $col * $c1_pitch_x + $c1_pitch_x / 2.0}]
@@ -393,7 +475,6 @@ if {[catch {
     # the gap between the two plate rows is metal3 too
     rect m3 $c1_x0 [expr {$cap_y0 + $c1_w + 0.3}] [expr {$c1_x0 + 4 * $c1_pitch_x}] [expr {$cap_y0 + $c1_pitch_y + 0.1}]
 
-    set cc_x0 [expr {$c1_x0 + 4 * $c1_pitch_x}]
     set cc_pitch_y [expr {$cc_w + 1.0}]
     for {set k 0} {$k < 2} {incr k} {
         set xc [expr {$cc_x0 + ($cc_w + 1.86) / 2.0}]
@@ -408,56 +489,26 @@ if {[catch {
     set cap_y1 [expr {$cap_y0 + $c1_pitch_y + $c1_w + 0.4}]
 
     # SUM bus under the lower plates, and the three cap nets into channel 0
-    set sum_x [expr {$c1_x0 + 0.5 * $c1_pitch_x - 0.73}]
     hwire m4 [expr {$cap_y0 - 1.0}] [expr {$sum_x - 1.0}] [expr {$c1_x0 + 3.5 * $c1_pitch_x + 0.27}] 1.0
     set yt [dict get $track_y "0 upper SUM"]
     vwire m4 $sum_x [expr {$cap_y0 - 1.0}] $yt 1.0
     via3 $sum_x $yt
-    dict lappend track_x "0 upper SUM" $sum_x
 
-    set ramp_x [expr {$c1_x0 + 3.5 * $c1_pitch_x + 3.0}]
     set yt [dict get $track_y "0 upper RAMP"]
     rect m3 [expr {$ramp_x - 0.3}] [expr {$cap_y0 - 0.7}] [expr {$ramp_x + 0.3}] $cap_y0
     via2 $ramp_x [expr {$cap_y0 - 0.4}]
     vwire m2 $ramp_x [expr {$cap_y0 - 0.4}] $yt $stub_w
     via2 $ramp_x $yt
-    dict lappend track_x "0 upper RAMP" $ramp_x
 
-    set cz_x [expr {$cc_x0 + ($cc_w + 1.86) / 2.0 - 0.73}]
     set yt [dict get $track_y "0 upper cz"]
     vwire m4 $cz_x [expr {$cap_y0 + 1.0}] $yt $trunk_w
     via3 $cz_x $yt
-    dict lappend track_x "0 upper cz" $cz_x
-
-    # tracks, from their trunk (or supply ring) to their last stub
-    dict for {key ys} $track_y {
-        set net [lindex $key 2]
-        set xs [dict get $track_x $key]
-        set x0 [tcl::mathfunc::min {*}$xs]
-        set x1 [tcl::mathfunc::max {*}$xs]
-        if {$net eq "VSS"} {
-            set x0 [expr {($vss_ring_x0 + $vss_ring_x1) / 2.0}]
-        } elseif {$net eq "VDD"} {
-            set x0 $vdd_via_x
-            via3 $vdd_via_x $ys
-            hwire m4 $ys [expr {($vdd_ring_x0 + $vdd_ring_x1) / 2.0}] $vdd_via_x 0.4
-        } elseif {[dict exists $trunk_x $net]} {
-            set x0 [dict get $trunk_x $net]
-            via3 $x0 $ys
-            dict lappend trunk_y $net $ys
-        }
-        set x1 [expr {max($x1, $x0 + 0.8)}]
-        hwire m3 $ys [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $track_w
-
-    }
-
-    # trunks
-    dict for {net ys} $trunk_y {
-        set x [dict get $trunk_x $net]
-        vwire m4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_w
-    }
 
     # supply rings
+    set vdd_ring_x0 0.0
+    set vdd_ring_x1 1.5
+    set vss_ring_x0 2.2
+    set vss_ring_x1 3.7
     set x_max [expr {max($x_max, $cap_x1) + 3.0}]
     set ring_y0 [expr {$y_bottom_track - 5.0}]
     set ring_y1 [expr {$cap_y1 + 6.0}]
@@ -472,6 +523,30 @@ if {[catch {
         rect $layer [expr {$rx1 - $w}] $ry0 $rx1 $ry1
         rect $layer $rx0 $ry0 $rx1 [expr {$ry0 + $w}]
         rect $layer $rx0 [expr {$ry1 - $w}] $rx1 $ry1
+    }
+
+    # tracks and trunks; the supplies' trunks end on the lower side of their rings
+    set trunk_y [dict create]
+    dict for {key slot} $track_slot {
+        lassign $slot s a b
+        set net [lindex $key 2]
+        set y [dict get $track_y $key]
+        hwire m3 $y $a $b $track_w
+        if {[dict exists $trunk_x $net]} {
+            via3 [dict get $trunk_x $net] $y
+            dict lappend trunk_y $net $y
+        }
+    }
+    dict for {net x} $trunk_x {
+        set ys [dict get $trunk_y $net]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        if {$net eq "VDD"} {
+            set y0 [expr {$ring_y0 + 0.75}]
+        } elseif {$net eq "VSS"} {
+            set y0 [expr {$ring_y0 + 2.95}]
+            via3 $x $y0
+        }
+        vwire m4 $x $y0 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_w
     }
 
     # port labels on metal: supplies on their rings, the rest on a trunk or a track
@@ -489,7 +564,7 @@ if {[catch {
             set found 0
             dict for {key ys} $track_y {
                 if {[lindex $key 2] eq $net && !$found} {
-                    port_label $net m3 [lindex [dict get $track_x $key] 0] $ys
+                    port_label $net m3 [expr {[lindex [dict get $track_slot $key] 1] + 0.4}] $ys
                     set found 1
                 }
             }
