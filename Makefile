@@ -1,6 +1,7 @@
 # gabramp
 PYTHON ?= python3
 CONFIG := signoff/gabramp.toml
+PDK_ROOT ?= /opt/pdk
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -13,12 +14,12 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots layout lock extract model-check logic datasheet clean
 
 all: build test
 
-# sequencer, compiled and linted from source
-build: build/rtl/seq.vvp
+# sequencer, compiled and linted from source, and the drawn integrator core
+build: build/rtl/seq.vvp build/gds/integrator_core.gds
 build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
@@ -63,11 +64,23 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/integrator.toml
 
 plots:
 	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "schematic, ramp bench at tt"
 
-extract model-check logic datasheet:
+# integrator core, drawn from the kit's generators; the GDS is built, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/integrator_core.gds
+build/gds/integrator_core.gds: layout/integrator_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null
+	test -s $@
+
+extract: layout
+	signoff extract signoff/integrator.toml integrator_core
+
+model-check logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
