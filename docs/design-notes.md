@@ -26,6 +26,17 @@ because a narrow lvt device has a much higher threshold than the 8 µm cascode. 
 **Input noise.** e_n is 20.7 nV/√Hz at 1 MHz (tt, `.noise`), just over the 20 aimed at. A 30 µA tail would lower
 it but breaks the ss_cold margin above, so it is left as it is. The whole ramp's noise is within its row.
 
+**Rz width.** Rz was res_high_po at w = 1 µm, which the kit's generators do not draw. It is now 1.41 µm wide and
+34 µm long, the same 24 squares. `int_ac` gives 86.7° at tt and 74.6° at ff_hot on the schematic, as before.
+
+**Via on a half grid point.** In the first drawn core Rz's o1 end was open in LVS. A via centre that fell halfway
+between two 5 nm grid points was rounded down, Magic then had no room for a cut and wrote none. The layout script
+now snaps every via centre to the grid before it draws the via.
+
+**MIM plate parasitics.** The extracted core has 1.35 pF of wiring capacitance, 481 fF of it on SUM and 685 fF on
+RAMP. Most of it is not wiring: the kit's MIM cell extracts 54.5 fF between the terminals of one 24.8 µm plate, so
+C1's eight plates add 459 fF between SUM and RAMP. The wires drawn add about 53 fF to SUM and RAMP together.
+
 ## vi
 
 **IB pin.** The bias diode and its mirror were first drawn on an inner net, so the OTA tail had no current and X
