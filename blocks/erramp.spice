@@ -14,8 +14,8 @@ XRBN VBNC NG VSS sky130_fd_pr__res_high_po w=0.35 l=64  $ 60 kOhm, leaves about 
 XMND NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same density as XM9
 
 * input pair
-XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion, low gm/Id lets the slew rate rise without raising the crossover
-XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XM1
+XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ strong inversion, low gm/Id lets the slew rate rise without raising the crossover
+XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ matches XM1
 
 * folded cascode
 XM3 F1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA, so each folded branch keeps 5 uA at full slew
@@ -32,8 +32,12 @@ XM13 OUT O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 XM14 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ 40 uA, wide so it stays saturated with OUT at 1.3 V and VDD at 1.71 V
 
 * Miller compensation
-XCC O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 1.2 pF, crossover near 7 MHz in the auto-zero loop
-XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=0.35 l=6  $ about 6 kOhm, left-half-plane zero near the crossover of the auto-zero loop
+XCC O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCC2 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCC3 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCC4 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCC5 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 1.2 pF, crossover near 7 MHz in the auto-zero loop
+XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ about 6 kOhm, left-half-plane zero near the crossover of the auto-zero loop
 
 Cw1 O1 VSS 5f
 .ends erramp_ota
@@ -42,29 +46,32 @@ Cw1 O1 VSS 5f
 .subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT
 
 * auto-zero switch and its dummy
-XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt for drive at 1.3 V, its RC with the island stays well above the crossover
-XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of XMAZ, takes back its channel charge at the sampling edge
+XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive at 1.3 V, its RC with the island stays well above the crossover
+XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMAZ, takes back its channel charge at the sampling edge
 
 * tracking switch
-XMTN N2 TRK SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ R*C2 under 2 ns at 0.5 V at ss_cold
-XMTP N2 TRKB SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ carries the top of the ramp
+XMTN N2 TRK SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ R*C2 under 2 ns at 0.5 V at ss_cold
+XMTP N2 TRKB SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries the top of the ramp
 
 * near plate to VL
 XMVL N2 XFR VL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small charge, and its standard Vth opens it after the output switch
 
 * output switch
-XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, its charge lands on VFB
-XMXP OUT XFRB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x XMXN, whose overdrive is the larger near the lock VFB, so the two charges cancel
+XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum width, its charge lands on VFB
+XMXP OUT XFRB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.4 ps=7.4  $ 4x XMXN, whose overdrive is the larger near the lock VFB, so the two charges cancel
 
 * preset switch
 XMPN VPRE PRE VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 us of preset allows a weak switch, long L for low leakage
 XMPP VPRE PREB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long L for low leakage
 
 * capacitor network
-XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1.0 pF sample
-XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1.0 pF offset store
-XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  $ 1.6 pF, C2/C4 = 0.625 sets the loop gain
-XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF, C4 + CH = 2 pF holds VFB
+XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XC2B ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1.0 pF sample
+XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 1.0 pF offset store
+XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  $ 1.6 pF, C2/C4 = 0.625 sets the loop gain
+XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XCHB VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF, C4 + CH = 2 pF holds VFB
 
 * wiring
 CwISL ISL VSS 5f
