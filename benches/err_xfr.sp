@@ -6,10 +6,11 @@ err_xfr: error amplifier through one period, transfer gain, residual and droop o
 .csparam vl_ref={vlow}
 
 * one period of 8 ns cycles after a 512-cycle power-up: AZ opens at cycle 1692,
-* TRK at 1693, XFR from 1694 to 1750, AZ and TRK close at 1756
+* TRK at 1693, XFR from 1694 to 1755, AZ and TRK close at 1756
 .param tc=8n te=0.15n
 .param tpre={512*tc} tramp={656*tc} taz={1692*tc} ttrk={1693*tc}
-.param txon={1694*tc} txoff={1750*tc} tnext={1756*tc}
+.param txon={1694*tc} txoff={1755*tc} tnext={1756*tc}
+.csparam t_xs={txoff - 1n} t_x0={txon} t_x1={txon + 100n} t_a0={tnext} t_a1={tnext + 100n}
 
 Vdd VDD 0 {vdd}
 Ib VDD IB 10u
@@ -63,6 +64,22 @@ if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd 
   echo "ERROR: a measurement of run a failed"
   quit 1
 end
+let vxs = -1
+let vxhi = -1
+let vxlo = -1
+let vahi = -1
+let valo = -1
+meas tran vxs find v(vfb) at=$&t_xs > /dev/null
+meas tran vxhi max v(vfb) from=$&t_x0 to=$&t_x1 > /dev/null
+meas tran vxlo min v(vfb) from=$&t_x0 to=$&t_x1 > /dev/null
+meas tran vahi max v(vfb) from=$&t_a0 to=$&t_a1 > /dev/null
+meas tran valo min v(vfb) from=$&t_a0 to=$&t_a1 > /dev/null
+if vxs < 0 or vxhi < 0 or vxlo < 0 or vahi < 0 or valo < 0
+  echo "ERROR: a kick measurement of run a failed"
+  quit 1
+end
+let kickx = max(abs(vxhi - vxs), abs(vxlo - vxs))
+let kicka = max(abs(vahi - vfb1), abs(valo - vfb1))
 let dvfb = vfb1 - vfb0
 let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
 let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
@@ -89,6 +106,22 @@ if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd 
   echo "ERROR: a measurement of run b failed"
   quit 1
 end
+let vxs = -1
+let vxhi = -1
+let vxlo = -1
+let vahi = -1
+let valo = -1
+meas tran vxs find v(vfb) at=$&t_xs > /dev/null
+meas tran vxhi max v(vfb) from=$&t_x0 to=$&t_x1 > /dev/null
+meas tran vxlo min v(vfb) from=$&t_x0 to=$&t_x1 > /dev/null
+meas tran vahi max v(vfb) from=$&t_a0 to=$&t_a1 > /dev/null
+meas tran valo min v(vfb) from=$&t_a0 to=$&t_a1 > /dev/null
+if vxs < 0 or vxhi < 0 or vxlo < 0 or vahi < 0 or valo < 0
+  echo "ERROR: a kick measurement of run b failed"
+  quit 1
+end
+let kickx = max(abs(vxhi - vxs), abs(vxlo - vxs))
+let kicka = max(abs(vahi - vfb1), abs(valo - vfb1))
 let dvfb = vfb1 - vfb0
 let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
 let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
@@ -108,11 +141,19 @@ if abs(tran2.droop) > abs(tran1.droop)
 end
 let lag_ns = 1e9*tran1.lag
 let idd_ua = -1e6*tran1.idd
+
+* largest excursion of VFB within 100 ns of the XFR edge and of AZ closing, over both runs
+let kick_xfr = 1000*max(tran1.kickx, tran2.kickx)
+let kick_az = 1000*max(tran1.kicka, tran2.kicka)
+let kick = max(kick_xfr, kick_az)
 echo "run a: vend $&tran1.vend dvfb $&tran1.dvfb, run b: vend $&tran2.vend dvfb $&tran2.dvfb"
 echo "xfr_gain = $&gain"
 echo "resid_mv = $&resid_mv"
 echo "droop_uv = $&droop_uv"
 echo "trk_lag_ns = $&lag_ns"
 echo "idd_ua = $&idd_ua"
+echo "vfb_kick_xfr_mv = $&kick_xfr"
+echo "vfb_kick_az_mv = $&kick_az"
+echo "vfb_kick_mv = $&kick"
 .endc
 .end

@@ -14,7 +14,7 @@ module seq #(
     parameter int N_PRE     = 12,
     parameter int N_CODES   = 1024,
     parameter int N_CAL     = 64,
-    parameter int N_XFR     = 56,
+    parameter int N_XFR     = 61,
     parameter int N_READY   = 16
 ) (
     input  logic clk,
