@@ -9,35 +9,40 @@ XM5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.
 XMBP VBPC IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA sets VBP, and VBPC through XRBP
 XRBP VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=64  $ 60 kOhm, 0.3 V below VBP leaves 0.25 V across the top sources
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the top sources, so they mirror it
-XMBN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA into the NMOS cascode bias leg
-XRBN VBNC NG VSS sky130_fd_pr__res_high_po w=0.35 l=64  $ 60 kOhm, leaves about 0.3 V across the bottom mirror
+XMBN VBNC VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA into the NMOS cascode bias leg
+XRBN VBNC NG VSS sky130_fd_pr__res_high_po w=0.35 l=86  $ 80 kOhm, 0.3 V across the bottom mirror above its 0.1 V of degeneration
+XRF VBP VBPF VDD sky130_fd_pr__res_high_po w=0.35 l=215  $ 200 kOhm, with XCF a pole near 0.8 MHz on the PMOS source gates
+XCF VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, keeps the bias legs' noise out of XM14, which has no mirror partner to cancel it
 XMND NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same density as XM9
 
 * input pair
-XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ strong inversion, low gm/Id lets the slew rate rise without raising the crossover
+XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ weak inversion, high gm/Id for low input noise against a large CC
 XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ matches XM1
 
 * folded cascode
-XM3 F1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA, so each folded branch keeps 5 uA at full slew
-XM4 F2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ matches XM3
+XM3 F1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA, so each folded branch keeps 5 uA at full slew
+XM4 F2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ matches XM3
 XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, wide for a low V_SG so the top sources keep 0.25 V
 XM8 O1 VBPC F2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches XM7
 XM11 D1 VBNC S1 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide-swing cascode, 15 uA
 XM12 O1 VBNC S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XM11
-XM9 S1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long L for output resistance and matching
-XM10 S2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XM9
+XM9 S1 D1 R1 VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long L for output resistance and matching
+XM10 S2 D1 R2 VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XM9
+
+XR9 R1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23.4  $ 11 kOhm, 0.1 V halves the mirror's noise current and cuts its flicker
+XR10 R2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23.4  $ matches XR9
 
 * second stage
 XM13 OUT O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ its gm sets the second pole with the island load
-XM14 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ 40 uA, wide so it stays saturated with OUT at 1.3 V and VDD at 1.71 V
+XM14 OUT VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ 40 uA, wide so it stays saturated with OUT at 1.3 V and VDD at 1.71 V
 
 * Miller compensation
-XCC O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCC1 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ five of 1.2 pF: 6 pF narrows the sampled noise band and still settles XFR at ss_hot
 XCC2 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XCC3 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XCC4 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XCC5 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 1.2 pF, crossover near 7 MHz in the auto-zero loop
-XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ about 6 kOhm, left-half-plane zero near the crossover of the auto-zero loop
+XCC5 O1 NZ sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ about 3 kOhm, left-half-plane zero above the crossover; less peaks the sampled noise
 
 Cw1 O1 VSS 5f
 .ends erramp_ota
@@ -46,7 +51,7 @@ Cw1 O1 VSS 5f
 .subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT
 
 * auto-zero switch and its dummy
-XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive at 1.3 V, its RC with the island stays well above the crossover
+XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive at 1.3 V, sized with the island so its RC stays well above the crossover
 XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMAZ, takes back its channel charge at the sampling edge
 
 * tracking switch
@@ -57,7 +62,7 @@ XMTP N2 TRKB SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd
 XMVL N2 XFR VL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small charge, and its standard Vth opens it after the output switch
 
 * output switch
-XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum width, its charge lands on VFB
+XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ scaled with VFB's capacitance, so its charge moves VFB as before
 XMXP OUT XFRB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.4 ps=7.4  $ 4x XMXN, whose overdrive is the larger near the lock VFB, so the two charges cancel
 
 * preset switch
@@ -65,19 +70,19 @@ XMPN VPRE PRE VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.12
 XMPP VPRE PREB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long L for low leakage
 
 * capacitor network
-XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XC2B ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1.0 pF sample
-XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 1.0 pF offset store
-XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  $ 1.6 pF, C2/C4 = 0.625 sets the loop gain
-XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-XCHB VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF, C4 + CH = 2 pF holds VFB
+XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ two of 1 pF: the kT/C of both samples, referred to V_end, falls as C2 grows
+XC2B ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF offset store, small because C_tot/C2 multiplies the island noise
+XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  $ two of 1.6 pF, C2/C4 = 0.625 sets the loop gain
+XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ two of 0.4 pF, C4 + CH = 4 pF holds VFB
+XCHB VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * wiring
-CwISL ISL VSS 5f
-CwN2 N2 VSS 10f
-CwOUT OUT VSS 5f
-CwVFB VFB VSS 10f
+CwISL ISL VSS 15f
+CwN2 N2 VSS 20f
+CwOUT OUT VSS 10f
+CwVFB VFB VSS 20f
 .ends erramp_net
 
 * error amplifier
