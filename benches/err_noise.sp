@@ -4,9 +4,10 @@ err_noise: error amplifier sampled noise per period (.noise estimate, 1 kHz to 2
 * ngspice has no periodic noise analysis, so this is an estimate from two frozen states. The island's
 * noise in auto-zero is what AZ leaves on it as it opens, and VFB's noise in the transfer connection is
 * what XFR leaves on VFB as it opens, with the output switch's kT/C in it. Both samples take the whole
-* closed-loop noise, which has fallen by decades at 2 GHz. The lower edge lies two decades below the
-* period rate, and flicker that slow would largely cancel between the two samples, which are treated
-* as independent here.
+* closed-loop noise: at 2 GHz its density is some 35 dB under the 1 MHz level, so what lies above adds
+* about 1 % to the rms. The lower edge lies two decades below the 100 kHz period rate. Flicker that slow
+* would largely cancel between the two samples, which are treated as independent here, so the
+* estimate is pessimistic there.
 
 * KLU gives wrong .noise results
 .options sparse itl1=1000
