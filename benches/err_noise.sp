@@ -97,8 +97,10 @@ Bqx QX 0 V = v(xx.vfb) - {k_hold}*(v(xx.isl) - v(xx.vr))
 
 .control
 op
+let vfbx = -1
+let isla = -1
+let outa = 1
 let vfbx = v(xx.vfb)
-let islx = v(xx.isl)
 let isla = v(xa.isl)
 let outa = v(xa.out)
 echo "operating point: auto-zero island $&isla V, output $&outa V; transfer VFB $&vfbx V"
@@ -109,6 +111,8 @@ end
 
 * transfer gain and island referral at 10 kHz, where the inductors are open and the loop gain is high
 ac lin 1 10k 10k
+let g = -1
+let kos = -1
 let g = -real(v(xg.vfb))
 let kos = real(v(xo.vfb))
 if g <= 0 or kos <= 0
@@ -122,8 +126,9 @@ set gain = "$&g"
 set referral = "$&ctot_c2"
 
 * C3/C2 from VR's path to VFB, and VFB's share of the island's motion in auto-zero
-let kvr = real(v(xv.vfb))
-let c3_c2 = (kos - kvr)/g
+let c3_c2 = -1
+let khold = -1
+let c3_c2 = (kos - real(v(xv.vfb)))/g
 let c4_c2 = 1/g
 let khold = real(v(xk.vfb))/real(v(xk.isl))
 echo "c3_c2 = $&c3_c2"

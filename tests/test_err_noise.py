@@ -1,0 +1,103 @@
+"""The err_noise measurements, run on a stand-in error amplifier whose noise has a known answer.
+
+The stand-in OTA is a noiseless gain of 1e5 and its switches are noiseless conductances, so the only noise
+comes from the bench: the 200 Ohm and 100 pF of VR and of VL (kT/C = 6.43 uV each) and the 1 kOhm on
+SENSE. With C2 = 1 pF, C3 = 0.5 pF, C4 = 2 pF and CH = 1 pF:
+  auto-zero: the island follows VR exactly, 6.43 uV
+  transfer: VFB = 1.5 VR - 0.5 VL, 10.17 uV
+  island charge: 1.667 VR - N2, where N2 holds half of kT/C2 through the 1 kOhm and the 1 kOhm switch
+"""
+
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "err_noise.sp")
+
+STAND_IN = """
+.subckt erramp_ota VDD VSS INP INN OUT IB
+Eo OUT VSS INP INN 1e5
+Rib IB VSS 100k
+.ends erramp_ota
+
+.subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT
+Baz OUT ISL I = V(OUT,ISL)*(1m*u(V(AZ,VSS) - 0.9) + 1e-12)
+Btrk N2 SENSE I = V(N2,SENSE)*(1m*u(V(TRK,VSS) - 0.9) + 1e-12)
+Bvl N2 VL I = V(N2,VL)*(1m*u(V(XFR,VSS) - 0.9) + 1e-12)
+Bx OUT VFB I = V(OUT,VFB)*(1m*u(V(XFR,VSS) - 0.9) + 1e-12)
+Bpre VPRE VFB I = V(VPRE,VFB)*(1m*u(V(PRE,VSS) - 0.9) + 1e-12)
+C2 ISL N2 {c2}
+C3 ISL VR 0.5p
+C4 ISL VFB 2p
+CH VFB VSS 1p
+.ends erramp_net
+"""
+
+KT = 1.380649e-23 * 300.15
+VR_UV = 1e6 * math.sqrt(KT / 100e-12)
+
+
+def run(tmp_path, c2="1p", drop=None):
+    with open(DECK) as handle:
+        lines = handle.read().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include $root/blocks/")]
+    if drop:
+        body = [line for line in body if not line.startswith(drop)]
+    text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", STAND_IN, *body])
+    path = tmp_path / "err_noise_stand_in.sp"
+    path.write_text(text + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def test_ratios_from_the_ac_runs(tmp_path):
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["xfr_gain_ac"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ctot_c2"] == pytest.approx(3.5, rel=1e-3)
+    assert figures["c3_c2"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["k_hold"] == pytest.approx(2 / 3, rel=1e-3)
+
+
+def test_noise_figures_have_their_known_values(tmp_path):
+    code, figures = run(tmp_path)
+    assert code == 0
+    island = VR_UV
+    vfb = VR_UV * math.sqrt(1.5**2 + 0.5**2)
+    period = math.hypot(3.5 * island, vfb / 0.5)
+    assert figures["island_az_uv"] == pytest.approx(island, rel=0.03)
+    assert figures["vfb_xfr_uv"] == pytest.approx(vfb, rel=0.03)
+    assert figures["period_noise_uv"] == pytest.approx(period, rel=0.03)
+    assert figures["sampled_noise_uv"] == pytest.approx(period * math.sqrt(1.2 / 0.8), rel=0.03)
+
+    n2 = 1e6 * math.sqrt(KT / 1e-12 / 2)
+    charge = math.hypot((3.5 - 0.5 - 2 * 2 / 3) * VR_UV, n2)
+    assert figures["island_charge_uv"] == pytest.approx(charge, rel=0.03)
+    assert figures["vfb_held_uv"] == pytest.approx(vfb, rel=0.03)
+    assert figures["sampled_charge_uv"] == pytest.approx(math.hypot(charge, vfb / 0.5) * math.sqrt(1.5), rel=0.03)
+
+
+def test_larger_c2_lowers_the_referral(tmp_path):
+    # C2 = 2 pF: G = 1, C_tot/C2 = 2.25, and the island still follows VR
+    code, figures = run(tmp_path, c2="2p")
+    assert code == 0
+    assert figures["xfr_gain_ac"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["ctot_c2"] == pytest.approx(2.25, rel=1e-3)
+    assert figures["c3_c2"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_missing_ratio_run_fails(tmp_path):
+    # without the VR-stepped copy there is no C3/C2, and the deck must stop before printing figures
+    code, figures = run(tmp_path, drop="Xv ")
+    assert code != 0
+    assert "sampled_noise_uv" not in figures
+    assert "sampled_charge_uv" not in figures
