@@ -5,7 +5,7 @@
 
 * bias
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA from the bias block, wide so IB sits near 0.7 V
-XM5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ 20 uA tail, sets the slew rate into CC for the transfer step
+XM5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA tail, its gm/Id in the pair settles XFR at ss_hot
 XMBP VBPC IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA sets VBP, and VBPC through XRBP
 XRBP VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=64  $ 60 kOhm, 0.3 V below VBP leaves 0.25 V across the top sources
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the top sources, so they mirror it
@@ -20,8 +20,8 @@ XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16
 XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74  $ matches XM1
 
 * folded cascode
-XM3 F1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA, so each folded branch keeps 5 uA at full slew
-XM4 F2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ matches XM3
+XM3 F1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ 27.5 uA, so each folded branch keeps 2.5 uA at full slew
+XM4 F2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ matches XM3
 XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, wide for a low V_SG so the top sources keep 0.25 V
 XM8 O1 VBPC F2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches XM7
 XM11 D1 VBNC S1 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide-swing cascode, 15 uA
