@@ -42,7 +42,9 @@ Lhold hold ramp 1e12
 
 * load
 Xload ramp sense vdd 0 vdd vsig vbn column_load
-XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* C2 as the error amplifier draws it, two plates of 1 pF
+XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XC2b sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Saturation copies: a bench-side device of the same type and size for each core device whose margin is read,
 * its terminals driven from the core's nodes through controlled sources. The core's own devices are renamed in the
