@@ -107,6 +107,40 @@ width moves it by 0.4 mV.
 **Tail margin.** With the pair in strong inversion the tail had 53 mV of saturation margin at ss_hot. The bias
 diode, tail and bias-leg sinks now run at a quarter of the current density.
 
+**Sampled noise.** Each period the island keeps the OTA's noise at the AZ opening and again when XFR opens, and
+the loop carries it into the next ramp. `err_noise` estimates it by `.noise` in the two frozen states, refers the
+island to V_end through C_tot/C2 and VFB's share through G, and takes the steady error at L = 1.2. The first
+amplifier gave 1563 / 1319 / 1618 / 1813 µV at tt / ss_cold / ss_hot / ff_hot against the 250 µV aimed at. The
+attempts, with that figure after each:
+
+| attempt | change | sampled_noise_uv |
+|---|---|---|
+| 1 | input pair 2/2 to 40/1 (weak inversion, gm about 240 µS), Cc 1.2 to 3.6 pF, C3 1 to 0.25 pF | 663 / 545 / 674 / 772 |
+| 2 | C2, C4 and CH doubled (2, 3.2, 0.8 pF) with their switches, Cc 6 pF, Rz 3 kΩ | 525 / 417 / 532 / 629 |
+| 3 | RC filter on the PMOS source gates, whose bias legs reached OUT through XM14; 11 kΩ under XM9 and XM10; Cc 7.2 pF | 430 / 363 / 440 / 507 |
+| 4 | Cc back to 6 pF (at 7.2 pF the crossover fell to 3.5 MHz at ss_hot and XFR left 1.75 mV of residual) | 439 / 370 / 450 / 520 |
+| 5 | 25 µA tail and 22 µm folded sources, so XFR settles at ss_hot (a 0.40 mV residual there had pushed the whole circuit's slope to 0.119 %) | 434 / 366 / 444 / 514 |
+
+What is left is spread from 1 MHz to 2 GHz, mostly kT/C-like: the second stage seen through the AZ switch, the
+SENSE path through C2, and the pair. With C_tot/C2 at 2.76 the kT/C of the island alone is about 78 µV a sample
+at V_end. A further halving (C2 at 4 pF, Cc at 12 pF) needs twice the tail current to settle XFR, past the
+120 µA budget, so the row is listed with its best figure.
+
+The same bench also follows the charges through one period. In auto-zero VFB floats on CH and follows the island
+through C4 (k = C4/(C4 + CH), about 0.8), noise that C2 couples from SENSE above the loop's band moves the island
+without changing its charge, and after XFR AZ pulls the island back to VR with VFB following by k. Counted that
+way (`sampled_charge_uv`) the estimate is 198 / 165 / 201 / 239 µV. Which of the two referrals holds for the chip
+is not settled by a silent transient, so the row stays on the first.
+
+**Open-loop gaps.** XFR now lasts 61 cycles, one cycle before AZ closes again (was 56). The VFB kick did not
+shrink (343 / 268 mV at the XFR edge and at AZ closing, tt): both are charge sharing at the switch edges. At the
+XFR edge OUT (1.30 V) and VFB (0.84 V) share charge, OUT dips, XM13 turns off and XM14 drives VFB up to about
+1.18 V for some tens of ns. At AZ closing OUT still sits at VFB's level and drags the island and, through C4, VFB
+down. Returning OUT to VR before AZ closes would need another sequencer line.
+
+**Bias leg at ss_cold.** XMBP, which sets VBPC, has about 10 mV of saturation margin at ss_cold. It is not in
+`err_ac`'s margin list and is listed in `signoff/pending`.
+
 ## vco
 
 **Gap.** Delay inverters at L = 4 µm with 10 fF made a 16 ns non-overlap gap. At L = 0.5 µm the gap is 1.1 ns
