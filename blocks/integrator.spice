@@ -1,6 +1,7 @@
-* Ramp integrator: two-stage Miller op-amp, C1, regulated-cascode PMOS mirror steered by RUN
-* The leaf integrator_core is a cell of its own; the benches split SUM from INN and MA from MAG.
+* Ramp integrator: two-stage Miller op-amp, C1, regulated-cascode PMOS mirror steered by RUN, offset store
+* The leaves integrator_core and integrator_az are cells of their own; the benches split SUM from INN and MA from MAG.
 
 .subckt integrator VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP
-Xcore VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP sum sum ma ma VH integrator_core
+Xaz VDD VSS VH RST RSTB RUN RUNB RAMP inp integrator_az
+Xcore VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP sum sum ma ma inp integrator_core
 .ends integrator

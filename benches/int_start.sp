@@ -1,0 +1,103 @@
+int_start: integrator from reset into the ramp, start level of the ramp under the op-amp's offset
+.include $ROOT/blocks/integrator_core.spice
+.include $ROOT/blocks/integrator_az.spice
+.include $ROOT/blocks/integrator.spice
+.include $ROOT/benches/lib/column_load.spice
+
+* one whole period, then the next reset, hold and pre-roll up to code 0 (8 ns cycles)
+* reset 128, hold 16, RUN from cycle 144, code 0 at cycle 156, period 1244
+.param tc=8n te=0.15n
+.param thold1={128*tc} trun1={144*tc} tcal1={1180*tc}
+.param trst2={1244*tc} thold2={1372*tc} trun2={1388*tc}
+.param tcode0={1400*tc}
+.csparam t_code01={156*tc} t_cal1={tcal1} t_run2={trun2} t_code0={tcode0}
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vh vh_src 0 1.3
+Rh vh_src vh 100
+Ch vh 0 1n
+Vsig vsig 0 0.9
+Vc2 c2ref 0 1.3
+
+* control lines
+Vrst rst 0 pwl(0 {vdd} {thold1} {vdd} {thold1+te} 0 {trst2} 0 {trst2+te} {vdd} {thold2} {vdd} {thold2+te} 0)
+Vrstb rstb 0 pwl(0 0 {thold1} 0 {thold1+te} {vdd} {trst2} {vdd} {trst2+te} 0 {thold2} 0 {thold2+te} {vdd})
+Vrun run 0 pwl(0 0 {trun1} 0 {trun1+te} {vdd} {tcal1} {vdd} {tcal1+te} 0 {trun2} 0 {trun2+te} {vdd})
+Vrunb runb 0 pwl(0 {vdd} {trun1} {vdd} {trun1+te} 0 {tcal1} 0 {tcal1+te} {vdd} {trun2} {vdd} {trun2+te} 0)
+
+* bias current and comparator tail bias
+Iib vdd ib 10u
+Ibn vdd vbn 2u
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica of the vi wide-swing reference; the second run trims its current to the locked slope
+.param iref=0.98u
+Iref vb0 0 {iref}
+XR0 ra0 vb0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR1 vb0 vb1 ra0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Ib1 vb1 0 1u
+
+* integrator and its load
+Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp integrator
+Xload ramp sense vdd 0 vdd vsig vbn column_load
+XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+.control
+save v(ramp) v(sense) v(vh)
+
+* first run: the previous ramp at the design current
+tran 0.5n 11216n 0 0.5n
+let start1 = -1
+let end1 = -1
+meas tran start1 find v(sense) at=t_code01 > /dev/null
+meas tran end1 find v(sense) at=t_cal1 > /dev/null
+if start1 < 0 or end1 < 0
+  echo "ERROR: a measurement of the first run failed"
+  quit 1
+end
+if end1 > 0.7 or end1 < 0.3
+  echo "ERROR: the previous ramp ended at $&end1 V"
+  quit 1
+end
+
+* Mismatch moves the mirror ratio, and with it the slope and the pre-roll shortfall at code 0.
+* The loop would hold the slope, so the second run scales the reference current to end at VL.
+let trim = (start1 - 0.5)/(start1 - end1)
+let iref_trim = 0.98u*trim
+alterparam iref = $&iref_trim
+reset
+tran 0.5n 11216n 0 0.5n
+
+let tbefore = t_run2 - 2n
+let rest = -1
+let vhrest = -1
+let code0 = -1
+let vhcode0 = -1
+let sense0 = -1
+let start2 = -1
+let end2 = -1
+meas tran rest find v(ramp) at=tbefore > /dev/null
+meas tran vhrest find v(vh) at=tbefore > /dev/null
+meas tran code0 find v(ramp) at=t_code0 > /dev/null
+meas tran vhcode0 find v(vh) at=t_code0 > /dev/null
+meas tran sense0 find v(sense) at=t_code0 > /dev/null
+meas tran start2 find v(sense) at=t_code01 > /dev/null
+meas tran end2 find v(sense) at=t_cal1 > /dev/null
+if rest < 0 or vhrest < 0 or code0 < 0 or vhcode0 < 0 or sense0 < 0 or start2 < 0 or end2 < 0
+  echo "ERROR: a measurement of the second run failed"
+  quit 1
+end
+
+let rest_mv = 1000*(rest - vhrest)
+let code0_mv = 1000*(code0 - vhcode0)
+let span_error_mv = 1000*(start2 - end2 - (tran1.start1 - 0.5))
+echo "rest_offset_mv = $&rest_mv"
+echo "code0_offset_mv = $&code0_mv"
+echo "code0_v = $&sense0"
+echo "trim_ratio = $&tran1.trim"
+echo "previous_end_v = $&end2"
+echo "trim_miss_mv = $&span_error_mv"
+.endc
+.end
