@@ -11,12 +11,12 @@ XCaz3 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz4 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 
 * INP to VH in reset, with its half-size dummy; its opening sets the stored level
-XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low resistance against S2, so little of RAMP reaches INP while A tracks it
-XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes back half the channel charge
+XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide against XMa2, so little of RAMP reaches INP through Caz in reset
+XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ takes back half the channel charge
 
 * A to RAMP in reset
-XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 9 kOhm at ss_cold: settles Caz within reset and keeps the positive path through Caz small
-XMa2d A RST A VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half size
+XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ narrow, so RAMP reaches INP through Caz at a tenth of its swing, yet settles Caz within reset
+XMa2d A RST A VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
 
 * A to VH from the RUN edge to the end of the ramp
 XMa3 A RUNB VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ settles the step on INP in a few ns of the pre-roll

@@ -1,0 +1,79 @@
+"""Tests of the mismatch bench's deck handling, parameter mapping and figures, with known answers."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import mismatch  # noqa: E402
+
+
+def test_slope_error_of_a_high_start_and_a_high_end():
+    assert mismatch.slope_error_pct(1.3008, 0.0) == pytest.approx(0.1, abs=1e-9)
+    assert mismatch.slope_error_pct(1.3, 0.8e-3) == pytest.approx(-0.1, abs=1e-9)
+    assert mismatch.slope_error_pct(1.3008, 0.8e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_parameters_carry_the_transfer_signs():
+    parameters = mismatch.loop_parameters(0.6, 0.5e-3, 2e-6, 1.02, 1.2999)
+    assert parameters["g"] == 0.6
+    assert parameters["e_res"] == -0.5e-3
+    assert parameters["d"] == -2e-6
+    assert parameters["a"] == 1.2999
+    assert parameters["b"] < 0
+    nominal = mismatch.loop_parameters(0.6, 0.0, 0.0, 1.0, 1.3)["b"]
+    assert parameters["b"] == pytest.approx(1.02 * nominal)
+    assert nominal == pytest.approx(-8192e-9 * 0.8 * 122e-15 / 9.96e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("resid, droop, gain, settled_mv", [
+    (0.5e-3, 0.0, 0.625, -0.5),
+    (-0.3e-3, 0.0, 0.625, 0.3),
+    (0.0, 0.5e-3, 0.625, -0.8),
+    (0.0, -0.5e-3, 0.5, 1.0),
+])
+def test_settled_end_from_the_loop_core(tmp_path, resid, droop, gain, settled_mv):
+    parameters = mismatch.loop_parameters(gain, resid, droop, 1.0, 1.3)
+    figures, status = mismatch.loop_core(str(tmp_path), parameters, mismatch.vco_curve())
+    assert status == 0
+    assert figures["settled_error_mv"] == pytest.approx(settled_mv, rel=1e-5)
+    assert figures["lock_periods"] >= 0
+
+
+def test_loop_core_failure_gives_a_status(tmp_path):
+    parameters = mismatch.loop_parameters(-0.6, 0.0, 0.0, 1.0, 1.3)
+    figures, status = mismatch.loop_core(str(tmp_path), parameters, mismatch.vco_curve())
+    assert status != 0
+    assert "lock_periods" not in figures
+
+
+def test_vco_stand_in_covers_the_window_and_rises():
+    curve = mismatch.vco_curve()
+    assert curve[0][0] == mismatch.VFB_WINDOW[0] and curve[-1][0] == mismatch.VFB_WINDOW[1]
+    assert all(later[1] > earlier[1] for earlier, later in zip(curve, curve[1:]))
+
+
+def test_bench_deck_keeps_the_wrapper_and_drops_the_cells():
+    corner = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    text = mismatch.deck_from_bench(corner, "int_start")
+    lines = text.splitlines()
+    assert lines[0].startswith("int_start")
+    assert lines[1] == ".include /h/header.spice" and lines[2] == ".include /h/cells.spice"
+    assert f".include {ROOT}/blocks/integrator.spice" in lines
+    assert not any("integrator_core.spice" in line or "integrator_az.spice" in line for line in lines)
+    assert "$ROOT" not in text
+
+
+def test_missing_figure_fails():
+    with pytest.raises(mismatch.MismatchError, match="resid_mv"):
+        mismatch.need({"xfr_gain": 0.6, "droop_uv": 1.0}, ["xfr_gain", "resid_mv", "droop_uv"], "err_xfr")
+
+
+def test_script_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "mismatch.py")],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
