@@ -70,6 +70,7 @@ alterparam iref = $&iref_trim
 reset
 tran 0.5n 11216n 0 0.5n
 
+* RAMP sits at VH plus the op-amp's offset until the RUN edge, when the store takes the offset out
 let tbefore = t_run2 - 2n
 let rest = -1
 let vhrest = -1

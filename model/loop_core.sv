@@ -1,8 +1,7 @@
-// Loop core of the ramp's slope calibration, one update a ramp period at one corner.
-// Each period the VCO curve gives f0 from VFB, the forward line gives the ramp's end, and the error amplifier
-// moves VFB by its signed transfer gain times the end error less its residual, less the droop of a period,
-// clamped to the amplifier's swing. Parameters come from a text file (+params=FILE), one "name value" a line,
-// with the VCO curve as "f VFB HZ" lines; the run prints every period, the settled point and the lock period.
+// Loop core of the ramp's slope calibration at one corner, one update a ramp period. Each period the VCO curve
+// gives f0 from VFB, the forward line gives the ramp's end, and the error amplifier moves VFB by its signed
+// transfer gain times the end error less its residual, less the droop, clamped to its output swing.
+// Parameters come from a text file (+params=FILE), one "name value" a line and the VCO curve as "f VFB HZ".
 
 `timescale 1ns / 1ps
 
