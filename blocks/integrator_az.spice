@@ -19,8 +19,8 @@ XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 p
 XMa2d A RST A VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
 
 * A to VH from the RUN edge to the end of the ramp
-XMa3 A RUNB VH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ settles the step on INP in a few ns of the pre-roll
-XMa3d A RUN A VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ A floats in calibrate: keeps its kick off RAMP
+XMa3 A RUNB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so its thermal noise on INP stays small; settles the step on INP within a few ns
+XMa3d A RUN A VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ A floats in calibrate: keeps its kick off RAMP
 
 * wire loads
 Cw1 INP VSS 5f
