@@ -5,7 +5,7 @@
 .subckt integrator_az VDD VSS VH RST RSTB RUN RUNB RAMP INP
 
 * store
-XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ 5 pF in four of C1's plates: 29 uV of kT/C, and the input gate takes a tenth of the step at most
+XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ 5 pF in four of C1's plates: 29 uV of kT/C, and the input gate leaves under 2 % of the offset
 XCaz2 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz3 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz4 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
@@ -15,12 +15,12 @@ XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=
 XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ takes back half the channel charge
 
 * A to RAMP in reset
-XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ narrow, so RAMP reaches INP through Caz at a tenth of its swing, yet settles Caz within reset
+XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ narrow, so only a few percent of RAMP reaches INP through Caz, yet Caz settles within reset
 XMa2d A RST A VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
 
 * A to VH from the RUN edge to the end of the ramp
 XMa3 A RUNB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so its thermal noise on INP stays small; settles the step on INP within a few ns
-XMa3d A RUN A VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ A floats in calibrate: keeps its kick off RAMP
+XMa3d A RUN A VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ half size, since A floats in calibrate
 
 * wire loads
 Cw1 INP VSS 5f
