@@ -12,7 +12,7 @@ XCaz4 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 
 * INP to VH in reset, with its half-size dummy; its opening sets the stored level
 XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide against XMa2, so little of RAMP reaches INP through Caz in reset
-XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ takes back half the channel charge
+XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.6 as=1.6 pd=11.58 ps=11.58  $ a little under half size: XMa1 hands INP under half its charge, and INP and A both float in hold
 
 * A to RAMP in reset
 XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ narrow, so only a few percent of RAMP reaches INP through Caz, yet Caz settles within reset
