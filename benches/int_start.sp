@@ -42,7 +42,9 @@ Ib1 vb1 0 1u
 * integrator and its load
 Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp integrator
 Xload ramp sense vdd 0 vdd vsig vbn column_load
-XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* C2 as the error amplifier draws it, two plates of 1 pF
+XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XC2b sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
 save v(ramp) v(sense) v(vh)

@@ -52,6 +52,10 @@ Xrsc vref x 0 sky130_fd_pr__res_high_po w=0.5 l={rlen}
 Vmid xint.sum mid 0.4
 Lmid mid ramp 1e6
 
+* The offset store holds INP on Caz outside reset, which leaves it no DC path: a bench-only inductor gives
+* it VH's level and is open in band.
+Linp xint.inp vh 1e6
+
 .control
 op
 

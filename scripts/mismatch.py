@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -13,7 +12,6 @@ import ramp  # noqa: E402
 ROOT = ramp.ROOT
 VH, VL, VCM, VREF = ramp.VH, ramp.VL, ramp.VCM, ramp.VREF
 CLOCK, N_CODES = ramp.CLOCK, ramp.N_CODES
-CELLS = ("bias", "vi", "integrator_core", "integrator_az", "erramp", "vco")
 
 # Stand-ins. No run of this bench sweeps the VCO, clocks the forward path or swings the error amplifier's
 # output, so the loop core takes the forward line's slope from the drawn C01 and C1 and this sample's mirror
@@ -37,15 +35,7 @@ class MismatchError(RuntimeError):
 
 def deck_from_bench(corner, name):
     """A bench deck as it is, with the corner's header and netlist in place of its own cell includes."""
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        included = re.match(r"(?i)^\s*\.include\s+\$ROOT/blocks/(\w+)\.spice\s*$", line)
-        if included and included.group(1) in CELLS:
-            continue
-        body.append(line.replace("$ROOT", ROOT))
-    return "\n".join([lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *body]) + "\n"
+    return ramp.deck_from_file(corner, f"benches/{name}.sp")
 
 
 def need(figures, names, run):
@@ -62,15 +52,18 @@ def transfer(corner):
 
 
 def mirror(corner):
-    """Integrator source device against the vi reference, with a DC current into X for the SC resistor."""
+    """Integrator source device against the vi reference, with a DC current into X for the SC resistor.
+
+    The drawn core's extracted netlist renumbers its devices, so the source device's current is read where it
+    leaves the core: steered into SUM, which a bench source holds at VH with the reset switch open.
+    """
     text = "\n".join([
         "mirror: vi reference and the integrator's source device",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f".include {ROOT}/blocks/integrator.spice",
         "",
         f"Vdd vdd 0 {corner['vdd']}",
-        f"Vvh vh_s 0 {VH}", "Rvh vh_s vh 100", "Cvh vh 0 1n",
+        f"Vvh vh 0 {VH}",
         f"Vvcm vcm 0 {VCM}",
         f"Vvref vref 0 {VREF}",
         "Iib_vi vdd ib_vi 10u",
@@ -79,12 +72,13 @@ def mirror(corner):
         "Vph1 ph1 0 0", f"Vph1b ph1b 0 {corner['vdd']}", "Vph2 ph2 0 0", f"Vph2b ph2b 0 {corner['vdd']}",
         f"Isc vdd x {I_SC:.6e}",
         "Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi",
-        "* integrator in reset, the mirror into the dump node",
-        f"Vrst rst 0 {corner['vdd']}", "Vrstb rstb 0 0", "Vrun run 0 0", f"Vrunb runb 0 {corner['vdd']}",
-        "Xint vdd 0 vh vb0f vb1f rst rstb run runb ib_int ramp integrator",
+        "* core with the mirror steered into SUM, reset open, SUM held at VH through an ammeter",
+        "Vrst rst 0 0", f"Vrstb rstb 0 {corner['vdd']}", f"Vrun run 0 {corner['vdd']}", "Vrunb runb 0 0",
+        "Xcore vdd 0 vh vb0f vb1f rst rstb run runb ib_int ramp sum sum ma ma vh integrator_core",
+        "Vsum vh sum 0",
         ".control",
         "op",
-        "let isource = -@m.xint.xcore.xm0.msky130_fd_pr__pfet_01v8[id]",
+        "let isource = i(vsum)",
         "let ireference = -@m.xvi.xm0r.msky130_fd_pr__pfet_01v8[id]",
         "let vx = v(x)",
         "echo \"mirror_source_ua = $&isource\"",

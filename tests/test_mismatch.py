@@ -56,12 +56,14 @@ def test_vco_stand_in_covers_the_window_and_rises():
     assert all(later[1] > earlier[1] for earlier, later in zip(curve, curve[1:]))
 
 
-def test_bench_deck_keeps_the_wrapper_and_drops_the_cells():
-    corner = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+def test_bench_deck_keeps_the_wrapper_and_drops_the_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator_core A\n.ends\n.subckt integrator_az A\n.ends\n")
+    corner = {"header": "/h/header.spice", "netlist": str(netlist)}
     text = mismatch.deck_from_bench(corner, "int_start")
     lines = text.splitlines()
     assert lines[0].startswith("int_start")
-    assert lines[1] == ".include /h/header.spice" and lines[2] == ".include /h/cells.spice"
+    assert lines[1] == ".include /h/header.spice" and lines[2] == f".include {netlist}"
     assert f".include {ROOT}/blocks/integrator.spice" in lines
     assert not any("integrator_core.spice" in line or "integrator_az.spice" in line for line in lines)
     assert "$ROOT" not in text
