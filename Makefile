@@ -29,30 +29,32 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at any condition: make ramp CORNER=ss VDD=1.71 TEMP=-20 PASSIVES=high
-ramp:
+ramp: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES)
 
-ramp-step:
+ramp-step: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --step-mv 20
 
 # the block runs alone: preset, VCO gain and loop gain at any condition
-loop-gain:
+loop-gain: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --blocks-only
 
 # one bench deck at the crossings of the ranges, outside CI: make crossings BENCH=vi_ac
-crossings:
+crossings: extract
 	$(PYTHON) scripts/crossings.py $(BENCH)
 
 # the whole-circuit deck alone from a preset: make whole VPRE=0.79
 VPRE ?= 0.85
-whole:
+whole: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --vpre $(VPRE)
 
 # the whole circuit from f0 25 % off, both signs, twelve periods; writes build/lock/CONDITION/lock.csv
 PERIODS ?= 12
-lock:
+lock: extract
 	$(PYTHON) scripts/lock_run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) \
 		--periods $(PERIODS) --start-pct -25 25
+	$(PYTHON) scripts/plot_lock.py build/lock/$(CORNER)_$(VDD)v_$(TEMP)c_$(PASSIVES)/lock.csv docs/lock_trajectory.png \
+		"make lock, whole circuit on transistors, $(CORNER) $(VDD) V $(TEMP) C"
 
 noise:
 	signoff sim $(CONFIG) noise --corner tt

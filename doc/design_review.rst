@@ -51,8 +51,9 @@ Serious findings
      - Standard PMOS leaves the integrator's input pair and the V-I OTA in triode at 1.71 V.
      - serious
      - lvt PMOS for the integrator load and output device and the V-I OTA pair.
-     - sat_margin_mv printed by ``int_ac``, ``err_ac`` and ``vi_ac`` (V-I OTA, sink and reference), m0_vsd_mv
-       by ``rc_ac``, at every corner. The VCO and bias stacks print none.
+     - project rows ``sat_integrator``, ``sat_error_amp`` and ``sat_vi`` (sat_margin_mv of ``int_ac``,
+       ``err_ac`` and ``vi_ac``) and ``mirror_vsd`` (m0_vsd_mv of ``rc_ac``) at every corner. The VCO and bias
+       stacks print none.
    * - R7
      - A frozen C01 leaves the noise bench with no reference current, so the noise row passes on a dead
        mirror.
@@ -69,17 +70,17 @@ Serious findings
      - The error amplifier's finite gain leaves up to 1.1 mV of end error at 60 dB.
      - serious
      - Two-stage OTA with A0 of 80 dB or more.
-     - ``err_ac`` prints a0_db; ``err_xfr`` prints resid_mv; ``ramp`` end_error.
+     - ``err_ac`` prints a0_db; project row ``residual`` on ``err_xfr``; ``ramp`` end_error.
    * - R10
      - C01 and the error amplifier sharing the Vref pin add 2.6 to 3.6 mV of random end error.
      - serious
      - The OTA and C3 reference VR, which is VH in the top level.
-     - ``ramp`` end_error; ``ramp`` prints vr_ripple_uv.
+     - ``ramp`` end_error; project row ``vr_ripple`` on ``ramp``.
    * - R11
      - Floating island and an open-loop OTA during the ramp (VFB follows SENSE, output leaks at ff_hot).
      - serious
      - AZ closed from reset to the code-1024 edge; AZ opens first, then TRK; XFR joins the output to VFB.
-     - ``err_xfr`` prints xfr_gain and droop_uv at every corner; ``ramp`` inl at ff_hot.
+     - project rows ``xfr_gain`` and ``droop`` on ``err_xfr`` at every corner; ``ramp`` inl at ff_hot.
    * - R12
      - VFB at lock out of the OTA's swing at ss_cold for a +25 % start.
      - serious
@@ -156,14 +157,21 @@ were reproduced by runs.
      - The OTA's noise sampled at the AZ and XFR openings reaches V_end through C_tot/C2, about 1.4 mV rms a
        period at tt, and a loop with L near 1 passes it to the next ramp as row noise.
      - serious
-     - Not built yet: a ``.noise`` estimate of the sampled noise and a quieter error amplifier.
-     - Pending (``signoff/pending``).
+     - ``benches/err_noise.sp`` estimates it by ``.noise`` in the auto-zero and transfer states. The OTA was
+       redesigned (a weak-inversion input pair, filtered and degenerated current sources, Cc 6 pF, C2 2 pF,
+       C3 0.25 pF), from 1563 to 434 uV at tt. XFR now ends one cycle before AZ closes. Five recorded attempts
+       left the row at 366 to 514 uV against 250, so it is listed with its best figure.
+     - project row ``sampled_noise`` on ``err_noise`` at every corner, in ``signoff/pending``; the attempts are
+       in ``docs/design-notes.md``.
    * - S3
      - The integrator's offset sets the ramp's start: sigma 1.04 mV at tt in a 30-sample run, 0.4 % of slope at
        3 sigma against +/-0.1 %.
      - serious
-     - Not built yet: the op-amp's offset stored in reset.
-     - Pending (``slope_mismatch`` in ``signoff/pending``).
+     - ``integrator_az`` stores the op-amp's offset on a 5 pF capacitor in reset and places it in series with
+       the non-inverting input from the RUN edge, so RAMP starts at VH. The start's sigma falls from 1.0 mV to
+       0.04 mV at tt (30 samples of ``int_start``).
+     - project row ``slope_mismatch`` on ``mismatch`` (30 samples, 3 sigma); ``slope`` on ``ramp`` at every
+       corner.
    * - S4
      - A loop with L = 0.3 still passes end_error after one period from a close preset, and ``loop_cut`` runs
        at tt alone.
@@ -217,8 +225,11 @@ Review of the plan's second part (P3, P4)
      - The drawn core as planned broke its benches and LVS: ``@m`` parameters that extraction renumbers, C1's
        first terminal on the bottom plates, Rz at a width that no generator draws.
      - serious
-     - Not built yet: the core's benches read node voltages only, SUM on the top plates, Rz at 1.41 um.
-     - Pending (``layout`` in ``signoff/pending``).
+     - ``int_ac`` reads its saturation margins from bench-side copies of the core's devices, driven to the
+       core's node voltages; ``mismatch`` reads the mirror current where it leaves the core at SUM. C1's top
+       plates carry SUM. Rz is 1.41 um wide and 34 um long.
+     - ``signoff run signoff/integrator.toml`` (DRC, LVS, ``pm_integrator`` on the extracted netlist) and the
+       extracted core in every bench of ``signoff/gabramp.toml``.
 
 Minor findings
 --------------

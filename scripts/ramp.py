@@ -19,7 +19,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 with open(os.path.join(ROOT, "signoff", "gabramp.toml"), "rb") as _config:
-    BLOCKS = tomllib.load(_config)["library"]["cells"]
+    _configuration = tomllib.load(_config)
+BLOCKS = _configuration["library"]["cells"]
+DRAWN = [cell["name"] for cell in _configuration.get("cell", []) if cell.get("layout")]
 
 VH, VL, VCM, VREF = 1.3, 0.5, 0.5, 1.3
 CLOCK = 8e-9
@@ -81,10 +83,16 @@ def corner_from_arguments(args):
     header_path = os.path.join(folder, "header.spice")
     with open(header_path, "w") as handle:
         handle.write("\n".join(header) + "\n")
+    # a drawn block takes its extracted netlist, as in sign-off
     netlist_path = os.path.join(folder, "cells.spice")
     with open(netlist_path, "w") as handle:
         for block in BLOCKS:
-            with open(os.path.join(ROOT, "blocks", f"{block}.spice")) as source:
+            source_path = os.path.join(ROOT, "blocks", f"{block}.spice")
+            if block in DRAWN:
+                source_path = os.path.join(ROOT, "build", "extracted", f"{block}.spice")
+                if not os.path.isfile(source_path):
+                    raise BenchError(f"{source_path} is missing: run make extract first")
+            with open(source_path) as source:
                 handle.write(source.read() + "\n")
     return {"dir": folder, "header": header_path, "netlist": netlist_path, "vdd": args.vdd, "name": name}
 

@@ -37,8 +37,10 @@ receives them, so every `IB` pin sits near 0.5 to 0.7 V.
 |---|---|---|---|
 | `bias` | VDD VSS IB_INT IB_ERR IB_VI IB_VCO | self-biased beta multiplier with start-up, sources 10 µA into each output | ≤ 50 µA |
 | `vi` | VDD VSS VREF VCM PH1 PH1B PH2 PH2B IB VB0F VB1F X | C01 toggles between VREF (PH1) and X (PH2), an OTA holds X at VCM through an NMOS sink, NMOS copy into a wide-swing PMOS cascode reference, RC low-pass to VB0F and VB1F; X is brought out for the noise and loop benches only | ≤ 80 µA |
-| `integrator` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP | summing node held at VH, C1 = 10 pF from the summing node to RAMP, RST shorts C1, mirror current steered into the summing node during RUN and into a buffered dump node near VH otherwise | ≤ 500 µA |
-| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 from SENSE (through TRK) to the island, C3 from the island to VR, C4 from the island to VFB, hold capacitor on VFB | ≤ 120 µA |
+| `integrator` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP | wrapper of `integrator_core` and `integrator_az` | ≤ 500 µA |
+| `integrator_core` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP | the drawn leaf: summing node held at the op-amp's INP, C1 = 10 pF from the summing node to RAMP, RST shorts C1, mirror current steered into the summing node during RUN and into a buffered dump node near VH otherwise; the benches split SUM from INN and MA from MAG | |
+| `integrator_az` | VDD VSS VH RST RSTB RUN RUNB RAMP INP | offset store: in reset a 5 pF capacitor takes the op-amp's offset (INP on VH, its other plate on RAMP); from the RUN edge its other plate sits on VH, so RAMP starts at VH | |
+| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 = 2 pF from SENSE (through TRK) to the island, C3 = 0.25 pF from the island to VR, C4 = 3.2 pF from the island to VFB, 0.8 pF hold capacitor on VFB | ≤ 120 µA |
 | `vco` | VDD VSS VFB IB PH1 PH1B PH2 PH2B | five-stage current-starved ring, f0 rises with VFB, two non-overlapping phases and their complements | ≤ 150 µA |
 | `gabramp` | see `blocks/gabramp.spice` | the top level: the blocks and the kit buffers on every control line | ≤ 1.2 mA |
 
@@ -55,7 +57,7 @@ tied to VH in the top level, never to VREF, whose pin carries C01's charge pulse
 | reset and auto-zero | 128 | RST shorts C1; AZ holds the error amplifier in unity gain; TRK charges C2 to SENSE |
 | hold | 16 | RST open; AZ and TRK closed |
 | ramp | 12 + 1024 | RUN steers I_REF into the summing node; `code0` marks cycle 12; AZ opens at the code-1024 edge, TRK one cycle later |
-| calibrate | 64 | XFR for 56 cycles from the second cycle: C2's near plate to VL, the OTA output to VFB |
+| calibrate | 64 | XFR for 61 cycles from the second cycle: C2's near plate to VL, the OTA output to VFB; AZ closes one cycle after it |
 
 One period is 1244 cycles (9.95 µs), and `ready` rises after 16 periods. In the transistor runs the sequencer runs
 in Icarus through ngspice's `d_cosim`, and each bridge drives a kit buffer (`sky130_fd_sc_hd__buf_2` and `__inv_2`
@@ -69,21 +71,23 @@ in `blocks/gabramp.spice`), never an analog node.
 | the block runs alone (preset, K/f0, loop gain) at any condition | `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high` |
 | the whole-circuit testbench alone from a preset | `make whole VPRE=0.79` |
 | the whole circuit from f0 25 % off, both signs, twelve periods | `make lock` |
+| one bench deck at the five crossings of the ranges | `make crossings BENCH=vi_ac` |
+| the drawn integrator core (GDS under `build/gds/`) and its C-only extraction | `make layout`, `make extract` |
 | run the tests | `make test` |
 | one bench at one sign-off corner | `make bench BENCH=int_ac SIGNOFF_CORNER=ss_cold` |
 | ramp noise at tt and ss_hot | `make noise` |
-| the whole sign-off, as CI runs it | `make signoff` |
+| the whole sign-off of both configurations, as CI runs it | `make signoff` |
 | plots of the last tt ramp run | `make plots` |
 
 `make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb` and `dnl_lsb`. The
 whole-circuit testbench is the plain deck `benches/gabramp_tb.sp` (references, clock, the sequencer's bridges,
 the top level and the column load), and `make whole` runs it alone with the corner's header and the compiled
 sequencer in `build/ramp/`. `make lock` writes each period's end error, VFB and f0 to `build/lock/*/lock.csv`.
-Targets that are not built yet (`extract`, `model-check`, `logic`, `datasheet`) say so and fail.
+Targets that are not built yet (`model-check`, `logic`, `datasheet`) say so and fail.
 
 The project needs these tools on PATH: ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus
-Verilog, Verilator (lint), Python 3 with NumPy and pytest (matplotlib for `make plots`), the SKY130 PDK under
-`PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Its verdict is its
+Verilog, Verilator (lint), Magic with the kit's technology files, netgen and KLayout (the layout's checks),
+Python 3 with NumPy and pytest (matplotlib for `make plots`), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Its verdict is its
 last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -92,8 +96,8 @@ last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 `ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs, side by side, the blocks that the
 preset needs: a VCO sweep of f0 against VFB (`benches/vco_sweep.sp` at nine VFB, which also gives the sign of K),
 the error amplifier's one-period transfer deck (`err_xfr`, for the signed transfer gain), and the forward path
-(`benches/forward.sp`: bias, vi, integrator, the column load and C2, with the sequencer's RST and RUN, clocked by
-the bench at 9.6 and 10.4 MHz), which gives V_end per hertz and its intercept. From these it presets VPRE for
+(`benches/forward.sp`: bias, vi, integrator, the column load and the error amplifier as the far end's load, with
+the sequencer's control lines, clocked by the bench at 9.6 and 10.4 MHz), which gives V_end per hertz and its intercept. From these it presets VPRE for
 V_end = VL, reading the sweep through a monotone cubic, and prints the loop gain L, the product of the transfer
 gain, K and V_end per hertz. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
 through ngspice's `d_cosim`, every reference and the clock through a real source impedance with real edges,
@@ -105,68 +109,113 @@ the mean over one whole period.
 `ramp_step` is the same run with the preset moved so that the first ramp ends about 20 mV from VL. The loop must
 cut that error at least threefold in one calibrate period.
 
+## Mismatch and the loop core
+
+`mismatch` is a command bench (`scripts/mismatch.py`) that runs once for each of 30 fixed seeds at tt. Under the
+sample's seed it runs `err_xfr` (signed transfer gain, residual, droop), an operating point of the vi reference
+against the integrator's source device (the mirror ratio, read where the current leaves the core at SUM) and
+`int_start` (reset, hold and the pre-roll to code 0 through the offset store, with the column load). The loop
+core `model/loop_core.sv`, run in Icarus, takes them as the period equations
+
+    f_n = F(VFB_n),  V_end,n = a + b f_n,  e_n = V_end,n − VL,
+    VFB_n+1 = clamp(VFB_n + G (e_n − e_res) − d, V_lo, V_hi)
+
+and prints the settled end error e* = e_res + d/G (`end_signed_mv`), the slope from this sample's code-0 level to
+its settled end (`slope_error_pct`) and the lock period from VFB = 0.85 V (`lock_periods`, printed only). No run
+of this bench sweeps the VCO or clocks the forward path, so b comes from the drawn C01 and C1 times the sample's
+mirror ratio, F from K/f0 = 1.8 /V through 10 MHz at 0.85 V, and the window from the VCO's design range, 0.45 to
+1.25 V. The settled error and the slope depend on none of these stand-ins; only `lock_periods` does.
+
 ## Results
 
-All figures are from the schematic (every block simulated from its SPICE netlist, no layout extracted yet), from
-one run of `signoff run signoff/gabramp.toml`. The figures of `ramp` and `ramp_step` come from whole-circuit
-transients, the noise from a `.noise` estimate at a mid-ramp operating point.
+The figures below are from one clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
+`signoff/integrator.toml`). Every bench simulates the drawn integrator core from its extracted netlist (C only,
+`signoff extract`) and the other blocks from their schematics; signoff labels a figure "schematic" where any
+block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on the extracted core alone.
+The figures of `ramp` and `ramp_step` come from whole-circuit transients, the noise figures are `.noise`
+estimates, and the mismatch figures come from the loop core fed by block runs under each sample's seed.
 
 | row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.258 | 0.017 | 0.271 | 0.284 | `ramp` |
-| INL, LSB (≤ 1) | 0.105 | 0.078 | 0.083 | 0.121 | `ramp` |
-| DNL, LSB (≤ 0.25) | 0.013 | 0.053 | 0.055 | 0.022 | `ramp` |
-| supply current, mA (≤ 1.2 at tt) | 0.357 | 0.282 | 0.358 | 0.479 | `ramp` |
-| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.4 | | 103.0 | | `noise` |
-| integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V | 86.8 | 87.4 | 90.3 | 74.8 | `int_ac` |
-| error amplifier phase margin, deg (≥ 55) | 65.6 | 65.6 | 65.9 | 64.3 | `err_ac` |
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.009 | 0.088 | 0.198 | 0.232 | `ramp` |
+| INL, LSB (≤ 1) | 0.209 | 0.468 | 0.462 | 0.064 | `ramp` |
+| DNL, LSB (≤ 0.25) | 0.113 | 0.183 | 0.189 | 0.043 | `ramp` |
+| supply current, mA (≤ 1.2 at tt) | 0.361 | | | | `ramp` |
+| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.5 | | 103.5 | | `noise` |
+| integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 85.0 | 86.6 | 88.5 | 73.6 | `int_ac` |
+| error amplifier phase margin, deg (≥ 55) | 74.6 | 78.4 | 75.4 | 69.0 | `err_ac` |
 | V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
-| mirror regulator phase margin, deg (≥ 55) | 86.6 | 87.5 | 87.6 | 85.7 | `rc_ac` |
+| mirror regulator phase margin, deg (≥ 55), extracted core | 83.2 | 84.7 | 84.8 | 81.8 | `rc_ac` |
 | bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
+| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples) | −0.079 to 0.318 | | | | `mismatch` |
 | model agreement, mV (≤ 1) | pending | pending | pending | pending | the model is not built yet |
 | lock from f0 ± 25 %, periods (≤ 12) | pending | pending | pending | pending | the model is not built yet |
-| end error under mismatch, mV (± 2.0, 3 sigma) | pending | | | | the model is not built yet |
 
 Project rows, which guard findings of the design review:
 
 | row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.629 | 0.630 | 0.630 | 0.628 | `err_xfr` |
-| transfer-connection phase margin, deg (≥ 55) | 80.7 | 73.6 | 77.9 | 81.8 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.034 | 0.040 | 0.084 | 0.012 | `ramp` |
-| cut of a 20 mV end error in one calibrate period (≥ 3) | 21.1 | | | | `ramp_step` |
+| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.629 | 0.630 | 0.630 | 0.629 | `err_xfr` |
+| transfer-connection phase margin, deg (≥ 55) | 84.1 | 81.7 | 84.0 | 81.2 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.004 | 0.037 | 0.066 | 0.005 | `ramp` |
+| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples) | −0.014 to 0.047 | | | | `mismatch` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 79.3 | | | | `ramp_step` |
+| loop gain L (0.8 to 1.2) | 1.01 | 0.897 | 0.909 | 0.973 | `ramp` |
+| sampled noise of the loop, µV (≤ 250), .noise estimate | 434 (missed) | 366 (missed) | 444 (missed) | 514 (missed) | `err_noise` |
+| saturation margin, integrator, mV (≥ 50), extracted core | 79.1 | 64.2 | 78.6 | 92.7 | `int_ac` |
+| saturation margin, error amplifier, mV (≥ 50) | 110.7 | 131.1 | 120.2 | 75.8 | `err_ac` |
+| saturation margin, vi, mV (≥ 50) | 81.2 | 91.9 | 72.6 | 67.4 | `vi_ac` |
+| mirror source V_SD, mV (≥ 100), extracted core | 196.6 | 171.0 | 214.3 | 222.1 | `rc_ac` |
+| error amplifier residual, mV (± 0.7) | −0.118 | −0.235 | 0.084 | 0.090 | `err_xfr` |
+| droop of VFB, µV a period (± 200) | 0.44 | 0.11 | −0.76 | −0.11 | `err_xfr` |
+| ripple on VR over the ramp, µV (≤ 100) | 3.79 | 3.31 | 2.22 | 8.55 | `ramp` |
 
-Other figures of the same run: the loop gain L from the block runs is 0.95 to 1.08 at the four corners, and the
-whole circuit measured 1.05 at tt (`ramp_step`); lock f0 is 8.95 to 9.11 MHz with VFB from 0.737 V (ff_hot) to
-0.886 V (ss_cold); the preset put the first ramp's end within 2.3 mV of VL at every corner.
+The sampled-noise row is missed at every corner and stands in `signoff/pending` with its attempts
+(`docs/design-notes.md`). The same bench counts the charges through one period as well (`sampled_charge_uv`),
+which gives 198, 165, 201 and 239 µV.
+
+Other figures of the same run: lock f0 is 9.39 to 9.52 MHz with VFB from 0.765 V (ff_hot) to 0.910 V (ss_cold),
+K/f0 at lock is 1.77 to 2.02 /V, the preset put the first ramp's end 1.4 to 1.9 mV below VL at every corner, and
+`ramp_step` cut a 21.8 mV first error to 0.27 mV (L measured 1.013, against 1.014 from its block runs). The
+drawn core is 141.1 x 131.6 µm (18,573 µm²) and checks clean in DRC and LVS.
+
+INL and DNL at ss_cold and ss_hot sit at the start of the ramp (DNL −0.19 LSB at code 0, INL 0.46 LSB by code 6).
+With C2 at 2 pF and the offset store's RUN-edge step the far end takes longer to reach full slope than before
+(0.15 and 0.08 LSB at ss_hot with the first error amplifier and no store).
 
 The measured ramp at tt (`ramp`, schematic) is plotted in `docs/ramp_inl_dnl.png`, and its first and last codes
-in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run).
+in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run). The drawn core is in
+`docs/integrator_core_layout.png`.
+
+### Lock on transistors
+
+LOCK_TEXT
 
 ### Crossings outside CI
 
-Each block's shortest bench was also run once at the crossings that the specification's ranges allow, outside
-CI, on the schematic: ff 1.89 V −20 °C, ff 1.71 V 85 °C, ss 1.71 V −20 °C and 85 °C with low passives, and
-ff 1.89 V 85 °C with high passives (the integrator and vi at these or close ones, the bias by `startup`, the
-error amplifier by `err_ac` and `err_xfr`, the VCO by the ramp bench's sweep).
+Each changed block's shortest bench was run once at the crossings that the specification's ranges allow,
+outside CI, with the drawn core's extracted netlist and the other blocks' schematics:
+ff 1.89 V −20 °C, ff 1.71 V 85 °C and ss 1.71 V −20 °C and 85 °C with low passives, and ff 1.89 V 85 °C with high
+passives (`make crossings BENCH=...`, and `make loop-gain` for the VCO and the loop gain). The bias and the VCO
+are unchanged since their last runs there.
 
 | block | worst figure at the crossings | where |
 |---|---|---|
-| integrator | phase margin 74.9°, A0 69.2 dB | ff 1.71 V 85 °C |
-| vi | phase margin 57.8°, I_REF settled in 4.1 µs | over the crossings |
+| integrator | phase margin 73.7°, A0 73.4 dB, saturation margin 64.2 mV; regulator 81.9°, V_SD 171 mV | ff 1.71 V 85 °C; ss 1.71 V −20 °C; ff 1.89 V −20 °C |
+| vi | phase margin 58.1°, saturation margin 57.0 mV | ss 1.71 V 85 °C low passives |
 | bias | start-up 0.25 µs | over the crossings |
-| erramp | phase margin 59.8°, transfer 70.6°, residual 0.49 mV, droop 57 µV a period | ss −20 °C low passives; ff 1.71 V 85 °C |
-| vco | K/f0 1.49 /V at 10 MHz, so L would be about 0.75 | ff 1.89 V 85 °C high passives |
+| erramp | phase margin 63.3°, transfer 73.5°, saturation margin 58.8 mV, residual 0.33 mV, droop 46 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
+| erramp, sampled noise | 412 to 512 µV (charge-based 191 to 237 µV), missed as at the corners | over the crossings |
+| loop gain | 0.81 to 1.16 (K/f0 1.63 /V at ff 1.89 V 85 °C high passives) | over the crossings |
 
-The VCO's K/f0 at ff 1.89 V 85 °C with high passives is under the 1.6 to 2.4 /V that keeps L within 0.8 to 1.2.
-It is not mended yet and stands in `signoff/pending`. Everything else at the crossings meets its row.
+Everything at the crossings meets its row except the sampled noise, which misses as it does at the corners.
 
 ### Run times
 
 | run | time | where |
 |---|---|---|
-| `ramp` at tt alone (`signoff sim`): VCO sweep, two forward-path periods in parallel, whole run | 16 min 55 s | 8-core machine, two ngspice threads |
-| the whole-circuit transient inside it (24 µs) | 9 min 37 s | one ngspice thread |
-| the same transient after the start step was added to the integrator | 9 min 26 s | one ngspice thread |
-| `signoff run signoff/gabramp.toml`, every bench at every corner and the planted fault | 21 min 42 s | 8-core machine, beside other work |
-| `.ci/run` on a fresh clone with an empty HOME, the same sign-off included | 14 min 41 s | 8-core machine |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 40 s | 8-core machine, beside `make lock`'s two whole-circuit runs |
+| the whole-circuit transient inside `ramp` (24 µs) | 11 min 17 s to 12 min 8 s | one ngspice thread each, the five whole runs side by side in the CI run above |
+| `ramp` at tt alone (`signoff sim`), before the error amplifier joined the forward path | 9 min 25 s, of which 2 min 20 s block runs | 8-core machine, three ngspice threads, beside other work |
+| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the loop core) | about 30 s | one ngspice thread, loaded machine |
+| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 12 s | 8-core machine |

@@ -26,6 +26,30 @@ because a narrow lvt device has a much higher threshold than the 8 µm cascode. 
 **Input noise.** e_n is 20.7 nV/√Hz at 1 MHz (tt, `.noise`), just over the 20 aimed at. A 30 µA tail would lower
 it but breaks the ss_cold margin above, so it is left as it is. The whole ramp's noise is within its row.
 
+**Offset sets the start.** Reset shorts C1, so the ramp started at VH plus the op-amp's offset, and the loop nulls
+only the end. A 30-sample `int_start` run gave 1.0 mV of sigma on the code-0 level at tt (1.07 mV at ss_cold),
+about 0.4 % of slope at 3 sigma. `integrator_az` now stores the offset: in reset INP sits on VH and node A on
+RAMP, so a 5 pF capacitor from A to INP takes the offset, and at the RUN edge A moves to VH, which puts INP at VH
+less the offset. The same run gives 0.040 mV of sigma (0.048 mV at ss_cold). The `int_start` deck trims its bench
+reference so its first ramp ends at VL, because the mirror's own mismatch otherwise moves the pre-roll shortfall
+and read as 0.14 mV of start spread that the locked loop would not see.
+
+**Reset loop through the store.** With the INP switch at w = 4 µm and the A switch at w = 1 µm, the phase margin in
+reset fell to 62.7° at ff_hot (75° without the store): Caz carried RAMP back to INP through the two switches'
+resistance divider, a positive path. The INP switch is now 12 µm and the A switch 0.84 µm, which gives 70.8°
+(a separate reset-state AC run, outside the committed benches).
+
+**Hold level.** INP and A both float through hold, and the INP switch's leftover charge moved RAMP by −3 to −6 mV
+before the RUN edge, which made the RUN-edge step larger and raised INL at ss_hot to 0.26 LSB. A 5.5 µm INP dummy
+keeps the hold level within 0.5 mV in `int_start`. With the top level's buffered control lines it still sits
+2.1 mV low at ss_hot, so INL and DNL there are higher than before the store (0.157 and 0.090 LSB against 0.083
+and 0.055, whole circuit on the schematic).
+
+**Noise of the store.** The RUN switch's thermal noise reaches INP. At w = 4 µm the ramp noise rose to 97.7 µVrms
+at tt, and the switch is 12 µm wide. The gain in the RUN state falls by about 3 dB with the store (68.8 dB at
+ss_hot, RAMP = 1.3 V, under the 70 dB aimed at), most likely through the input device's gate-drain capacitance
+onto the floating INP.
+
 **Rz width.** Rz was res_high_po at w = 1 µm, which the kit's generators do not draw. It is now 1.41 µm wide and
 34 µm long, the same 24 squares. `int_ac` gives 86.7° at tt and 74.6° at ff_hot on the schematic, as before.
 
@@ -170,6 +194,13 @@ under mismatch the start still moves by that offset.
 **End-voltage read.** V_end was first read where the buffered AZ line crossed mid-supply, which caught the start of
 the AZ switch's kick through TRK. It is now read at the code-1024 clock edge.
 
+**Start of the ramp at ss.** With the quieter error amplifier (C2 at 2 pF) and the offset store, INL at ss_cold
+and ss_hot rose to 0.47 LSB and DNL to 0.19 LSB (0.15 and 0.08 before), all of it over the first codes. The far
+end's first step at ss_hot is 0.81 LSB against 0.92 before. A forward-path run with C2 as a plain 2 pF capacitor
+gives 0.89, and with the error amplifier's island behind it 0.85, so the larger C2, the island's slower
+auto-zero loop and the offset store's RUN-edge step (the hold level sits 2.1 mV low with buffered control lines)
+each take a share. Both rows still hold (1 and 0.25 LSB), and it is not mended yet.
+
 **XFR edge.** At the XFR edge the OTA's output, which sat at VR in auto-zero, is joined to VFB, and VFB jumps to
 about 1.13 V for some tens of nanoseconds before the loop pulls it back. The VCO and vi see this, but vi settles
 before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
@@ -199,6 +230,11 @@ load), clocked by bench phases at 9.6 and 10.4 MHz beside the VCO sweep and `err
 2.3 minutes. Its V_end reads 1.7 mV above the whole circuit's at the same f0 at tt, with or without the error
 amplifier on SENSE, so the difference comes with the clock phases (the bench's edges and gaps against the VCO's
 drivers). The first ramp then ends 1.5 mV from VL, and one calibrate period leaves (1 − L) of it: 0.02 mV at tt.
+
+**Make targets on the drawn core.** Once the core had a layout key, sign-off simulated its extracted netlist
+while `make ramp` and `make lock` still built their netlist from the schematic, which no longer carries wire
+loads. C1's plate parasitics (459 fF) then moved the lock f0 at tt from 9.52 MHz (sign-off) to 9.10 MHz (make
+lock). The make targets now run `make extract` first and take the drawn core's extracted netlist, as sign-off does.
 
 **Measures as figures.** Every ngspice `meas` prints a `name = value` line, which the sign-off tool records as a
 figure. The decks compute with vector arithmetic, or send `meas` output to /dev/null, and quit with an error when
