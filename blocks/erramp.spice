@@ -73,8 +73,8 @@ XMPP VPRE PREB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2
 XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ two of 1 pF: the kT/C of both samples, referred to V_end, falls as C2 grows
 XC2B ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF offset store, small because C_tot/C2 multiplies the island noise
-XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  $ two of 1.6 pF, C2/C4 = 0.625 sets the loop gain
-XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5  $ two of 1.51 pF, C2/C4 = 0.66 sets the loop gain, which the VCO's K/f0 of 1.57 /V at ff hot with high passives would otherwise pull under 0.8
+XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ two of 0.4 pF, C4 + CH = 4 pF holds VFB
 XCHB VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
