@@ -159,8 +159,8 @@ were reproduced by runs.
      - serious
      - ``benches/err_noise.sp`` estimates it by ``.noise`` in the auto-zero and transfer states. The OTA was
        redesigned (a weak-inversion input pair, filtered and degenerated current sources, Cc 6 pF, C2 2 pF,
-       C3 0.25 pF), from 1563 to 434 uV at tt. XFR now ends one cycle before AZ closes. Five recorded attempts
-       left the row at 366 to 514 uV against 250, so it is listed with its best figure.
+       C3 0.25 pF), from 1563 to 419 uV at tt. XFR now ends one cycle before AZ closes. Five recorded attempts
+       left the row at 353 to 496 uV against 250, so it is listed with its best figure.
      - project row ``sampled_noise`` on ``err_noise`` at every corner, in ``signoff/pending``; the attempts are
        in ``docs/design-notes.md``.
    * - S3
@@ -191,7 +191,8 @@ were reproduced by runs.
      - K/f0 read 1.49 /V at the ff 1.89 V 85 C crossing with high passives, so L would be about 0.75.
      - minor
      - That figure was read at 10 MHz from a slope of ln f0 between sweep points 0.1 V apart. Read at the
-       crossing's own lock f0 (8.92 MHz) from a monotone cubic through the sweep, K/f0 is 1.63 /V and L is 0.81.
+       crossing's own lock f0 from a monotone cubic through the sweep, K/f0 is 1.57 /V with the extracted core,
+       and L was 0.79. C2/C4 is now 0.66 (was 0.625), which lifts L by 6 % at every corner and crossing.
      - ``make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high``, run outside CI; the crossings table of the
        README.
    * - S7

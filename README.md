@@ -40,7 +40,7 @@ receives them, so every `IB` pin sits near 0.5 to 0.7 V.
 | `integrator` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP | wrapper of `integrator_core` and `integrator_az` | ≤ 500 µA |
 | `integrator_core` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP | the drawn leaf: summing node held at the op-amp's INP, C1 = 10 pF from the summing node to RAMP, RST shorts C1, mirror current steered into the summing node during RUN and into a buffered dump node near VH otherwise; the benches split SUM from INN and MA from MAG | |
 | `integrator_az` | VDD VSS VH RST RSTB RUN RUNB RAMP INP | offset store: in reset a 5 pF capacitor takes the op-amp's offset (INP on VH, its other plate on RAMP); from the RUN edge its other plate sits on VH, so RAMP starts at VH | |
-| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 = 2 pF from SENSE (through TRK) to the island, C3 = 0.25 pF from the island to VR, C4 = 3.2 pF from the island to VFB, 0.8 pF hold capacitor on VFB | ≤ 120 µA |
+| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 = 2 pF from SENSE (through TRK) to the island, C3 = 0.25 pF from the island to VR, C4 = 3.0 pF from the island to VFB (C2/C4 = 0.66), 0.8 pF hold capacitor on VFB | ≤ 120 µA |
 | `vco` | VDD VSS VFB IB PH1 PH1B PH2 PH2B | five-stage current-starved ring, f0 rises with VFB, two non-overlapping phases and their complements | ≤ 150 µA |
 | `gabramp` | see `blocks/gabramp.spice` | the top level: the blocks and the kit buffers on every control line | ≤ 1.2 mA |
 
@@ -137,17 +137,17 @@ estimates, and the mismatch figures come from the loop core fed by block runs un
 
 | row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.009 | 0.088 | 0.198 | 0.232 | `ramp` |
-| INL, LSB (≤ 1) | 0.209 | 0.468 | 0.462 | 0.064 | `ramp` |
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.098 | 0.014 | 0.176 | 0.182 | `ramp` |
+| INL, LSB (≤ 1) | 0.210 | 0.469 | 0.463 | 0.065 | `ramp` |
 | DNL, LSB (≤ 0.25) | 0.113 | 0.183 | 0.189 | 0.043 | `ramp` |
 | supply current, mA (≤ 1.2 at tt) | 0.361 | | | | `ramp` |
 | ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.5 | | 103.5 | | `noise` |
 | integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 85.0 | 86.6 | 88.5 | 73.6 | `int_ac` |
-| error amplifier phase margin, deg (≥ 55) | 74.6 | 78.4 | 75.4 | 69.0 | `err_ac` |
+| error amplifier phase margin, deg (≥ 55) | 74.7 | 78.4 | 75.5 | 69.1 | `err_ac` |
 | V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
 | mirror regulator phase margin, deg (≥ 55), extracted core | 83.2 | 84.7 | 84.8 | 81.8 | `rc_ac` |
 | bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
-| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples) | −0.079 to 0.318 | | | | `mismatch` |
+| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples) | −0.081 to 0.316 | | | | `mismatch` |
 | model agreement, mV (≤ 1) | pending | pending | pending | pending | the model is not built yet |
 | lock from f0 ± 25 %, periods (≤ 12) | pending | pending | pending | pending | the model is not built yet |
 
@@ -155,28 +155,28 @@ Project rows, which guard findings of the design review:
 
 | row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.629 | 0.630 | 0.630 | 0.629 | `err_xfr` |
-| transfer-connection phase margin, deg (≥ 55) | 84.1 | 81.7 | 84.0 | 81.2 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.004 | 0.037 | 0.066 | 0.005 | `ramp` |
+| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.666 | 0.667 | 0.667 | 0.666 | `err_xfr` |
+| transfer-connection phase margin, deg (≥ 55) | 84.5 | 82.3 | 84.5 | 81.6 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1) | −0.010 | 0.029 | 0.063 | −0.001 | `ramp` |
 | slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples) | −0.014 to 0.047 | | | | `mismatch` |
-| cut of a 20 mV end error in one calibrate period (≥ 3) | 79.3 | | | | `ramp_step` |
-| loop gain L (0.8 to 1.2) | 1.01 | 0.897 | 0.909 | 0.973 | `ramp` |
-| sampled noise of the loop, µV (≤ 250), .noise estimate | 434 (missed) | 366 (missed) | 444 (missed) | 514 (missed) | `err_noise` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 13.7 | | | | `ramp_step` |
+| loop gain L (0.8 to 1.2) | 1.07 | 0.949 | 0.962 | 1.03 | `ramp` |
+| sampled noise of the loop, µV (≤ 250), .noise estimate | 419 (missed) | 353 (missed) | 428 (missed) | 496 (missed) | `err_noise` |
 | saturation margin, integrator, mV (≥ 50), extracted core | 79.1 | 64.2 | 78.6 | 92.7 | `int_ac` |
 | saturation margin, error amplifier, mV (≥ 50) | 110.7 | 131.1 | 120.2 | 75.8 | `err_ac` |
 | saturation margin, vi, mV (≥ 50) | 81.2 | 91.9 | 72.6 | 67.4 | `vi_ac` |
 | mirror source V_SD, mV (≥ 100), extracted core | 196.6 | 171.0 | 214.3 | 222.1 | `rc_ac` |
-| error amplifier residual, mV (± 0.7) | −0.118 | −0.235 | 0.084 | 0.090 | `err_xfr` |
-| droop of VFB, µV a period (± 200) | 0.44 | 0.11 | −0.76 | −0.11 | `err_xfr` |
-| ripple on VR over the ramp, µV (≤ 100) | 3.79 | 3.31 | 2.22 | 8.55 | `ramp` |
+| error amplifier residual, mV (± 0.7) | −0.117 | −0.224 | 0.109 | 0.086 | `err_xfr` |
+| droop of VFB, µV a period (± 200) | 0.44 | 0.00 | −0.76 | 0.00 | `err_xfr` |
+| ripple on VR over the ramp, µV (≤ 100) | 12.4 | 1.87 | 5.09 | 2.82 | `ramp` |
 
 The sampled-noise row is missed at every corner and stands in `signoff/pending` with its attempts
 (`docs/design-notes.md`). The same bench counts the charges through one period as well (`sampled_charge_uv`),
-which gives 198, 165, 201 and 239 µV.
+which gives 197, 164, 199 and 238 µV.
 
 Other figures of the same run: lock f0 is 9.39 to 9.52 MHz with VFB from 0.765 V (ff_hot) to 0.910 V (ss_cold),
-K/f0 at lock is 1.77 to 2.02 /V, the preset put the first ramp's end 1.4 to 1.9 mV below VL at every corner, and
-`ramp_step` cut a 21.8 mV first error to 0.27 mV (L measured 1.013, against 1.014 from its block runs). The
+K/f0 at lock is 1.77 to 2.02 /V, the preset put the first ramp's end 1.4 to 2.0 mV below VL at every corner, and
+`ramp_step` cut a 21.8 mV first error to 1.59 mV (L measured 1.073, against 1.073 from its block runs). The
 drawn core is 141.1 x 131.6 µm (18,573 µm²) and checks clean in DRC and LVS.
 
 INL and DNL at ss_cold and ss_hot sit at the start of the ramp (DNL −0.19 LSB at code 0, INL 0.46 LSB by code 6).
@@ -214,8 +214,8 @@ Everything at the crossings meets its row except the sampled noise, which misses
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 40 s | 8-core machine, beside `make lock`'s two whole-circuit runs |
-| the whole-circuit transient inside `ramp` (24 µs) | 11 min 17 s to 12 min 8 s | one ngspice thread each, the five whole runs side by side in the CI run above |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 26 min 4 s | 8-core machine, beside `make lock`'s two whole-circuit runs and two `make loop-gain` runs |
+| the whole-circuit transient inside `ramp` (24 µs) | 9 min 23 s to 10 min 21 s | one ngspice thread each, the five whole runs side by side in the CI run above |
 | `ramp` at tt alone (`signoff sim`), before the error amplifier joined the forward path | 9 min 25 s, of which 2 min 20 s block runs | 8-core machine, three ngspice threads, beside other work |
 | one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the loop core) | about 30 s | one ngspice thread, loaded machine |
 | `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 12 s | 8-core machine |

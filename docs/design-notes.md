@@ -147,13 +147,14 @@ attempts, with that figure after each:
 
 What is left is spread from 1 MHz to 2 GHz, mostly kT/C-like: the second stage seen through the AZ switch, the
 SENSE path through C2, and the pair. With C_tot/C2 at 2.76 the kT/C of the island alone is about 78 µV a sample
-at V_end. A further halving (C2 at 4 pF, Cc at 12 pF) needs twice the tail current to settle XFR, past the
+at V_end. C4 later went from 3.2 to 3.0 pF for the loop gain (see crossings), which lowers C_tot/C2 to 2.68 and
+the figure to 419 / 353 / 428 / 496 µV. A further halving (C2 at 4 pF, Cc at 12 pF) needs twice the tail current to settle XFR, past the
 120 µA budget, so the row is listed with its best figure.
 
 The same bench also follows the charges through one period. In auto-zero VFB floats on CH and follows the island
 through C4 (k = C4/(C4 + CH), about 0.8), noise that C2 couples from SENSE above the loop's band moves the island
 without changing its charge, and after XFR AZ pulls the island back to VR with VFB following by k. Counted that
-way (`sampled_charge_uv`) the estimate is 198 / 165 / 201 / 239 µV. Which of the two referrals holds for the chip
+way (`sampled_charge_uv`) the estimate is 197 / 164 / 199 / 238 µV. Which of the two referrals holds for the chip
 is not settled by a silent transient, so the row stays on the first.
 
 **Open-loop gaps.** XFR now lasts 61 cycles, one cycle before AZ closes again (was 56). The VFB kick did not
@@ -209,10 +210,12 @@ before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
 
 **VCO gain at ff hot with high passives.** At ff 1.89 V 85 °C with high passives (a crossing, run outside CI)
 K/f0 first read 1.49 /V, which would put the loop gain near 0.75. That figure was read at 10 MHz, from the slope
-of ln f0 between sweep points 0.1 V apart. The crossing locks at 8.92 MHz, and a monotone cubic through the same
-sweep gives 1.63 /V there and L = 0.81 (`make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high`, schematic).
-The other crossings give L = 1.15 to 1.17 with low passives, so the VCO's poly resistor moves L by about 40 %
-between the passive corners, and the window of 0.8 to 1.2 holds with little to spare at both ends.
+of ln f0 between sweep points 0.1 V apart. The crossing locks below 10 MHz, and a monotone cubic through the same
+sweep gave 1.63 /V there and L = 0.81 with the schematic core. With the drawn core's extracted netlist C1 gains
+459 fF of plate parasitics, |b| falls by about 4.5 %, and L fell to 0.79 (K/f0 1.57 /V,
+`make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high`). The VCO's poly resistor moves L by about 40 % between
+the passive corners, so we raised the transfer gain instead: C4 is 3.0 pF (C2/C4 = 0.66, was 0.625), which lifts L
+by 6 % everywhere.
 
 ## benches
 
