@@ -204,9 +204,10 @@ are unchanged since their last runs there.
 | integrator | phase margin 73.7°, A0 73.4 dB, saturation margin 64.2 mV; regulator 81.9°, V_SD 171 mV | ff 1.71 V 85 °C; ss 1.71 V −20 °C; ff 1.89 V −20 °C |
 | vi | phase margin 58.1°, saturation margin 57.0 mV | ss 1.71 V 85 °C low passives |
 | bias | start-up 0.25 µs | over the crossings |
-| erramp | phase margin 63.3°, transfer 73.5°, saturation margin 58.8 mV, residual 0.33 mV, droop 46 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
-| erramp, sampled noise | 412 to 512 µV (charge-based 191 to 237 µV), missed as at the corners | over the crossings |
-| loop gain | 0.81 to 1.16 (K/f0 1.63 /V at ff 1.89 V 85 °C high passives) | over the crossings |
+| erramp | phase margin 63.3°, transfer 74.1°, saturation margin 58.8 mV, residual 0.32 mV, droop 48 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
+| erramp, sampled noise | 398 to 494 µV (charge-based 190 to 236 µV), missed as at the corners | over the crossings |
+| integrator_az | code 0 from 1.29982 to 1.30075 V (`int_start`) | over the crossings |
+| loop gain | 0.83 (K/f0 1.57 /V) to 1.18 (K/f0 2.24 /V) | ff 1.89 V 85 °C high passives; ff 1.89 V −20 °C low passives |
 
 Everything at the crossings meets its row except the sampled noise, which misses as it does at the corners.
 
