@@ -215,7 +215,9 @@ sweep gave 1.63 /V there and L = 0.81 with the schematic core. With the drawn co
 459 fF of plate parasitics, |b| falls by about 4.5 %, and L fell to 0.79 (K/f0 1.57 /V,
 `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high`). The VCO's poly resistor moves L by about 40 % between
 the passive corners, so we raised the transfer gain instead: C4 is 3.0 pF (C2/C4 = 0.66, was 0.625), which lifts L
-by 6 % everywhere.
+by 6 % everywhere. The crossings now give L = 0.83 at ff 1.89 V 85 °C with high passives and 1.17 to 1.18 with low
+passives, and the sign-off corners 0.95 to 1.07, so the window of 0.8 to 1.2 holds with little to spare at
+either end.
 
 ## benches
 
