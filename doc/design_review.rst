@@ -105,7 +105,8 @@ Second review (Q1 to Q4)
      - serious
      - A whole-circuit run whose preset puts the first ramp's end about 20 mV off VL must cut that
        error at least threefold in one calibrate period.
-     - project row ``loop_cut`` on ``ramp_step`` at tt; the transistor ``make lock`` run is pending.
+     - project row ``loop_cut`` on ``ramp_step`` at tt; ``make lock`` (whole circuit on transistors at tt from
+       f0 -25 % and +25 %) locks in 3 periods from either start.
    * - Q2
      - C2's ramp current (C2 S = 98 nA) through a single-stage auto-zeroed OTA freezes an input error of
        C2 S/gm, 0.6 to 1 mV at V_end.

@@ -189,7 +189,16 @@ in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run). Th
 
 ### Lock on transistors
 
-LOCK_TEXT
+`make lock` runs the whole circuit at tt from a preset that puts f0 25 % below and 25 % above its lock point, for
+twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics. It presets VFB from
+the same block runs as `ramp` (lock at 9.52 MHz, VFB = 0.810 V), then reads V_end at every code-1024 edge.
+
+| start | VPRE | end error of periods 1 to 4, mV | periods to lock (within 2.0 mV for good) | error from period 5 on |
+|---|---|---|---|---|
+| f0 −25 % | 0.684 V | 198.5, −11.2, 0.76, −0.16 | 3 | −0.07 to −0.11 mV |
+| f0 +25 % | 0.933 V | −201.6, 16.4, −1.31, 0.01 | 3 | −0.05 to −0.10 mV |
+
+Each run took 49 minutes on one ngspice thread, the first quarter of it beside a CI run. The trajectories are plotted in `docs/lock_trajectory.png`.
 
 ### Crossings outside CI
 
