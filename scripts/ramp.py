@@ -218,7 +218,8 @@ def forward_points(corner, names, vdd):
     for name in names:
         time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"),
                                            ["sense", "ramp", "az", "code0", "ph1"])
-        end = end_of_ramp(time_axis, waves, vdd, 1)
+        # the forward runs save no VL: only V_end and f0 are read from them
+        end = end_of_ramp(time_axis, waves, vdd, 1, with_vl=False)
         points.append((end["f0"], end["vend"]))
     return points
 
@@ -230,7 +231,7 @@ def transfer_figures(output):
     return figures
 
 
-def end_of_ramp(time_axis, waves, vdd, number):
+def end_of_ramp(time_axis, waves, vdd, number, with_vl=True):
     """SENSE at the number-th code-1024 clock edge, and the f0 of that ramp.
 
     The end is read at the clock edge itself: the buffered AZ line opens the switch a little later, and
@@ -242,7 +243,7 @@ def end_of_ramp(time_axis, waves, vdd, number):
     if not edge <= opened <= edge + 2e-9:
         raise rm.WaveformError(f"AZ opens {(opened - edge) * 1e9:.2f} ns from the code-1024 edge, not just after it")
     sense = float(rm.sample(time_axis, waves["sense"], [edge])[0])
-    vl = float(rm.sample(time_axis, waves["vl"], [edge])[0]) if "vl" in waves else VL
+    vl = float(rm.sample(time_axis, waves["vl"], [edge])[0]) if with_vl else None
     f0 = rm.frequency(time_axis, waves["ph1"], vdd / 2, code0, edge)
     return {"instant": edge, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
 

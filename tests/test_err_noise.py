@@ -10,10 +10,10 @@ SENSE. With C2 = 1 pF, C3 = 0.5 pF, C4 = 2 pF and CH = 1 pF:
 
 import math
 import os
-import re
-import subprocess
 
 import pytest
+
+from deck_run import run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "err_noise.sp")
@@ -50,13 +50,7 @@ def run(tmp_path, c2="1p", drop=None):
     text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", STAND_IN, *body])
     path = tmp_path / "err_noise_stand_in.sp"
     path.write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_deck(path)
 
 
 def test_ratios_from_the_ac_runs(tmp_path):

@@ -1,10 +1,10 @@
 """The err_xfr measurements, run on stand-in waveforms with known kicks instead of the error amplifier."""
 
 import os
-import re
-import subprocess
 
 import pytest
+
+from deck_run import run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "err_xfr.sp")
@@ -33,13 +33,7 @@ def run(tmp_path, kx, ka, stop=None):
         text = text.replace("tran 0.5n 14928n", f"tran 0.5n {stop}")
     path = tmp_path / "err_xfr_stand_in.sp"
     path.write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_deck(path)
 
 
 def test_xfr_kick_larger(tmp_path):

@@ -296,3 +296,11 @@ def test_deck_from_file_refuses_an_unknown_parameter(tmp_path):
 def test_deck_from_file_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(OSError):
         ramp.deck_from_file(deck_corner(tmp_path), "benches/no_such_deck.sp")
+
+
+def test_end_of_ramp_fails_without_vl():
+    time, waves = sequence_waves(0.520, 0.501)
+    del waves["vl"]
+    with pytest.raises(KeyError):
+        ramp.end_of_ramp(time, waves, 1.8, 1)
+    assert ramp.end_of_ramp(time, waves, 1.8, 1, with_vl=False)["vl"] is None

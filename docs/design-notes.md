@@ -241,6 +241,15 @@ while `make ramp` and `make lock` still built their netlist from the schematic, 
 loads. C1's plate parasitics (459 fF) then moved the lock f0 at tt from 9.52 MHz (sign-off) to 9.10 MHz (make
 lock). The make targets now run `make extract` first and take the drawn core's extracted netlist, as sign-off does.
 
+**Mirror current on the extracted core.** The first mismatch bench read the integrator's source current as
+`@m.xint.xcore.xm0[id]`, which exists on the schematic only: with the drawn core extracted its devices are
+renumbered and the run failed. The bench now steers the mirror into SUM with reset open and reads the current in
+a bench source that holds SUM at VH.
+
+**Forward runs without VL.** The forward-path runs save no VL, and the end-of-ramp reader first fell back to the
+nominal 0.5 V wherever VL was missing, which would also have hidden a whole run that lost its VL column. The
+reader now takes VL only where it is asked to and fails when the column is missing.
+
 **Measures as figures.** Every ngspice `meas` prints a `name = value` line, which the sign-off tool records as a
 figure. The decks compute with vector arithmetic, or send `meas` output to /dev/null, and quit with an error when
 a check fails.
