@@ -126,10 +126,9 @@ Second review (Q1 to Q4)
        offset, which no row measures.
      - serious
      - A 44 fF step into the summing node at the RUN edge lifts the start by the pre-roll shortfall, so
-       code 0 lands at VH. The integrator's offset is not cancelled in reset yet, so under mismatch the start
-       still moves by that offset.
-     - project row ``slope`` on ``ramp`` at every corner; integrator mismatch is pending with the mismatch
-       bench.
+       code 0 lands at VH. The integrator's offset is stored in reset (S3), so under mismatch the start no
+       longer moves by it.
+     - project row ``slope`` on ``ramp`` at every corner; project row ``slope_mismatch`` on ``mismatch``.
 
 Review of the first whole circuit (S1 to S7)
 --------------------------------------------

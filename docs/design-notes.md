@@ -189,8 +189,8 @@ close (0.07 to 0.1 LSB).
 **Slope.** Code 0 sat 5.8 mV below VH (the pre-roll of 96 ns less about 40 ns of lag, at the ramp's slope), so the
 slope from code 0 to the code-1024 edge was 0.7 % low. The integrator now lifts RAMP by that amount at the RUN edge:
 44 fF from the summing node to a node that holds the dump level (about VH) through reset and falls to VSS with RUN.
-At tt code 0 now sits at 1.3000 V and the slope is 0.03 % off. The integrator's own offset is not cancelled, so
-under mismatch the start still moves by that offset.
+At tt code 0 now sits at 1.3000 V and the slope is 0.03 % off. The integrator's own offset moved the start under
+mismatch until the offset store came in (see integrator).
 
 **End-voltage read.** V_end was first read where the buffered AZ line crossed mid-supply, which caught the start of
 the AZ switch's kick through TRK. It is now read at the code-1024 clock edge.
