@@ -128,7 +128,7 @@ mirror ratio, F from K/f0 = 1.8 /V through 10 MHz at 0.85 V, and the window from
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
+The figures below are from a clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
 `signoff/integrator.toml`). Every bench simulates the drawn integrator core from its extracted netlist (C only,
 `signoff extract`) and the other blocks from their schematics; signoff labels a figure "schematic" where any
 block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on the extracted core alone.
@@ -224,7 +224,7 @@ Everything at the crossings meets its row except the sampled noise, which misses
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 26 min 4 s | 8-core machine, beside `make lock`'s two whole-circuit runs and two `make loop-gain` runs |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 22 min 47 s | 8-core machine, nothing else running |
 | the whole-circuit transient inside `ramp` (24 µs) | 9 min 23 s to 10 min 21 s | one ngspice thread each, the five whole runs side by side in the CI run above |
 | `ramp` at tt alone (`signoff sim`), before the error amplifier joined the forward path | 9 min 25 s, of which 2 min 20 s block runs | 8-core machine, three ngspice threads, beside other work |
 | one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the loop core) | about 30 s | one ngspice thread, loaded machine |
