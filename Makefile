@@ -19,11 +19,16 @@ CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 all: build test
 
 # sequencer, compiled and linted from source, and the drawn integrator core
-build: build/rtl/seq.vvp build/gds/integrator_core.gds
-build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
+build: build/rtl/seq.vvp build/seq_counts.spice build/gds/integrator_core.gds
+RTL := rtl/seq_pkg.sv rtl/seq.sv
+build/rtl/seq.vvp: $(RTL) rtl/seq_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
-	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/seq.sv rtl/seq_cosim.sv --top-module seq_cosim
+	iverilog -g2012 -Wall -o $@ $(RTL) rtl/seq_cosim.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME $(RTL) rtl/seq_cosim.sv --top-module seq_cosim
+
+# the sequencer's counts as .params for the bench decks
+build/seq_counts.spice: rtl/seq_pkg.sv scripts/seq_counts.py
+	$(PYTHON) scripts/seq_counts.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,12 +5,18 @@ err_xfr: error amplifier through one period, transfer gain, residual and droop o
 .param vend=0.52 vlow=0.5
 .csparam vl_ref={vlow}
 
-* one period of 8 ns cycles after a 512-cycle power-up: AZ opens at cycle 1692,
-* TRK at 1693, XFR from 1694 to 1755, AZ and TRK close at 1756
+* power-up and one period at the sequencer's counts (8 ns cycles)
+.include $ROOT/build/seq_counts.spice
 .param tc=8n te=0.15n
-.param tpre={512*tc} tramp={656*tc} taz={1692*tc} ttrk={1693*tc}
-.param txon={1694*tc} txoff={1755*tc} tnext={1756*tc}
+.param tpre={seq_n_powerup*tc} tramp={(seq_n_powerup + seq_run_on)*tc}
+.param taz={(seq_n_powerup + seq_sample)*tc} ttrk={(seq_n_powerup + seq_trk_off)*tc}
+.param txon={(seq_n_powerup + seq_xfr_on)*tc} txoff={(seq_n_powerup + seq_xfr_off)*tc}
+.param tnext={(seq_n_powerup + seq_period)*tc}
 .csparam t_xs={txoff - 1n} t_x0={txon} t_x1={txon + 100n} t_a0={tnext} t_a1={tnext + 100n}
+* VFB read 40 cycles into the first period, just before AZ opens and 100 cycles into the next
+.csparam t_stop={tnext + 110*tc} t_s={tpre + 40*tc} t_0={taz - 6n} t_1={tnext + 100*tc}
+.csparam t_end={taz - 0.05n} t_early={taz - tc} t_period={seq_period*tc}
+.csparam n_xfr={seq_n_xfr} t_cycle={tc}
 
 Vdd VDD 0 {vdd}
 Ib VDD IB 10u
@@ -45,7 +51,7 @@ Xe VDD 0 SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB erramp
 save v(vfb) v(sense) v(xe.xnet.n2) i(vdd)
 
 * run a ends above VL
-tran 0.5n 14928n
+tran 0.5n $&t_stop
 let vfbs = -1
 let vfb0 = -1
 let vfb1 = -1
@@ -53,13 +59,13 @@ let vend = -1
 let vn2 = -1
 let vearly = -1
 let idd = 1
-meas tran vfbs find v(vfb) at=4416n > /dev/null
-meas tran vfb0 find v(vfb) at=13530n > /dev/null
-meas tran vfb1 find v(vfb) at=14848n > /dev/null
-meas tran vend find v(sense) at=13535.95n > /dev/null
-meas tran vn2 find v(xe.xnet.n2) at=13535.95n > /dev/null
-meas tran vearly find v(sense) at=13528n > /dev/null
-meas tran idd avg i(vdd) from=4416n to=13530n > /dev/null
+meas tran vfbs find v(vfb) at=$&t_s > /dev/null
+meas tran vfb0 find v(vfb) at=$&t_0 > /dev/null
+meas tran vfb1 find v(vfb) at=$&t_1 > /dev/null
+meas tran vend find v(sense) at=$&t_end > /dev/null
+meas tran vn2 find v(xe.xnet.n2) at=$&t_end > /dev/null
+meas tran vearly find v(sense) at=$&t_early > /dev/null
+meas tran idd avg i(vdd) from=$&t_s to=$&t_0 > /dev/null
 if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd > 0
   echo "ERROR: a measurement of run a failed"
   quit 1
@@ -81,13 +87,28 @@ end
 let kickx = max(abs(vxhi - vxs), abs(vxlo - vxs))
 let kicka = max(abs(vahi - vfb1), abs(valo - vfb1))
 let dvfb = vfb1 - vfb0
-let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
-let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
+let droop = (vfb0 - vfbs)*t_period/(t_0 - t_s)
+let lag = (vn2 - vend)/((vearly - vend)/(t_end - t_early))
+
+* VFB just before each clock edge of XFR, where a transfer cut after that many cycles would hold it
+let settle = vector(n_xfr)
+let k = 0
+while k < n_xfr
+  let tk = t_x0 + (k + 1)*t_cycle - 0.1n
+  let vk = -1
+  meas tran vk find v(vfb) at=$&tk > /dev/null
+  if vk < 0
+    echo "ERROR: VFB at XFR cycle $&k was not read"
+    quit 1
+  end
+  let settle[k] = vk
+  let k = k + 1
+end
 
 * run b ends below VL
 alterparam vend=0.48
 reset
-tran 0.5n 14928n
+tran 0.5n $&t_stop
 let vfbs = -1
 let vfb0 = -1
 let vfb1 = -1
@@ -95,13 +116,13 @@ let vend = -1
 let vn2 = -1
 let vearly = -1
 let idd = 1
-meas tran vfbs find v(vfb) at=4416n > /dev/null
-meas tran vfb0 find v(vfb) at=13530n > /dev/null
-meas tran vfb1 find v(vfb) at=14848n > /dev/null
-meas tran vend find v(sense) at=13535.95n > /dev/null
-meas tran vn2 find v(xe.xnet.n2) at=13535.95n > /dev/null
-meas tran vearly find v(sense) at=13528n > /dev/null
-meas tran idd avg i(vdd) from=4416n to=13530n > /dev/null
+meas tran vfbs find v(vfb) at=$&t_s > /dev/null
+meas tran vfb0 find v(vfb) at=$&t_0 > /dev/null
+meas tran vfb1 find v(vfb) at=$&t_1 > /dev/null
+meas tran vend find v(sense) at=$&t_end > /dev/null
+meas tran vn2 find v(xe.xnet.n2) at=$&t_end > /dev/null
+meas tran vearly find v(sense) at=$&t_early > /dev/null
+meas tran idd avg i(vdd) from=$&t_s to=$&t_0 > /dev/null
 if vfbs < 0 or vfb0 < 0 or vfb1 < 0 or vend < 0 or vn2 < 0 or vearly < 0 or idd > 0
   echo "ERROR: a measurement of run b failed"
   quit 1
@@ -123,8 +144,23 @@ end
 let kickx = max(abs(vxhi - vxs), abs(vxlo - vxs))
 let kicka = max(abs(vahi - vfb1), abs(valo - vfb1))
 let dvfb = vfb1 - vfb0
-let droop = (vfb0 - vfbs)*1244*8n/(13530n - 4416n)
-let lag = (vn2 - vend)/((vearly - vend)/(13535.95n - 13528n))
+let droop = (vfb0 - vfbs)*t_period/(t_0 - t_s)
+let lag = (vn2 - vend)/((vearly - vend)/(t_end - t_early))
+
+* VFB just before each clock edge of XFR, where a transfer cut after that many cycles would hold it
+let settle = vector(n_xfr)
+let k = 0
+while k < n_xfr
+  let tk = t_x0 + (k + 1)*t_cycle - 0.1n
+  let vk = -1
+  meas tran vk find v(vfb) at=$&tk > /dev/null
+  if vk < 0
+    echo "ERROR: VFB at XFR cycle $&k was not read"
+    quit 1
+  end
+  let settle[k] = vk
+  let k = k + 1
+end
 
 * transfer gain and the residual at V_end = VL, referred to V_end
 let gain = (tran1.dvfb - tran2.dvfb)/(tran1.vend - tran2.vend)
@@ -155,5 +191,16 @@ echo "idd_ua = $&idd_ua"
 echo "vfb_kick_xfr_mv = $&kick_xfr"
 echo "vfb_kick_az_mv = $&kick_az"
 echo "vfb_kick_mv = $&kick"
+
+* share of the transfer that a pulse of n cycles moves, against the whole pulse
+let last = n_xfr - 1
+let span = tran1.settle[last] - tran2.settle[last]
+let n = 0
+while n < n_xfr
+  let share = (tran1.settle[n] - tran2.settle[n])/span
+  let cycles = n + 1
+  echo "xfr_settle $&cycles $&share"
+  let n = n + 1
+end
 .endc
 .end

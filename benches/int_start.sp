@@ -4,13 +4,14 @@ int_start: integrator from reset into the ramp, start level of the ramp under th
 .include $ROOT/blocks/integrator.spice
 .include $ROOT/benches/lib/column_load.spice
 
-* one whole period, then the next reset, hold and pre-roll up to code 0 (8 ns cycles)
-* reset 128, hold 16, RUN from cycle 144, code 0 at cycle 156, period 1244
+* one whole period, then the next reset, hold and pre-roll up to code 0, at the sequencer's counts
+.include $ROOT/build/seq_counts.spice
 .param tc=8n te=0.15n
-.param thold1={128*tc} trun1={144*tc} tcal1={1180*tc}
-.param trst2={1244*tc} thold2={1372*tc} trun2={1388*tc}
-.param tcode0={1400*tc}
-.csparam t_code01={156*tc} t_cal1={tcal1} t_run2={trun2} t_code0={tcode0}
+.param thold1={seq_n_reset*tc} trun1={seq_run_on*tc} tcal1={seq_sample*tc}
+.param trst2={seq_period*tc} thold2={(seq_period + seq_n_reset)*tc} trun2={(seq_period + seq_run_on)*tc}
+.param tcode0={(seq_period + seq_code0)*tc}
+.csparam t_code01={seq_code0*tc} t_cal1={tcal1} t_run2={trun2} t_code0={tcode0}
+.csparam t_stop={tcode0 + 2*tc}
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -50,7 +51,7 @@ XC2b sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 save v(ramp) v(sense) v(vh)
 
 * first run: the previous ramp at the design current
-tran 0.5n 11216n 0 0.5n
+tran 0.5n $&t_stop 0 0.5n
 let start1 = -1
 let end1 = -1
 meas tran start1 find v(sense) at=t_code01 > /dev/null
@@ -70,7 +71,7 @@ let trim = (start1 - 0.5)/(start1 - end1)
 let iref_trim = 0.98u*trim
 alterparam iref = $&iref_trim
 reset
-tran 0.5n 11216n 0 0.5n
+tran 0.5n $&t_stop 0 0.5n
 
 * RAMP sits at VH plus the op-amp's offset until the RUN edge, when the store takes the offset out
 let tbefore = t_run2 - 2n

@@ -7,16 +7,9 @@
 
 `timescale 1ns / 1ps
 
-module seq #(
-    parameter int N_POWERUP = 512,
-    parameter int N_RESET   = 128,
-    parameter int N_HOLD    = 16,
-    parameter int N_PRE     = 12,
-    parameter int N_CODES   = 1024,
-    parameter int N_CAL     = 64,
-    parameter int N_XFR     = 61,
-    parameter int N_READY   = 16
-) (
+module seq
+    import seq_pkg::*;
+(
     input  logic clk,
     input  logic rst_n,
     output logic pre,
@@ -28,13 +21,6 @@ module seq #(
     output logic code0,
     output logic ready
 );
-
-    localparam int RAMP_START = N_RESET + N_HOLD;
-    localparam int CODE0      = RAMP_START + N_PRE;
-    localparam int SAMPLE     = CODE0 + N_CODES;
-    localparam int PERIOD     = SAMPLE + N_CAL;
-    localparam int XFR_ON     = SAMPLE + 2;
-    localparam int XFR_OFF    = XFR_ON + N_XFR;
 
     localparam int CW = $clog2(PERIOD + N_POWERUP + 1);
     localparam int PW = $clog2(N_READY + 1);
@@ -105,8 +91,8 @@ module seq #(
             pre   <= 1'b0;
             rst   <= next_count < CW'(N_RESET);
             az    <= next_count < CW'(SAMPLE);
-            trk   <= next_count < CW'(SAMPLE + 1);
-            run   <= next_count >= CW'(RAMP_START) && next_count < CW'(SAMPLE);
+            trk   <= next_count < CW'(TRK_OFF);
+            run   <= next_count >= CW'(RUN_ON) && next_count < CW'(SAMPLE);
             xfr   <= next_count >= CW'(XFR_ON) && next_count < CW'(XFR_OFF);
             code0 <= next_count == CW'(CODE0);
             ready <= periods == PW'(N_READY);

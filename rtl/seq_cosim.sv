@@ -1,14 +1,12 @@
 // d_cosim wrapper: one input vector and one output vector, as ngspice's bridge expects
 `timescale 1ns / 1ps
 
-module seq_cosim #(
-    parameter int N_POWERUP = 512
-) (
+module seq_cosim (
     input  logic [1:0] din,
     output logic [7:0] dout
 );
 
-    seq #(.N_POWERUP(N_POWERUP)) u_seq (
+    seq u_seq (
         .clk   (din[0]),
         .rst_n (din[1]),
         .pre   (dout[0]),

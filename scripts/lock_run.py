@@ -53,7 +53,7 @@ def main():
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
         handle.write(ramp.SPICEINIT)
-    ramp.compile_sequencer(corner, "seq", ramp.N_POWERUP)
+    ramp.compile_sequencer(corner, "seq")
 
     # lock point of this corner from the VCO sweep and the forward path
     sweeps = ramp.sweep_decks(corner)

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ramp_measure as rm  # noqa: E402
+import seq_counts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -25,8 +26,8 @@ DRAWN = [cell["name"] for cell in _configuration.get("cell", []) if cell.get("la
 
 VH, VL, VCM, VREF = 1.3, 0.5, 0.5, 1.3
 CLOCK = 8e-9
-N_POWERUP, N_RESET, N_HOLD, N_PRE, N_CODES, N_CAL = 512, 128, 16, 12, 1024, 64
-PERIOD_CYCLES = N_RESET + N_HOLD + N_PRE + N_CODES + N_CAL
+COUNTS = seq_counts.read()
+N_POWERUP, N_CODES, PERIOD_CYCLES = COUNTS["N_POWERUP"], COUNTS["N_CODES"], COUNTS["PERIOD"]
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
@@ -170,12 +171,11 @@ def figures_in(output):
 
 # block runs
 
-def compile_sequencer(corner, name, powerup):
+def compile_sequencer(corner, name):
     # ngspice lowers the case of sim_args, so the compiled file sits in the run folder under a plain name
     vvp = f"{name}.vvp"
-    command = ["iverilog", "-g2012", f"-Pseq_cosim.N_POWERUP={powerup}", "-o",
-               os.path.join(corner["dir"], vvp),
-               os.path.join(ROOT, "rtl", "seq.sv"), os.path.join(ROOT, "rtl", "seq_cosim.sv")]
+    command = ["iverilog", "-g2012", "-o", os.path.join(corner["dir"], vvp)]
+    command += [os.path.join(ROOT, "rtl", source) for source in ("seq_pkg.sv", "seq.sv", "seq_cosim.sv")]
     # Icarus reads TEMP and TMP as its temporary folder, and a temperature there (TEMP=-20) breaks it
     environment = {key: value for key, value in os.environ.items() if key not in ("TEMP", "TMP")}
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
@@ -186,7 +186,7 @@ def compile_sequencer(corner, name, powerup):
 
 def stop_time(periods):
     """Power-up, then whole periods, ending a few cycles after the code-1024 edge of the last ramp."""
-    cycles = N_POWERUP + (periods - 1) * PERIOD_CYCLES + (N_RESET + N_HOLD + N_PRE + N_CODES) + 4
+    cycles = N_POWERUP + (periods - 1) * PERIOD_CYCLES + COUNTS["SAMPLE"] + 4
     return RELEASE + 16e-9 + cycles * CLOCK
 
 
@@ -309,7 +309,7 @@ def main():
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    compile_sequencer(corner, "seq", N_POWERUP)
+    compile_sequencer(corner, "seq")
 
     if args.vpre is not None:
         vpre = args.vpre

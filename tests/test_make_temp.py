@@ -20,7 +20,7 @@ def test_make_does_not_pass_temp_to_icarus(tmp_path):
 def test_ramp_compile_with_temp_in_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("TEMP", "-20")
     monkeypatch.setenv("TMP", "-20")
-    vvp = ramp.compile_sequencer({"dir": str(tmp_path)}, "seq", 16)
+    vvp = ramp.compile_sequencer({"dir": str(tmp_path)}, "seq")
     assert os.path.getsize(tmp_path / vvp) > 0
 
 
@@ -28,6 +28,6 @@ def test_icarus_still_fails_on_a_temperature_folder(tmp_path):
     # the hazard itself: if this stops failing, the guard above tests nothing
     environment = dict(os.environ, TEMP="-20", TMP="-20")
     result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "x.vvp"),
-                             os.path.join(ROOT, "rtl", "seq.sv"), os.path.join(ROOT, "rtl", "seq_cosim.sv")],
+                             *[os.path.join(ROOT, "rtl", name) for name in ("seq_pkg.sv", "seq.sv", "seq_cosim.sv")]],
                             capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode != 0
