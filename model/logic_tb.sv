@@ -1,0 +1,182 @@
+// Self-checking testbench of the sequencer around the loop model and the 64-column ADC check
+//
+// Every cycle the outputs of seq are compared with the levels typed in seq_expected, and the switch pairs
+// that must never overlap are checked for overlap and for the one-cycle gap. Each ramp's end error comes from
+// the model and each ramp's worst code error from column_adc. At the end the run is judged: lock within
+// 12 periods and held, codes within one of the ideal transfer after lock, and no missing code in the sweep.
+// Each failure prints one line, and the last figure line is "failures = N".
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    import seq_expected::*;
+
+    localparam real LOCK_WINDOW = 2.0e-3;   // V
+    localparam int  LOCK_LIMIT = 12;        // periods
+    localparam int  SWEEP_FIRST = 12;
+    localparam int  SWEEP_PERIODS = 128;
+    localparam int  MAX_CODE_ERROR = 1;
+    localparam int  MAX_RAMPS = 4096;
+
+    logic clk = 0;
+    logic rst_n = 0;
+    logic pre, rst, az, trk, run, xfr, code0, ready;
+
+    real sense, vfb, f0, end_error, code0_level;
+    int  samples;
+
+    int  ramps, worst_error, covered_low, covered_high, missing_codes, unhit_ideal;
+    bit  sweep_done;
+
+    always #4 clk = ~clk;
+
+    seq dut (.*);
+
+    gabramp_model model (
+        .clk, .pre, .rst, .az, .trk, .run, .xfr, .code0,
+        .sense, .vfb, .f0, .end_error, .code0_level, .samples
+    );
+
+    column_adc #(
+        .SWEEP_FIRST(SWEEP_FIRST),
+        .SWEEP_PERIODS(SWEEP_PERIODS)
+    ) columns (
+        .clk, .code0, .sense, .code0_level,
+        .ramps, .worst_error, .sweep_done, .covered_low, .covered_high, .missing_codes, .unhit_ideal
+    );
+
+    int failures = 0;
+
+    task automatic fail(input string message);
+        $display("FAIL %s", message);
+        failures++;
+    endtask
+
+    // cycles since reset release
+    int  cycle = 0;
+    bit  released = 0;
+
+    always @(posedge clk)
+        if (released) cycle <= cycle + 1;
+
+    // levels and non-overlap, read mid-cycle
+    localparam int PAIRS = 6;
+    int first [PAIRS];
+    int second [PAIRS];
+
+    initial begin
+        first = '{RST, RUN, AZ, TRK, PRE, PRE};
+        second = '{RUN, XFR, XFR, XFR, XFR, RUN};
+    end
+
+    logic [7:0] now, previous, expected;
+    logic [7:0] mismatch_previous = '0;
+
+    always @(negedge clk) if (released) begin
+        now = {pre, rst, az, trk, run, xfr, code0, ready};
+        expected = levels(cycle);
+
+        for (int i = 0; i < 8; i++) begin
+            if (now[i] !== expected[i] && !mismatch_previous[i])
+                fail($sformatf("%s is %b at %s, expected %b", name_of(i), now[i], where(cycle), expected[i]));
+            mismatch_previous[i] = now[i] !== expected[i];
+        end
+
+        for (int p = 0; p < PAIRS; p++) begin
+            if (now[first[p]] === 1'b1 && now[second[p]] === 1'b1) begin
+                if (cycle == 0 || !(previous[first[p]] === 1'b1 && previous[second[p]] === 1'b1))
+                    fail($sformatf("%s and %s overlap at %s", name_of(first[p]), name_of(second[p]), where(cycle)));
+            end else if (cycle > 0 && ((now[first[p]] === 1'b1 && previous[second[p]] === 1'b1)
+                                       || (previous[first[p]] === 1'b1 && now[second[p]] === 1'b1)))
+                fail($sformatf("no gap between %s and %s at %s", name_of(first[p]), name_of(second[p]), where(cycle)));
+        end
+        previous = now;
+    end
+
+    // end error of each ramp, from the model
+    real error_of [MAX_RAMPS];
+    int  worst_of [MAX_RAMPS];
+    int  last_samples = 0;
+
+    always @(negedge clk) if (samples != last_samples) begin
+        if (samples != last_samples + 1 || samples > MAX_RAMPS)
+            fail($sformatf("the model's sample count jumped from %0d to %0d at %s", last_samples, samples,
+                           where(cycle)));
+        else
+            error_of[samples - 1] = end_error;
+        last_samples = samples;
+    end
+
+    // worst code error of each ramp, from the columns
+    always @(ramps) if (ramps > 0 && ramps <= MAX_RAMPS)
+        worst_of[ramps - 1] = worst_error;
+
+    task automatic judge(input int periods);
+        int lock;
+
+        if (samples != periods)
+            fail($sformatf("the model sampled %0d ramp ends in %0d periods", samples, periods));
+        if (ramps != periods)
+            fail($sformatf("the columns converted %0d ramps in %0d periods", ramps, periods));
+        if (samples != periods || ramps != periods) return;
+
+        for (int n = 0; n < periods; n++)
+            $display("ramp %0d: end_error_mv %.4f worst_code_error %0d", n, error_of[n] * 1.0e3, worst_of[n]);
+
+        // lock: the first ramp from which every end error stays inside the window
+        lock = periods;
+        while (lock > 0 && error_of[lock - 1] <= LOCK_WINDOW && error_of[lock - 1] >= -LOCK_WINDOW)
+            lock--;
+        if (lock == periods)
+            fail($sformatf("no lock: the last end error is %.4f mV", error_of[periods - 1] * 1.0e3));
+        else if (lock > LOCK_LIMIT)
+            fail($sformatf("lock after %0d periods, more than %0d", lock, LOCK_LIMIT));
+        else
+            $display("lock after %0d periods, held for %0d", lock, periods - lock);
+
+        // codes after lock
+        for (int n = lock; n < periods; n++)
+            if (worst_of[n] > MAX_CODE_ERROR)
+                fail($sformatf("ramp %0d after lock: worst code error %0d, more than %0d", n, worst_of[n],
+                               MAX_CODE_ERROR));
+
+        // missing codes over the sweep
+        if (!sweep_done)
+            fail("the input sweep of the columns did not finish");
+        else begin
+            if (SWEEP_FIRST < lock)
+                fail($sformatf("the input sweep started at ramp %0d, before lock", SWEEP_FIRST));
+            if (unhit_ideal != 0)
+                fail($sformatf("the sweep left %0d codes of the ideal transfer unhit, so it is too coarse",
+                               unhit_ideal));
+            if (covered_low != 1 || covered_high != 1023)
+                fail($sformatf("the sweep reached codes %0d to %0d of the ideal transfer, not 1 to 1023",
+                               covered_low, covered_high));
+            if (missing_codes != 0)
+                fail($sformatf("%0d missing codes in codes %0d to %0d", missing_codes, covered_low, covered_high));
+            else
+                $display("no missing code in codes %0d to %0d", covered_low, covered_high);
+        end
+    endtask
+
+    int periods;
+
+    initial begin
+        if (!$value$plusargs("periods=%d", periods)) periods = SWEEP_FIRST + SWEEP_PERIODS + 1;
+        if (periods < SWEEP_FIRST + SWEEP_PERIODS || periods > MAX_RAMPS)
+            $fatal(1, "logic_tb: +periods=%0d leaves no room for the sweep", periods);
+
+        // release between edges, a few cycles into the clock
+        #30 rst_n = 1;
+        released = 1;
+
+        // end of the last ramp and its transfer
+        wait (cycle == POWERUP + periods * PERIOD);
+        @(negedge clk);
+        judge(periods);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,102 @@
+// Reset test of the sequencer: no output may be unknown from the first clock edge after reset asserts
+//
+// Reset is asserted between clock edges at several points of the sequence, held for a few cycles and
+// released. Both clock edges are watched for x or z on every output. After each release the outputs must
+// also follow the sequence from power-up again, as typed in seq_expected.
+
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    import seq_expected::*;
+
+    localparam int HOLD = 3;   // cycles in reset
+    localparam int REPORTED = 20;
+
+    logic clk = 0;
+    logic rst_n = 1'bx;
+    logic pre, rst, az, trk, run, xfr, code0, ready;
+
+    always #4 clk = ~clk;
+
+    seq dut (.*);
+
+    int  unknown_outputs = 0;
+    int  restart_failures = 0;
+    bit  watching = 0;
+    bit  released = 0;
+    int  cycle = 0;
+    logic [7:0] now, expected;
+    logic [7:0] mismatch_previous = '0;
+
+    // unknown outputs, on both edges
+    task automatic look(input string edge_name);
+        now = {pre, rst, az, trk, run, xfr, code0, ready};
+        for (int i = 0; i < 8; i++)
+            if ($isunknown(now[i])) begin
+                if (unknown_outputs < REPORTED)
+                    $display("UNKNOWN %s is %b at the %s edge of %s", name_of(i), now[i], edge_name,
+                             released ? where(cycle) : "reset");
+                unknown_outputs++;
+            end
+    endtask
+
+    always @(posedge clk) begin
+        if (!watching && rst_n === 1'b0) watching = 1;
+        if (watching) look("rising");
+        if (released) cycle <= cycle + 1;
+    end
+
+    // sequence after each release
+    always @(negedge clk) if (watching) begin
+        look("falling");
+        if (released) begin
+            expected = levels(cycle);
+            for (int i = 0; i < 8; i++) begin
+                if (now[i] !== expected[i] && !mismatch_previous[i]) begin
+                    $display("FAIL after release: %s is %b at %s, expected %b", name_of(i), now[i], where(cycle),
+                             expected[i]);
+                    restart_failures++;
+                end
+                mismatch_previous[i] = now[i] !== expected[i];
+            end
+        end
+    end
+
+    // Reset is asserted a quarter cycle after a rising edge and released between edges too.
+    task automatic reset_at(input int at_cycle, input string label);
+        wait (cycle == at_cycle);
+        @(posedge clk);
+        #2 rst_n = 0;
+        released = 0;
+        $display("reset asserted at %s: %s", where(at_cycle + 1), label);
+        repeat (HOLD) @(posedge clk);
+        #2 rst_n = 1;
+        released = 1;
+        cycle = 0;
+        mismatch_previous = '0;
+    endtask
+
+    initial begin
+        #6 rst_n = 0;
+        repeat (HOLD) @(posedge clk);
+        #2 rst_n = 1;
+        released = 1;
+
+        reset_at(300, "power-up");
+        reset_at(POWERUP + 60, "reset phase of the first period");
+        reset_at(POWERUP + PERIOD + 140, "hold");
+        reset_at(POWERUP + 2 * PERIOD + 700, "ramp");
+        reset_at(POWERUP + 3 * PERIOD + 1200, "XFR");
+        reset_at(POWERUP + 8 * PERIOD + 600, "half-way through the count of periods to ready");
+        reset_at(READY_AT + 1000, "after ready");
+
+        // one clean start through ready
+        wait (cycle == READY_AT + PERIOD);
+        @(negedge clk);
+        $display("restart_failures = %0d", restart_failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
