@@ -87,7 +87,11 @@ build/gds/integrator_core.gds: layout/integrator_core.tcl
 extract: layout
 	signoff extract signoff/integrator.toml integrator_core
 
-model-check logic datasheet:
+# sequencer testbench around the loop model, and its reset test, in Icarus
+logic:
+	$(PYTHON) scripts/logic.py
+
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

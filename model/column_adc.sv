@@ -26,12 +26,14 @@ module column_adc #(
     // updated after the last count of every ramp
     output int   ramps,
     output int   worst_error,
+    output int   unreadable,             // ramps with a SENSE or code-0 level that is no finite number
 
     // set once, after the last ramp of the sweep
     output bit   sweep_done,
     output int   covered_low,
     output int   covered_high,
     output int   missing_codes,
+    output int   first_missing,
     output int   unhit_ideal
 );
 
@@ -51,6 +53,7 @@ module column_adc #(
     int  ideal_hits [0:CODES];
     int  count;
     bit  converting;
+    bit  garbled;
     int  sweep_ramp;
 
     int seed;
@@ -69,7 +72,9 @@ module column_adc #(
         covered_low = 0;
         covered_high = 0;
         missing_codes = 0;
+        first_missing = -1;
         unhit_ideal = 0;
+        unreadable = 0;
         converting = 0;
         count = 0;
     end
@@ -80,6 +85,10 @@ module column_adc #(
         if (j >= 0 && j < SWEEP_PERIODS)
             return TOP - LSB * ((c - 0.5) * CHUNK + j * STEP);
         return TOP - LSB * (c + 0.5) * CHUNK;
+    endfunction
+
+    function automatic bit finite(input real value);
+        return value == value && value < 1.0e300 && value > -1.0e300;
     endfunction
 
     // first count at which the ideal ramp lies below the level
@@ -109,6 +118,7 @@ module column_adc #(
             end
         end
         worst_error = worst;
+        if (garbled || !finite(code0_level)) unreadable++;
 
         if (ramps == SWEEP_FIRST + SWEEP_PERIODS - 1) begin
             // covered range: what the ideal transfer hit, without the end bins
@@ -117,6 +127,7 @@ module column_adc #(
             covered_high = CODES - 1;
             while (covered_high > 0 && ideal_hits[covered_high] == 0) covered_high--;
             for (int i = covered_low; i <= covered_high; i++) begin
+                if (hits[i] == 0 && missing_codes == 0) first_missing = i;
                 if (hits[i] == 0) missing_codes++;
                 if (ideal_hits[i] == 0) unhit_ideal++;
             end
@@ -134,9 +145,11 @@ module column_adc #(
             end
             count = 0;
             converting = 1;
+            garbled = 0;
         end
 
         if (converting) begin
+            if (!finite(sense)) garbled = 1;
             for (int c = 0; c < COLUMNS; c++)
                 if (!fired[c] && sense < threshold[c]) begin
                     code[c] = count;

@@ -26,7 +26,7 @@ module logic_tb;
     real sense, vfb, f0, end_error, code0_level;
     int  samples;
 
-    int  ramps, worst_error, covered_low, covered_high, missing_codes, unhit_ideal;
+    int  ramps, worst_error, unreadable, covered_low, covered_high, missing_codes, first_missing, unhit_ideal;
     bit  sweep_done;
 
     always #4 clk = ~clk;
@@ -43,7 +43,8 @@ module logic_tb;
         .SWEEP_PERIODS(SWEEP_PERIODS)
     ) columns (
         .clk, .code0, .sense, .code0_level,
-        .ramps, .worst_error, .sweep_done, .covered_low, .covered_high, .missing_codes, .unhit_ideal
+        .ramps, .worst_error, .unreadable, .sweep_done, .covered_low, .covered_high, .missing_codes, .first_missing,
+        .unhit_ideal
     );
 
     int failures = 0;
@@ -120,6 +121,8 @@ module logic_tb;
         if (ramps != periods)
             fail($sformatf("the columns converted %0d ramps in %0d periods", ramps, periods));
         if (samples != periods || ramps != periods) return;
+        if (unreadable != 0)
+            fail($sformatf("%0d ramps gave the columns a SENSE or code-0 level that is no finite number", unreadable));
 
         for (int n = 0; n < periods; n++)
             $display("ramp %0d: end_error_mv %.4f worst_code_error %0d", n, error_of[n] * 1.0e3, worst_of[n]);
@@ -154,7 +157,8 @@ module logic_tb;
                 fail($sformatf("the sweep reached codes %0d to %0d of the ideal transfer, not 1 to 1023",
                                covered_low, covered_high));
             if (missing_codes != 0)
-                fail($sformatf("%0d missing codes in codes %0d to %0d", missing_codes, covered_low, covered_high));
+                fail($sformatf("%0d missing codes in codes %0d to %0d, the first %0d", missing_codes, covered_low,
+                               covered_high, first_missing));
             else
                 $display("no missing code in codes %0d to %0d", covered_low, covered_high);
         end

@@ -34,9 +34,10 @@ module reset_tb;
         now = {pre, rst, az, trk, run, xfr, code0, ready};
         for (int i = 0; i < 8; i++)
             if ($isunknown(now[i])) begin
-                if (unknown_outputs < REPORTED)
-                    $display("UNKNOWN %s is %b at the %s edge of %s", name_of(i), now[i], edge_name,
-                             released ? where(cycle) : "reset");
+                if (unknown_outputs < REPORTED && released)
+                    $display("UNKNOWN %s is %b at the %s edge of %s", name_of(i), now[i], edge_name, where(cycle));
+                else if (unknown_outputs < REPORTED)
+                    $display("UNKNOWN %s is %b at the %s edge in reset", name_of(i), now[i], edge_name);
                 unknown_outputs++;
             end
     endtask

@@ -1,0 +1,182 @@
+"""Tests of the logic bench's figure reader, its run handling, the column check on known ramps and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import logic  # noqa: E402
+
+COLUMN_BENCH = [os.path.join(ROOT, "model", "column_adc.sv"), os.path.join(ROOT, "tests", "cases", "column_adc_tb.sv")]
+
+
+def compile_sv(sources, output, parameters=()):
+    command = ["iverilog", "-g2012", "-o", str(output)] + [f"-P{name}={value}" for name, value in parameters]
+    result = subprocess.run(command + sources, capture_output=True, text=True, env=logic.icarus_environment())
+    assert result.returncode == 0, result.stderr
+    return str(output)
+
+
+def run_figures(vvp, plusargs):
+    result = subprocess.run(["vvp", "-n", vvp] + plusargs, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (-?\d+)$", result.stdout, re.M)}
+
+
+# figure reader
+
+GOOD_BENCH_LOG = """ramp 0: end_error_mv 210.0000 worst_code_error 260
+lock after 3 periods, held for 138
+no missing code in codes 1 to 1023
+failures = 0
+logic_tb.sv:190: $finish called at 1407360000 (1ps)
+"""
+
+
+def test_counts_of_a_good_log():
+    assert logic.figures_of(GOOD_BENCH_LOG, ["failures"]) == {"failures": 0}
+    text = "restart_failures = 2\nunknown_outputs = 17\n"
+    assert logic.figures_of(text, ["restart_failures", "unknown_outputs"]) == {"restart_failures": 2,
+                                                                                "unknown_outputs": 17}
+
+
+def test_figures_in_the_wrong_order_fail():
+    with pytest.raises(logic.LogicError):
+        logic.figures_of("unknown_outputs = 0\nrestart_failures = 0\n", ["restart_failures", "unknown_outputs"])
+
+
+@pytest.mark.parametrize("text", [
+    "lock after 3 periods\n",                       # no figure at all
+    "failures: 0\n",                                # not a figure line
+    "failures = 0\nlock_periods = 3\n",             # another figure after it
+    "",
+])
+def test_a_missing_count_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.figures_of(text, ["failures"])
+
+
+@pytest.mark.parametrize("value", ["", "-1", "3.5", "nan", "2x", "x"])
+def test_a_garbled_count_fails(value):
+    with pytest.raises(logic.LogicError):
+        logic.figures_of(f"failures = {value}\n", ["failures"])
+
+
+# runs
+
+def test_a_fatal_run_fails(tmp_path):
+    source = tmp_path / "fatal_tb.sv"
+    source.write_text('module fatal_tb; initial begin $display("failures = 0"); $fatal(1, "bad"); end endmodule\n')
+    vvp = compile_sv([str(source)], tmp_path / "fatal_tb.vvp")
+    process, log = logic.start_run(vvp, [], str(tmp_path / "fatal_tb.log"))
+    with pytest.raises(logic.LogicError):
+        logic.finish_run(process, log, "fatal_tb")
+
+
+def test_a_clean_run_returns_its_log(tmp_path):
+    source = tmp_path / "clean_tb.sv"
+    source.write_text('module clean_tb; initial begin $display("failures = 0"); $finish; end endmodule\n')
+    vvp = compile_sv([str(source)], tmp_path / "clean_tb.vvp")
+    process, log = logic.start_run(vvp, [], str(tmp_path / "clean_tb.log"))
+    assert logic.figures_of(logic.finish_run(process, log, "clean_tb"), ["failures"]) == {"failures": 0}
+
+
+def test_a_compile_error_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module logic_tb; initial begin\nendmodule\n")
+    monkeypatch.setitem(logic.BENCHES, "logic_tb", [str(broken)])
+    with pytest.raises(logic.LogicError):
+        logic.compile_bench("logic_tb", str(tmp_path))
+
+
+# column check on known ramps
+
+@pytest.fixture(scope="module")
+def swept(tmp_path_factory):
+    return compile_sv(COLUMN_BENCH, tmp_path_factory.mktemp("columns") / "swept.vvp")
+
+
+@pytest.fixture(scope="module")
+def single(tmp_path_factory):
+    # one swept ramp too coarse to judge missing codes; only the first ramp's worst error is read
+    return compile_sv(COLUMN_BENCH, tmp_path_factory.mktemp("columns") / "single.vvp",
+                      [("column_adc_tb.SWEEP_PERIODS", 1)])
+
+
+def test_ideal_ramp_gives_no_code_error_and_no_missing_code(swept):
+    figures = run_figures(swept, ["+ramp=ideal"])
+    assert figures["ramps"] == 65
+    assert figures["first_worst"] == 0 and figures["sweep_worst"] == 0
+    assert (figures["covered_low"], figures["covered_high"]) == (1, 1023)
+    assert figures["unhit_ideal"] == 0
+    assert figures["missing_codes"] == 0 and figures["first_missing"] == -1
+    assert figures["unreadable"] == 0
+
+
+@pytest.mark.parametrize("shape", ["steep", "shallow"])
+def test_ramp_half_a_percent_off_misses_by_five_codes_at_the_top(swept, shape):
+    # 0.5 % of code 1015, the lowest column that converts, is 5.1 codes; over the sweep the rounding of both
+    # transfers can add one
+    figures = run_figures(swept, [f"+ramp={shape}"])
+    assert figures["first_worst"] == 5
+    assert figures["sweep_worst"] in (5, 6)
+    assert figures["missing_codes"] == 0
+
+
+def test_ramp_stalled_for_one_clock_misses_exactly_one_code(swept):
+    figures = run_figures(swept, ["+ramp=stall"])
+    assert figures["missing_codes"] == 1
+    assert figures["first_missing"] == 501
+    assert figures["sweep_worst"] == 1
+
+
+def test_ramp_that_jumps_up_misses_the_codes_it_skips(swept):
+    # the lower half sits 6 LSB above the upper half's line, so codes 512 to 517 are never reached
+    figures = run_figures(swept, ["+ramp=split", "+upper_lsb=-4", "+lower_lsb=2"])
+    assert figures["missing_codes"] == 6
+    assert figures["first_missing"] == 512
+
+
+@pytest.mark.parametrize("upper, lower", [(2, -4), (-4, 2), (4, -2), (-2, 4), (1, 3), (3, 1)])
+def test_worst_code_error_is_the_largest_over_the_columns(single, upper, lower):
+    figures = run_figures(single, ["+ramp=split", f"+upper_lsb={upper}", f"+lower_lsb={lower}"])
+    assert figures["first_worst"] == max(abs(upper), abs(lower))
+
+
+def test_a_sense_that_is_no_number_is_flagged(swept):
+    figures = run_figures(swept, ["+ramp=nan"])
+    assert figures["unreadable"] == 65
+
+
+def test_unknown_ramp_shape_fails(swept):
+    result = subprocess.run(["vvp", "-n", swept, "+ramp=bogus"], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# reset test
+
+def reset_figures(tmp_path, sequencer):
+    sources = [os.path.join(ROOT, "rtl", "seq_pkg.sv"), sequencer, os.path.join(ROOT, "model", "seq_expected.sv"),
+               os.path.join(ROOT, "model", "reset_tb.sv")]
+    vvp = compile_sv(sources, tmp_path / "reset_tb.vvp")
+    process, log = logic.start_run(vvp, [], str(tmp_path / "reset_tb.log"))
+    return logic.figures_of(logic.finish_run(process, log, "reset_tb"), ["restart_failures", "unknown_outputs"])
+
+
+def test_reset_test_passes_the_sequencer_without_unknowns(tmp_path):
+    assert reset_figures(tmp_path, os.path.join(ROOT, "rtl", "seq.sv"))["unknown_outputs"] == 0
+
+
+def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
+    with open(os.path.join(ROOT, "rtl", "seq.sv")) as handle:
+        text = handle.read()
+    assert "periods <= '0;" in text
+    unreset = tmp_path / "seq.sv"
+    unreset.write_text(text.replace("periods <= '0;", "", 1))
+    figures = reset_figures(tmp_path, str(unreset))
+    assert figures["unknown_outputs"] > 0
+    assert figures["restart_failures"] > 0
