@@ -1,11 +1,9 @@
 // Column-parallel single-slope ADC on the ramp's far end
 //
-// Each column compares SENSE with its own input plus its own comparator offset at every edge of a 10-bit
-// counter started at code 0, and its code is the first count at which SENSE has fallen below that level.
-// After every ramp the codes are set against the ideal transfer, a ramp from the same code-0 level falling
-// 0.8 V / 1024 a code, and the worst difference over the columns is reported. From ramp SWEEP_FIRST on, the
-// inputs step across the span for SWEEP_PERIODS ramps and a code of the covered range that no column hit
-// is counted as missing.
+// Each column's code is the first count of a 10-bit counter, started at code 0, at which SENSE lies below
+// the column's input plus its comparator offset. After every ramp the codes are compared with the ideal
+// transfer (from the same code-0 level down 0.8 V / 1024 a code) and the worst difference is kept. During the
+// sweep the inputs step across the span, and a code of the covered range that no column hit is missing.
 
 `timescale 1ns / 1ps
 

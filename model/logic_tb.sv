@@ -1,10 +1,4 @@
 // Self-checking testbench of the sequencer around the loop model and the 64-column ADC check
-//
-// Every cycle the outputs of seq are compared with the levels typed in seq_expected, and the switch pairs
-// that must never overlap are checked for overlap and for the one-cycle gap. Each ramp's end error comes from
-// the model and each ramp's worst code error from column_adc. At the end the run is judged: lock within
-// 12 periods and held, codes within one of the ideal transfer after lock, and no missing code in the sweep.
-// Each failure prints one line, and the last figure line is "failures = N".
 
 `timescale 1ns / 1ps
 

@@ -1,8 +1,4 @@
-// Reset test of the sequencer: no output may be unknown from the first clock edge after reset asserts
-//
-// Reset is asserted between clock edges at several points of the sequence, held for a few cycles and
-// released. Both clock edges are watched for x or z on every output. After each release the outputs must
-// also follow the sequence from power-up again, as typed in seq_expected.
+// Reset test of the sequencer: no unknown output from the first clock edge after reset asserts
 
 `timescale 1ns / 1ps
 

@@ -1,8 +1,8 @@
-// Output levels of the sequencer at each cycle after reset release, typed from the timing of one period
+// Expected sequencer outputs at each cycle after reset release, for the testbenches
 //
-// These counts are kept apart from rtl/seq_pkg.sv on purpose: a slip in the package must not move the check
-// with it. Cycle 0 runs from the release of rst_n to the first rising clock edge, and cycle c starts at the
-// c-th edge after the release.
+// The counts are typed here rather than taken from rtl/seq_pkg.sv, so a slip in the package cannot move the
+// check with it. Cycle 0 runs from the release of rst_n to the first rising edge, and cycle c starts at the
+// c-th rising edge after the release.
 
 `timescale 1ns / 1ps
 

@@ -1,7 +1,7 @@
 // Known ramps into column_adc, one shape a run (+ramp=NAME)
-//
-// Code 0 comes as the sequencer gives it, one cycle high, and SENSE takes the level of count k at the k-th
-// rising edge after it. The first ramp keeps the columns' inputs spread over the span and the rest sweep them.
+
+// Code 0 is one cycle high, as the sequencer gives it, and SENSE takes the level of count k at the k-th rising
+// edge after it. The first ramp keeps the inputs spread over the span and the rest sweep them.
 
 `timescale 1ns / 1ps
 
