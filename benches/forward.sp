@@ -1,19 +1,20 @@
-gabramp forward path: vi, integrator, column load and C2 through the first period, clocked at f0 by the bench
-* The VCO is left out and VFB is held, so V_end against f0 comes from the parts that set it. The error
-* amplifier stays as the far end's load, its C2 tracking SENSE through TRK onto the auto-zeroed island.
-* scripts/ramp.py runs this deck at two f0 for the forward line V_end = a + b f0.
+gabramp forward path: VCO, vi, integrator, column load and C2 through the first period at a held VFB
+* The loop is open: the bench holds the VCO's control at VFB, so V_end against f0 comes from the parts that
+* set it, clocked by the VCO's own phases. The error amplifier stays as the far end's load, its C2 tracking
+* SENSE through TRK onto the auto-zeroed island. scripts/ramp.py runs this deck at two VFB near lock for the
+* forward line V_end = a + b f0 and for two in-circuit points of the VCO curve.
 
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/vi.spice
 .include $ROOT/blocks/integrator_core.spice
 .include $ROOT/blocks/integrator.spice
 .include $ROOT/blocks/erramp.spice
+.include $ROOT/blocks/vco.spice
 .include $ROOT/benches/lib/column_load.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* clock rate of the switched capacitor, reset release, stop time (power-up and one period, past code 1024)
-.param f0=10meg release=0.6u tstop=14.184u
-.param tph={1/f0} gap=1.5n edge=0.2n
+* VCO control, reset release, stop time (power-up and one period, past code 1024)
+.param vfb=0.85 release=0.6u tstop=14.184u
 .csparam tstop={tstop}
 
 * supplies from zero
@@ -37,16 +38,10 @@ Vvref_s vref_s 0 1.3
 Rvref_s vref_s vref 200
 Cvref_s vref 0 100p
 
-* Two non-overlapping phases and their complements, as the VCO's drivers give them, from the
-* end of the supply ramp. PH1 charges C01 to VREF, PH2 dumps it into X.
-Vph1 ph1_s 0 pulse(0 {vdd} 0.4u {edge} {edge} {tph/2 - gap - edge} {tph})
-Vph1b ph1b_s 0 pulse({vdd} 0 0.4u {edge} {edge} {tph/2 - gap - edge} {tph})
-Vph2 ph2_s 0 pulse(0 {vdd} {0.4u + tph/2} {edge} {edge} {tph/2 - gap - edge} {tph})
-Vph2b ph2b_s 0 pulse({vdd} 0 {0.4u + tph/2} {edge} {edge} {tph/2 - gap - edge} {tph})
-Rph1 ph1_s ph1 100
-Rph1b ph1b_s ph1b 100
-Rph2 ph2_s ph2 100
-Rph2b ph2b_s ph2b 100
+* the VCO's control, held through 1 kOhm against the ring's kick-back, with C4 and CH beside it
+Vvco_fb vco_fb_s 0 {vfb}
+Rvco_fb vco_fb_s vco_fb 1k
+Cvco_fb vco_fb 0 3.8p
 
 * column comparator bias and signal side
 Ibn vddc vbn 2u
@@ -86,13 +81,17 @@ Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
 * the blocks of the forward path as the top level joins them, with its wire loads on the mirror gates;
 * the run ends before XFR, so VFB stays at the preset
 Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
-XMd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvco vdd 0 vco_fb ib_vco ph1 ph1b ph2 ph2b vco
 Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi
 Xint vdd 0 vh vb0f vb1f rst_t rst_b run_t run_b ib_int ramp integrator
 Xerr vdd 0 sense vl vh az_t az_b trk_t trk_b xfr_t xfr_b pre_t pre_b vpre ib_err vfb erramp
 Cw_vb0f vb0f 0 20f
 Cw_vb1f vb1f 0 20f
 Cw_vfb vfb 0 10f
+Cw_ph1 ph1 0 10f
+Cw_ph2 ph2 0 10f
+Cw_ph1b ph1b 0 10f
+Cw_ph2b ph2b 0 10f
 
 * column load
 Xload ramp sense vddc 0 cazb vsig vbn column_load

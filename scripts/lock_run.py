@@ -14,11 +14,12 @@ BOUND_MV = 2.0
 
 
 def lock_period(errors_mv, bound_mv=BOUND_MV):
-    """The first period (counted from 1) after which |error| stays within the bound; None if it never does."""
+    """Ramps that end outside the bound before |error| stays within it for good, as the model counts them; None
+    if it never does."""
     if len(errors_mv) == 0:
         raise rm.WaveformError("no periods to judge")
     locked = None
-    for period, error in enumerate(errors_mv, start=1):
+    for period, error in enumerate(errors_mv):
         if abs(error) <= bound_mv:
             if locked is None:
                 locked = period
@@ -55,19 +56,20 @@ def main():
         handle.write(ramp.SPICEINIT)
     ramp.compile_sequencer(corner, "seq")
 
-    # lock point of this corner from the VCO sweep and the forward path
-    sweeps = ramp.sweep_decks(corner)
-    forwards = ramp.forward_decks(corner)
-    ramp.run_parallel(corner, {**forwards, **sweeps})
-    sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
-    lock = ramp.preset(sweep_vfb, sweep_f0, ramp.forward_points(corner, forwards, corner["vdd"]))
-    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
-    print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
-    print(f"vfb_lock_v = {lock['vpre']:.5f}")
+    # this corner's block runs and the model; each start is the model's VFB for f0 off its settled f0
+    import loop_model as lm
+    model = ramp.block_runs(corner, 0.0)
+    parameters = os.path.join(corner["dir"], "model_parameters.txt")
+    starts = {f"lock_{'p' if pct > 0 else 'm'}{abs(pct):g}": pct for pct in args.start_pct}
+    presets, model_locks = {}, {}
+    for name, pct in starts.items():
+        result = lm.run_model(corner["dir"], parameters, f"model_{name}", 40, ("f0_start_pct", pct))
+        if not result["rows"]:
+            raise lm.ModelError(f"the model ran no period (see {result['log']})")
+        presets[name] = result["rows"][0]["vfb_v"]
+        model_locks[name] = result["lock"]
 
     # whole circuit from each start, side by side
-    starts = {f"lock_{'p' if pct > 0 else 'm'}{abs(pct):g}": pct for pct in args.start_pct}
-    presets = {name: curve.inverse((1 + pct / 100) * lock["f0_lock"]) for name, pct in starts.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
         futures = {name: pool.submit(ramp.whole_run, corner, presets[name], args.periods, name) for name in starts}
         runs = {name: future.result() for name, future in futures.items()}
@@ -84,6 +86,7 @@ def main():
             label = f"{'p' if starts[name] > 0 else 'm'}{abs(starts[name]):g}"
             print(f"vpre_{label}_v = {presets[name]:.5f}")
             print(f"lock_periods_{label} = {locked if locked is not None else 'never'}")
+            print(f"model_lock_periods_{label} = {model_locks[name]}")
             print(f"run_seconds_{label} = {elapsed:.0f}")
     print(f"trajectories in {table}")
 
@@ -91,6 +94,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ramp.BenchError, rm.WaveformError) as error:
+    except (ramp.BenchError, rm.WaveformError, RuntimeError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Mismatch bench: this sample's err_xfr, mirror operating point and int_start runs feed the loop core."""
+"""Mismatch bench: this sample's err_xfr, mirror operating point and int_start runs feed the loop model."""
 
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_model as lm  # noqa: E402
 import ramp  # noqa: E402
 
 ROOT = ramp.ROOT
@@ -14,7 +14,7 @@ VH, VL, VCM, VREF = ramp.VH, ramp.VL, ramp.VCM, ramp.VREF
 CLOCK, N_CODES = ramp.CLOCK, ramp.N_CODES
 
 # Stand-ins. No run of this bench sweeps the VCO, clocks the forward path or swings the error amplifier's
-# output, so the loop core takes the forward line's slope from the drawn C01 and C1 and this sample's mirror
+# output, so the loop model takes the forward line's slope from the drawn C01 and C1 and this sample's mirror
 # ratio, the VCO curve from K/f0 = 1.8 /V through 10 MHz at 0.85 V (the middle of the 1.68 to 1.89 /V that
 # the corners give at lock), and the VFB window from the VCO's design range. The settled end error and the
 # slope depend on none of them; only lock_periods does.
@@ -29,8 +29,7 @@ VFB_START = 0.85
 PERIODS = 40
 
 
-class MismatchError(RuntimeError):
-    pass
+MismatchError = lm.ModelError
 
 
 def deck_from_bench(corner, name):
@@ -38,17 +37,11 @@ def deck_from_bench(corner, name):
     return ramp.deck_from_file(corner, f"benches/{name}.sp")
 
 
-def need(figures, names, run):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MismatchError(f"{run} printed no {', '.join(missing)}")
-    return [figures[name] for name in names]
+need = lm.need
 
 
 def transfer(corner):
-    figures = ramp.figures_in(ramp.run_deck(corner, "err_xfr", deck_from_bench(corner, "err_xfr")))
-    gain, resid_mv, droop_uv = need(figures, ["xfr_gain", "resid_mv", "droop_uv"], "err_xfr")
-    return gain, resid_mv * 1e-3, droop_uv * 1e-6
+    return lm.transfer(ramp.run_deck(corner, "err_xfr", deck_from_bench(corner, "err_xfr")))
 
 
 def mirror(corner):
@@ -107,19 +100,21 @@ def vco_curve():
     return [(vfb, VCO_F_AT_MIDDLE * math.exp(VCO_K_OVER_F0 * (vfb - VCO_MIDDLE))) for vfb in points]
 
 
-def loop_parameters(gain, resid, droop, ratio, code0):
-    """err_xfr gives dVFB = G (e + resid) at the transfer, and the droop as a signed change of VFB a period."""
+def loop_parameters(xfr, ratio, code0):
+    """The code-0 level from int_start, and V_end through the stand-in slope of this sample's mirror ratio."""
     return {
         "a": code0,
         "b": -N_CODES * CLOCK * (VREF - VCM) * C01 * ratio / C1,
+        "code0_a": code0,
+        "code0_b": 0.0,
+        "vh": VH,
         "vl": VL,
-        "g": gain,
-        "e_res": -resid,
-        "d": -droop,
+        "g": xfr["g"],
+        "e_res": xfr["e_res"],
+        "d": xfr["d"],
         "v_lo": VFB_WINDOW[0],
         "v_hi": VFB_WINDOW[1],
-        "vfb_start": VFB_START,
-        "periods": PERIODS,
+        "vpre": VFB_START,
     }
 
 
@@ -128,27 +123,13 @@ def slope_error_pct(code0, settled):
     return ((code0 - (VL + settled)) / (VH - VL) - 1) * 100
 
 
-def loop_core(folder, parameters, curve):
-    path = os.path.join(folder, "loop_parameters.txt")
-    with open(path, "w") as handle:
-        for name, value in parameters.items():
-            handle.write(f"{name} {value:.9g}\n")
-        for vfb, frequency in curve:
-            handle.write(f"f {vfb:.4f} {frequency:.9g}\n")
-    vvp = os.path.join(folder, "loop_core.vvp")
-    environment = {key: value for key, value in os.environ.items() if key not in ("TEMP", "TMP")}
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "model", "loop_core.sv")],
-                              capture_output=True, text=True, env=environment)
-    if compiled.returncode != 0:
-        raise MismatchError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", vvp, f"+params={path}"], capture_output=True, text=True,
-                            env=environment)
-    with open(os.path.join(folder, "loop_core.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    figures = ramp.figures_in(result.stdout)
-    if "settled_error_mv" not in figures:
-        raise MismatchError("the loop core printed no settled error (see loop_core.log)")
-    return figures, result.returncode
+def loop(folder, parameters, shares):
+    path = os.path.join(folder, "model_parameters.txt")
+    lm.write_parameters(path, parameters, vco_curve(), shares)
+    result = lm.run_model(folder, path, "model", PERIODS)
+    if "settled_error_mv" not in result["figures"]:
+        raise MismatchError(f"the model printed no settled error (see {result['log']})")
+    return result
 
 
 def main():
@@ -160,27 +141,28 @@ def main():
         handle.write(ramp.SPICEINIT)
 
     # this sample's block runs
-    gain, resid, droop = transfer(corner)
+    xfr = transfer(corner)
     ratio, reference_ratio = mirror(corner)
     code0, rest_mv, code0_mv = start(corner)
-    print(f"xfr_gain = {gain:.5f}")
-    print(f"resid_mv = {resid * 1e3:.5f}")
-    print(f"droop_uv = {droop * 1e6:.4f}")
+    print(f"xfr_gain = {xfr['g']:.5f}")
+    print(f"resid_mv = {-xfr['e_res'] * 1e3:.5f}")
+    print(f"droop_uv = {-xfr['d'] * 1e6:.4f}")
     print(f"mirror_ratio = {ratio:.5f}")
     print(f"reference_ratio = {reference_ratio:.5f}")
     print(f"code0_v = {code0:.6f}")
     print(f"rest_offset_mv = {rest_mv:.4f}")
     print(f"code0_offset_mv = {code0_mv:.4f}")
 
-    figures, status = loop_core(corner["dir"], loop_parameters(gain, resid, droop, ratio, code0), vco_curve())
+    result = loop(corner["dir"], loop_parameters(xfr, ratio, code0), xfr["shares"])
+    figures = result["figures"]
     settled = figures["settled_error_mv"] * 1e-3
     print(f"end_signed_mv = {settled * 1e3:.5f}")
     print(f"slope_error_pct = {slope_error_pct(code0, settled):.5f}")
     if "loop_gain" in figures:
         print(f"loop_gain = {figures['loop_gain']:.5f}")
-    if status != 0 or "lock_periods" not in figures:
-        raise MismatchError("the loop core found no lock from the fixed start (see loop_core.log)")
-    print(f"lock_periods = {int(figures['lock_periods'])}")
+    if result["status"] != 0 or result["lock"] is None or not result["lock"].isdigit():
+        raise MismatchError(f"the model found no lock from the fixed start (see {result['log']})")
+    print(f"lock_periods = {int(result['lock'])}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,11 @@ N_POWERUP, N_CODES, PERIOD_CYCLES = COUNTS["N_POWERUP"], COUNTS["N_CODES"], COUN
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
+# The sweep's first three points place the forward runs: at the VFB that gives f0 3 % either side of 9.5 MHz,
+# which brackets lock at every corner (9.39 to 9.52 MHz on the drawn core).
+SWEEP_FIRST = [0.65, 0.85, 1.05]
+F0_AROUND = 9.5e6
+FORWARD_SPREAD = 0.03
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -190,45 +195,68 @@ def stop_time(periods):
     return RELEASE + 16e-9 + cycles * CLOCK
 
 
-def sweep_decks(corner):
-    names = [f"vco_{int(round(vfb * 100)):03d}" for vfb in SWEEP_VFB]
-    return {name: deck_from_file(corner, "benches/vco_sweep.sp", {"vfb": f"{vfb:g}"}, name)
-            for name, vfb in zip(names, SWEEP_VFB)}
+def sweep_decks(corner, points=SWEEP_VFB):
+    return {f"vco_{int(round(vfb * 100)):03d}": deck_from_file(corner, "benches/vco_sweep.sp", {"vfb": f"{vfb:g}"},
+                                                               f"vco_{int(round(vfb * 100)):03d}")
+            for vfb in points}
 
 
-def forward_decks(corner):
-    """The forward path clocked by the bench a few percent either side of 10 MHz."""
-    runs = (("fwd_lo", 0.96 * F0_NOMINAL), ("fwd_hi", 1.04 * F0_NOMINAL))
-    return {name: deck_from_file(corner, "benches/forward.sp", {"f0": f"{f0:.6e}", "tstop": f"{stop_time(1):.6e}"},
-                                 name)
-            for name, f0 in runs}
+def forward_decks(corner, vfbs):
+    """The forward path clocked by the VCO at each held VFB."""
+    return {f"fwd_{index}": deck_from_file(corner, "benches/forward.sp",
+                                           {"vfb": f"{vfb:.6f}", "tstop": f"{stop_time(1):.6e}"}, f"fwd_{index}")
+            for index, vfb in enumerate(vfbs)}
 
 
 def sweep_curve(corner, names):
-    frequencies = []
+    points = []
     for name in names:
         time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"), ["ph1"])
-        frequencies.append(rm.frequency(time_axis, waves["ph1"], corner["vdd"] / 2, 1.5e-6, 4e-6))
-    return np.array(SWEEP_VFB), np.array(frequencies)
+        vfb = int(name.split("_")[1]) / 100
+        points.append((vfb, rm.frequency(time_axis, waves["ph1"], corner["vdd"] / 2, 1.5e-6, 4e-6)))
+    points.sort()
+    return np.array([p[0] for p in points]), np.array([p[1] for p in points])
+
+
+def forward_vfbs(sweep_vfb, sweep_f0):
+    """VFB for f0 a few percent either side of F0_AROUND on the sweep's first points, kept inside the sweep."""
+    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
+    low, high = sweep_f0.min(), sweep_f0.max()
+    targets = [min(max(F0_AROUND * (1 + sign * FORWARD_SPREAD), low), high) for sign in (-1, 1)]
+    vfbs = [curve.inverse(target) for target in targets]
+    if not vfbs[1] - vfbs[0] > 0.01:
+        raise BenchError(f"the forward runs' VFB {vfbs[0]:.4f} and {vfbs[1]:.4f} V are too close for a line")
+    return vfbs
 
 
 def forward_points(corner, names, vdd):
-    """(f0, V_end) of each forward run; the f0 is the one measured on PH1 over the ramp."""
+    """f0, V_end and the code-0 level of each forward run; f0 is the one measured on PH1 over the ramp."""
     points = []
     for name in names:
         time_axis, waves = rm.load_columns(os.path.join(corner["dir"], f"{name}.txt"),
                                            ["sense", "ramp", "az", "code0", "ph1"])
-        # the forward runs save no VL: only V_end and f0 are read from them
+        # the forward runs save no VL: only V_end, the code-0 level and f0 are read from them
         end = end_of_ramp(time_axis, waves, vdd, 1, with_vl=False)
-        points.append((end["f0"], end["vend"]))
+        code0 = float(rm.code_samples(time_axis, waves["sense"], end["code0"], CLOCK, 1)[0])
+        points.append({"f0": end["f0"], "vend": end["vend"], "code0": code0})
     return points
 
 
-def transfer_figures(output):
-    figures = figures_in(output)
-    if "xfr_gain" not in figures:
-        raise BenchError("the transfer run printed no xfr_gain")
-    return figures
+def forward_lines(points):
+    """V_end = a + b f0 and the code-0 level code0_a + code0_b f0 through the forward runs' points."""
+    b, a = rm.line_through([p["f0"] for p in points], [p["vend"] for p in points])
+    code0_b, code0_a = rm.line_through([p["f0"] for p in points], [p["code0"] for p in points])
+    if b >= 0:
+        raise BenchError(f"V_end rises with f0 ({b * 1e9:.4g} mV/MHz): the forward path is broken")
+    return a, b, code0_a, code0_b
+
+
+def corrected_curve(sweep_vfb, sweep_f0, vfbs, points):
+    """The sweep scaled to pass through the forward runs' in-circuit f0, by a ratio linear in VFB between them."""
+    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
+    ratios = [point["f0"] / curve.value(vfb) for vfb, point in zip(vfbs, points)]
+    scale = np.interp(sweep_vfb, vfbs, ratios)
+    return sweep_f0 * scale, ratios
 
 
 def end_of_ramp(time_axis, waves, vdd, number, with_vl=True):
@@ -246,23 +274,6 @@ def end_of_ramp(time_axis, waves, vdd, number, with_vl=True):
     vl = float(rm.sample(time_axis, waves["vl"], [edge])[0]) if with_vl else None
     f0 = rm.frequency(time_axis, waves["ph1"], vdd / 2, code0, edge)
     return {"instant": edge, "code0": code0, "vend": sense, "vl": vl, "f0": f0}
-
-
-def preset(sweep_vfb, sweep_f0, points):
-    """VPRE for V_end = VL: the forward line V_end(f0), then the sweep's f0(VFB) read backwards.
-
-    f0 is close to linear in VFB, so ln f0 bends and linear interpolation in it would read f0 low between
-    sweep points; a monotone cubic through the sweep follows it instead.
-    """
-    per_hertz, intercept = rm.line_through([p[0] for p in points], [p[1] for p in points])
-    if per_hertz >= 0:
-        raise rm.WaveformError(f"V_end rises with f0 ({per_hertz * 1e6:.4g} V/MHz): the forward path is broken")
-    f0_lock = (VL - intercept) / per_hertz
-    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
-    vpre = curve.inverse(f0_lock)
-    gain = curve.slope(vpre)
-    return {"vpre": vpre, "f0_lock": f0_lock, "per_hertz": per_hertz, "intercept": intercept,
-            "k": gain, "k_over_f0": gain / f0_lock}
 
 
 def whole_run(corner, vpre, periods, name="whole"):
@@ -291,6 +302,63 @@ def write_codes(corner, levels, inl, dnl):
             handle.write(f"{code},{level:.9f},{inl[code]:.6f},{step}\n")
 
 
+def block_runs(corner, step_mv):
+    """This corner's VCO sweep, forward path at two VFB, transfer and swing, the model's parameters from them, and
+    the model run from the preset: the settled point, or step_mv from VL on the first ramp."""
+    import loop_model as lm
+
+    # the sweep's first points place the forward runs, which start as soon as those points are in
+    first = sweep_decks(corner, SWEEP_FIRST)
+    run_parallel(corner, first)
+    vfbs = forward_vfbs(*sweep_curve(corner, first))
+    forwards = forward_decks(corner, vfbs)
+    rest = sweep_decks(corner, [vfb for vfb in SWEEP_VFB if vfb not in SWEEP_FIRST])
+    outputs = run_parallel(corner, {**forwards, "err_xfr": deck_from_file(corner, "benches/err_xfr.sp"),
+                                    "err_swing": deck_from_file(corner, "benches/err_swing.sp"), **rest})
+    sweep_vfb, sweep_f0 = sweep_curve(corner, {**first, **rest})
+    for vfb, frequency in zip(sweep_vfb, sweep_f0):
+        print(f"vco_point {vfb:.3f} {frequency:.6e}")
+    k_sign = 1 if np.all(np.diff(sweep_f0) > 0) else (-1 if np.all(np.diff(sweep_f0) < 0) else 0)
+    print(f"vco_k_sign = {k_sign}")
+    print(f"vco_f0_min_mhz = {sweep_f0.min() / 1e6:.4f}")
+    print(f"vco_f0_max_mhz = {sweep_f0.max() / 1e6:.4f}")
+    if k_sign != 1:
+        raise BenchError("f0 does not rise with VFB over the sweep")
+
+    # parameters
+    points = forward_points(corner, forwards, corner["vdd"])
+    curve_f0, ratios = corrected_curve(sweep_vfb, sweep_f0, vfbs, points)
+    a, b, code0_a, code0_b = forward_lines(points)
+    xfr = lm.transfer(outputs["err_xfr"])
+    swing_low, swing_high = lm.swing(outputs["err_swing"])
+    v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
+    values = {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b, "vh": VH, "vl": VL, "g": xfr["g"],
+              "e_res": xfr["e_res"], "d": xfr["d"], "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2}
+    parameters = os.path.join(corner["dir"], "model_parameters.txt")
+    lm.write_parameters(parameters, values, list(zip(sweep_vfb, curve_f0)), xfr["shares"])
+    for index, (vfb, point, ratio) in enumerate(zip(vfbs, points, ratios)):
+        print(f"forward_{index}_vfb_v = {vfb:.5f}")
+        print(f"forward_{index}_f0_mhz = {point['f0'] / 1e6:.5f}")
+        print(f"forward_{index}_vco_ratio = {ratio:.6f}")
+    print(f"vend_per_mhz_mv = {b * 1e9:.4f}")
+    print(f"xfr_gain = {xfr['g']:.4f}")
+    print(f"swing_low_v = {swing_low:.4f}")
+    print(f"swing_high_v = {swing_high:.4f}")
+
+    # the model from the preset
+    start = ("end_start_mv", step_mv) if step_mv else ("f0_start_pct", 0.0)
+    model = lm.run_model(corner["dir"], parameters, "model", 12, start, os.path.join(corner["dir"], "model.csv"))
+    if len(model["rows"]) < 2:
+        raise BenchError(f"the model ran fewer than two periods (see {model['log']})")
+    figures = model["figures"]
+    for name in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
+        if name not in figures:
+            raise BenchError(f"the model printed no {name} (see {model['log']})")
+        print(f"{name} = {figures[name]:.6f}")
+    print(f"k_over_f0_per_v = {figures['vco_gain_mhz_per_v'] / figures['settled_f0_mhz']:.4f}")
+    return model
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
@@ -311,33 +379,12 @@ def main():
         handle.write(SPICEINIT)
     compile_sequencer(corner, "seq")
 
+    model = None
     if args.vpre is not None:
         vpre = args.vpre
     else:
-        # block runs at this corner: the VCO sweep, the forward path at two f0 and the transfer, side by side
-        sweeps = sweep_decks(corner)
-        forwards = forward_decks(corner)
-        decks = {**forwards, **sweeps, "err_xfr": deck_from_file(corner, "benches/err_xfr.sp")}
-        outputs = run_parallel(corner, decks)
-        sweep_vfb, sweep_f0 = sweep_curve(corner, sweeps)
-        k_sign = 1 if np.all(np.diff(sweep_f0) > 0) else (-1 if np.all(np.diff(sweep_f0) < 0) else 0)
-        print(f"vco_k_sign = {k_sign}")
-        print(f"vco_f0_min_mhz = {sweep_f0.min() / 1e6:.4f}")
-        print(f"vco_f0_max_mhz = {sweep_f0.max() / 1e6:.4f}")
-        if k_sign != 1:
-            raise BenchError("f0 does not rise with VFB over the sweep")
-
-        lock = preset(sweep_vfb, sweep_f0, forward_points(corner, forwards, corner["vdd"]))
-        vpre = lock["vpre"]
-        if args.step_mv:
-            vpre = vpre + args.step_mv * 1e-3 / (-lock["per_hertz"] * lock["k"])
-        gain = transfer_figures(outputs["err_xfr"])["xfr_gain"]
-        loop_gain = gain * (-lock["per_hertz"]) * lock["k"]
-        print(f"vend_per_mhz_mv = {lock['per_hertz'] * 1e9:.4f}")
-        print(f"f0_lock_mhz = {lock['f0_lock'] / 1e6:.4f}")
-        print(f"k_over_f0_per_v = {lock['k_over_f0']:.4f}")
-        print(f"xfr_gain = {gain:.4f}")
-        print(f"loop_gain = {loop_gain:.4f}")
+        model = block_runs(corner, args.step_mv)
+        vpre = model["rows"][0]["vfb_v"]
     print(f"vpre_v = {vpre:.5f}")
     if args.blocks_only:
         return
@@ -364,6 +411,14 @@ def main():
     print(f"f0_measured_mhz = {end['f0'] / 1e6:.4f}")
     print(f"vr_ripple_uv = {vr_ripple * 1e6:.2f}")
     print(f"run_seconds = {elapsed:.0f}")
+    if model is not None:
+        # the model's ends of the first ramp and of the one after a calibrate period, from the same preset
+        first_model, second_model = (model["rows"][n]["error_mv"] * 1e-3 for n in (0, 1))
+        print(f"model_first_error_mv = {first_model * 1e3:.4f}")
+        print(f"model_second_error_mv = {second_model * 1e3:.4f}")
+        print(f"model_first_diff_mv = {abs(first_model - first_error) * 1e3:.4f}")
+        print(f"model_diff_signed_mv = {(second_model - end_error) * 1e3:.4f}")
+        print(f"model_diff_mv = {abs(second_model - end_error) * 1e3:.4f}")
     if args.step_mv:
         print(f"second_error_mv = {end_error * 1e3:.4f}")
         print(f"error_cut = {abs(first_error) / max(abs(end_error), 1e-6):.3f}")
@@ -381,6 +436,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, rm.WaveformError) as error:
+    except (BenchError, rm.WaveformError, RuntimeError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         sys.exit(1)

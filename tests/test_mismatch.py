@@ -17,14 +17,24 @@ def test_slope_error_of_a_high_start_and_a_high_end():
     assert mismatch.slope_error_pct(1.3008, 0.8e-3) == pytest.approx(0.0, abs=1e-9)
 
 
+SHARES = {1: 0.5, 2: 1.0}
+
+
+def transfer(gain, resid, droop):
+    """err_xfr's figures as the bench prints them: the residual and the droop with their own signs."""
+    lines = [f"xfr_gain = {gain}", f"resid_mv = {resid * 1e3}", f"droop_uv = {droop * 1e6}"]
+    lines += [f"xfr_settle {cycles} {share}" for cycles, share in SHARES.items()]
+    return mismatch.lm.transfer("\n".join(lines))
+
+
 def test_parameters_carry_the_transfer_signs():
-    parameters = mismatch.loop_parameters(0.6, 0.5e-3, 2e-6, 1.02, 1.2999)
+    parameters = mismatch.loop_parameters(transfer(0.6, 0.5e-3, 2e-6), 1.02, 1.2999)
     assert parameters["g"] == 0.6
-    assert parameters["e_res"] == -0.5e-3
-    assert parameters["d"] == -2e-6
+    assert parameters["e_res"] == pytest.approx(-0.5e-3)
+    assert parameters["d"] == pytest.approx(-2e-6)
     assert parameters["a"] == 1.2999
     assert parameters["b"] < 0
-    nominal = mismatch.loop_parameters(0.6, 0.0, 0.0, 1.0, 1.3)["b"]
+    nominal = mismatch.loop_parameters(transfer(0.6, 0.0, 0.0), 1.0, 1.3)["b"]
     assert parameters["b"] == pytest.approx(1.02 * nominal)
     assert nominal == pytest.approx(-8192e-9 * 0.8 * 122e-15 / 9.96e-12, rel=1e-9)
 
@@ -35,19 +45,19 @@ def test_parameters_carry_the_transfer_signs():
     (0.0, 0.5e-3, 0.625, -0.8),
     (0.0, -0.5e-3, 0.5, 1.0),
 ])
-def test_settled_end_from_the_loop_core(tmp_path, resid, droop, gain, settled_mv):
-    parameters = mismatch.loop_parameters(gain, resid, droop, 1.0, 1.3)
-    figures, status = mismatch.loop_core(str(tmp_path), parameters, mismatch.vco_curve())
-    assert status == 0
-    assert figures["settled_error_mv"] == pytest.approx(settled_mv, rel=1e-5)
-    assert figures["lock_periods"] >= 0
+def test_settled_end_from_the_loop_model(tmp_path, resid, droop, gain, settled_mv):
+    xfr = transfer(gain, resid, droop)
+    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr["shares"])
+    assert result["status"] == 0
+    assert result["figures"]["settled_error_mv"] == pytest.approx(settled_mv, rel=1e-5)
+    assert int(result["lock"]) >= 0
 
 
-def test_loop_core_failure_gives_a_status(tmp_path):
-    parameters = mismatch.loop_parameters(-0.6, 0.0, 0.0, 1.0, 1.3)
-    figures, status = mismatch.loop_core(str(tmp_path), parameters, mismatch.vco_curve())
-    assert status != 0
-    assert "lock_periods" not in figures
+def test_loop_model_failure_gives_a_status(tmp_path):
+    xfr = transfer(-0.6, 0.0, 0.0)
+    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr["shares"])
+    assert result["status"] != 0
+    assert result["lock"] == "never"
 
 
 def test_vco_stand_in_covers_the_window_and_rises():

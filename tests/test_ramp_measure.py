@@ -192,24 +192,40 @@ def test_end_of_ramp_takes_the_right_period():
     assert second["f0"] == pytest.approx(10e6, rel=1e-3)
 
 
-def test_preset_finds_lock_on_a_known_forward_line():
-    sweep_vfb = np.linspace(0.45, 1.25, 9)
+def test_forward_runs_bracket_the_frequency_around_lock():
+    sweep_vfb = np.array([0.65, 0.85, 1.05])
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
-    # V_end falls 80 mV per MHz and equals VL at exactly 10.2 MHz
-    per_hertz = -80e-3 / 1e6
-    points = [(f0, 0.5 + per_hertz * (f0 - 10.2e6)) for f0 in (9.6e6, 10.4e6)]
-    lock = ramp.preset(sweep_vfb, sweep_f0, points)
-    assert lock["f0_lock"] == pytest.approx(10.2e6, rel=1e-6)
-    assert lock["vpre"] == pytest.approx(0.85 + np.log(1.02) / 2.0, abs=1e-3)
-    assert lock["k_over_f0"] == pytest.approx(2.0, rel=0.05)
+    vfbs = ramp.forward_vfbs(sweep_vfb, sweep_f0)
+    for vfb, factor in zip(vfbs, (0.97, 1.03)):
+        assert vfb == pytest.approx(0.85 + np.log(9.5 * factor / 10) / 2.0, abs=2e-3)
 
 
-def test_preset_refuses_a_forward_path_of_the_wrong_sign():
+def test_forward_lines_through_known_points():
+    # V_end falls 80 mV per MHz and equals VL at exactly 10.2 MHz; code 0 falls 0.5 mV per MHz from 1.305 V
+    points = [{"f0": f0, "vend": 0.5 - 80e-9 * (f0 - 10.2e6), "code0": 1.305 - 0.5e-9 * f0} for f0 in (9.6e6, 10.4e6)]
+    a, b, code0_a, code0_b = ramp.forward_lines(points)
+    assert b == pytest.approx(-80e-9, rel=1e-9)
+    assert (0.5 - a) / b == pytest.approx(10.2e6, rel=1e-9)
+    assert code0_a == pytest.approx(1.305, abs=1e-9) and code0_b == pytest.approx(-0.5e-9, rel=1e-6)
+
+
+def test_forward_lines_refuse_a_path_of_the_wrong_sign():
+    points = [{"f0": 9.6e6, "vend": 0.49, "code0": 1.3}, {"f0": 10.4e6, "vend": 0.51, "code0": 1.3}]
+    with pytest.raises(ramp.BenchError):
+        ramp.forward_lines(points)
+
+
+def test_curve_is_scaled_through_the_in_circuit_points():
     sweep_vfb = np.linspace(0.45, 1.25, 9)
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
-    points = [(9.6e6, 0.49), (10.4e6, 0.51)]
-    with pytest.raises(rm.WaveformError):
-        ramp.preset(sweep_vfb, sweep_f0, points)
+    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
+    vfbs = [0.80, 0.90]
+    points = [{"f0": 0.99 * curve.value(0.80)}, {"f0": 0.995 * curve.value(0.90)}]
+    corrected, ratios = ramp.corrected_curve(sweep_vfb, sweep_f0, vfbs, points)
+    assert ratios == pytest.approx([0.99, 0.995], rel=1e-9)
+    assert corrected[0] == pytest.approx(0.99 * sweep_f0[0], rel=1e-9)
+    assert corrected[-1] == pytest.approx(0.995 * sweep_f0[-1], rel=1e-9)
+    assert corrected[4] == pytest.approx(0.9925 * sweep_f0[4], rel=1e-9)
 
 
 def test_end_of_ramp_refuses_a_late_sampling_edge():
@@ -276,15 +292,15 @@ def deck_corner(tmp_path):
 
 def test_deck_from_file_sets_parameters_and_drops_the_netlist_blocks(tmp_path):
     text = ramp.deck_from_file(deck_corner(tmp_path), "benches/forward.sp",
-                               {"f0": "9.600000e+06", "tstop": "1.4e-05"}, "fwd_lo")
+                               {"vfb": "0.812345", "tstop": "1.4e-05"}, "fwd_0")
     lines = text.splitlines()
     assert lines[0].startswith("gabramp forward path")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert not any("blocks/vi.spice" in line or "blocks/bias.spice" in line for line in lines)
     assert any(line.endswith("blocks/integrator.spice") and ramp.ROOT in line for line in lines)
-    assert any(line.startswith(".param f0=9.600000e+06 ") for line in lines)
+    assert any(line.startswith(".param vfb=0.812345 ") for line in lines)
     assert any(line.startswith(".param") and "tstop=1.4e-05" in line for line in lines)
-    assert "wrdata fwd_lo.txt" in text and "forward.txt" not in text
+    assert "wrdata fwd_0.txt" in text and "forward.txt" not in text
     assert "$ROOT" not in text and "$PDK_ROOT" not in text
 
 

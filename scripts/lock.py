@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Lock bench: this corner's VCO sweep, transfer, swing and slope runs feed the loop model, started f0 off."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_model as lm  # noqa: E402
+import ramp  # noqa: E402
+import ramp_measure as rm  # noqa: E402
+
+PERIODS = 40
+SLOPE_F0 = (0.96 * ramp.F0_NOMINAL, 1.04 * ramp.F0_NOMINAL)
+SLOPE_READ = 1e-6  # the slope run's first level, after RUN
+
+
+def slope_decks(corner):
+    return {f"slope_{index}": ramp.deck_from_file(corner, "benches/slope.sp", {"f0": f"{f0:.6e}"}, f"slope_{index}")
+            for index, f0 in enumerate(SLOPE_F0)}
+
+
+def forward_estimate(outputs):
+    """V_end and the code-0 level against f0, from the slope a microsecond into the ramp carried on to each instant.
+
+    The short run has no pre-roll lag and no long-ramp curvature, so a and the code-0 level are estimates; lock
+    depends on the slope b alone.
+    """
+    counts = ramp.COUNTS
+    to_end = (counts["SAMPLE"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
+    to_code0 = (counts["CODE0"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
+    ends, starts = [], []
+    for f0, output in zip(SLOPE_F0, outputs):
+        slope, level = lm.need(ramp.figures_in(output), ["slope_v_per_us", "level_one_v"], "slope")
+        ends.append((f0, level - slope * 1e6 * to_end))
+        starts.append((f0, level - slope * 1e6 * to_code0))
+    a, b = lm.line(ends)
+    code0_a, code0_b = lm.line(starts)
+    if b >= 0:
+        raise lm.ModelError(f"V_end rises with f0 ({b * 1e15:.4g} mV/GHz): the slope runs are broken")
+    return {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--start-pct", type=float, help="f0 start off the settled f0, in percent "
+                        "(default: SIGNOFF_F0_START_PCT)")
+    parser.add_argument("--periods", type=int, default=PERIODS)
+    args = parser.parse_args()
+
+    corner = ramp.corner_from_environment()
+    if corner is None:
+        raise lm.ModelError("run under signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed")
+    start_pct = args.start_pct
+    if start_pct is None:
+        if "SIGNOFF_F0_START_PCT" not in os.environ or not rm.is_number(os.environ["SIGNOFF_F0_START_PCT"]):
+            raise lm.ModelError("no f0 start: give --start-pct or SIGNOFF_F0_START_PCT")
+        start_pct = float(os.environ["SIGNOFF_F0_START_PCT"])
+    os.makedirs(corner["dir"], exist_ok=True)
+    with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
+        handle.write(ramp.SPICEINIT)
+
+    # block runs side by side
+    sweeps = ramp.sweep_decks(corner)
+    slopes = slope_decks(corner)
+    decks = {"err_xfr": ramp.deck_from_file(corner, "benches/err_xfr.sp"),
+             "err_swing": ramp.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
+    outputs = ramp.run_parallel(corner, decks)
+    sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
+    if not np.all(np.diff(sweep_f0) > 0):
+        raise lm.ModelError("f0 does not rise with VFB over the sweep")
+
+    values = forward_estimate([outputs[name] for name in slopes])
+    xfr = lm.transfer(outputs["err_xfr"])
+    swing_low, swing_high = lm.swing(outputs["err_swing"])
+    v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
+    values.update({"vh": ramp.VH, "vl": ramp.VL, "g": xfr["g"], "e_res": xfr["e_res"], "d": xfr["d"],
+                   "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2})
+    parameters = os.path.join(corner["dir"], "model_parameters.txt")
+    lm.write_parameters(parameters, values, list(zip(sweep_vfb, sweep_f0)), xfr["shares"])
+
+    for name, value in (("vend_per_mhz_mv", values["b"] * 1e9), ("xfr_gain", xfr["g"]),
+                        ("swing_low_v", swing_low), ("swing_high_v", swing_high)):
+        print(f"{name} = {value:.5f}")
+
+    # the model from the start
+    result = lm.run_model(corner["dir"], parameters, "model", args.periods, ("f0_start_pct", start_pct),
+                          os.path.join(corner["dir"], "trajectory.csv"))
+    for name in ("settled_f0_mhz", "settled_vfb_v", "loop_gain", "start_vfb_v"):
+        if name in result["figures"]:
+            print(f"{name} = {result['figures'][name]:.6f}")
+    if result["status"] != 0 or result["lock"] is None or not result["lock"].isdigit():
+        raise lm.ModelError(f"the model does not lock from f0 {start_pct:+g} % (see {result['log']})")
+    print(f"lock_periods = {int(result['lock'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (lm.ModelError, ramp.BenchError, rm.WaveformError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)
