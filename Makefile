@@ -87,7 +87,12 @@ build/gds/integrator_core.gds: layout/integrator_core.tcl
 extract: layout
 	signoff extract signoff/integrator.toml integrator_core
 
-model-check logic datasheet:
+# the model against the transistors at one condition, from a start STEP_MV off VL: both ends side by side
+STEP_MV ?= 20
+model-check: extract
+	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --step-mv $(STEP_MV)
+
+logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -237,7 +237,7 @@ def forward_points(corner, names, vdd):
                                            ["sense", "ramp", "az", "code0", "ph1"])
         # the forward runs save no VL: only V_end, the code-0 level and f0 are read from them
         end = end_of_ramp(time_axis, waves, vdd, 1, with_vl=False)
-        code0 = float(rm.code_samples(time_axis, waves["sense"], end["code0"], CLOCK, 1)[0])
+        code0 = float(rm.sample(time_axis, waves["sense"], [end["code0"]])[0])
         points.append({"f0": end["f0"], "vend": end["vend"], "code0": code0})
     return points
 
@@ -300,6 +300,18 @@ def write_codes(corner, levels, inl, dnl):
         for code, level in enumerate(levels):
             step = f"{dnl[code]:.6f}" if code < len(dnl) else ""
             handle.write(f"{code},{level:.9f},{inl[code]:.6f},{step}\n")
+
+
+def model_figures(first_model, second_model, first_error, end_error):
+    """The model's ends of the first ramp and of the one after a calibrate period against the transistors', from
+    the same preset, in mV."""
+    return {
+        "model_first_error_mv": first_model * 1e3,
+        "model_second_error_mv": second_model * 1e3,
+        "model_first_diff_mv": abs(first_model - first_error) * 1e3,
+        "model_diff_signed_mv": (second_model - end_error) * 1e3,
+        "model_diff_mv": abs(second_model - end_error) * 1e3,
+    }
 
 
 def block_runs(corner, step_mv):
@@ -412,13 +424,12 @@ def main():
     print(f"vr_ripple_uv = {vr_ripple * 1e6:.2f}")
     print(f"run_seconds = {elapsed:.0f}")
     if model is not None:
-        # the model's ends of the first ramp and of the one after a calibrate period, from the same preset
         first_model, second_model = (model["rows"][n]["error_mv"] * 1e-3 for n in (0, 1))
-        print(f"model_first_error_mv = {first_model * 1e3:.4f}")
-        print(f"model_second_error_mv = {second_model * 1e3:.4f}")
-        print(f"model_first_diff_mv = {abs(first_model - first_error) * 1e3:.4f}")
-        print(f"model_diff_signed_mv = {(second_model - end_error) * 1e3:.4f}")
-        print(f"model_diff_mv = {abs(second_model - end_error) * 1e3:.4f}")
+        for name, value in model_figures(first_model, second_model, first_error, end_error).items():
+            print(f"{name} = {value:.4f}")
+        print("V_end - VL, mV        model   transistors")
+        print(f"first ramp       {first_model * 1e3:10.4f}  {first_error * 1e3:10.4f}")
+        print(f"after calibrate  {second_model * 1e3:10.4f}  {end_error * 1e3:10.4f}")
     if args.step_mv:
         print(f"second_error_mv = {end_error * 1e3:.4f}")
         print(f"error_cut = {abs(first_error) / max(abs(end_error), 1e-6):.3f}")
