@@ -14,7 +14,7 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots layout lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots layout lock extract flow model-check logic datasheet clean
 
 all: build test
 
@@ -86,6 +86,10 @@ build/gds/integrator_core.gds: layout/integrator_core.tcl
 
 extract: layout
 	signoff extract signoff/integrator.toml integrator_core
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate
+flow:
+	$(PYTHON) scripts/flow.py --work build/flow
 
 model-check logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

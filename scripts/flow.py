@@ -71,10 +71,13 @@ def drc_report_count(text):
 
 
 def route_log_count(text):
-    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", text, re.MULTILINE)
+    counts = [line for line in text.splitlines() if "DRT-0199" in line]
     if not counts:
         raise FlowError("the detailed router's log has no violation count")
-    return int(counts[-1])
+    match = re.fullmatch(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*", counts[-1])
+    if not match:
+        raise FlowError(f"cannot read the router's last violation count from {counts[-1]!r}")
+    return int(match.group(1))
 
 
 def route_violations(report_path, log_path):
