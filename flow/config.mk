@@ -11,9 +11,10 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/seq_pkg.sv $(PROJECT_DIR)/rtl/seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# small fixed floorplan, wide enough for two met4 and met5 straps of the stock grid
+# About 200 cells fill a third of this core, which still holds three straps of the stock grid's
+# met4 and met5. The core's corners sit on the site and row grid.
 export DIE_AREA = 0 0 90 90
-export CORE_AREA = 10 10 80 80
+export CORE_AREA = 10.12 10.88 80.04 78.88
 export PLACE_DENSITY = 0.45
 
 # repair against both Liberty corners that the final STA uses
