@@ -14,7 +14,7 @@ SIGNOFF_CORNER ?= tt
 unexport TEMP TMP
 CODES ?= build/signoff/gabramp/spec/ramp/tt/ramp_codes.csv
 
-.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots layout lock extract model-check logic datasheet clean
+.PHONY: all build test ramp ramp-step loop-gain crossings whole noise bench signoff plots layout lock extract flow model-check logic datasheet clean
 
 all: build test
 
@@ -91,6 +91,10 @@ extract: layout
 STEP_MV ?= 20
 model-check: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --step-mv $(STEP_MV)
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate
+flow:
+	$(PYTHON) scripts/flow.py --work build/flow
 
 logic datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
