@@ -161,9 +161,10 @@ module logic_tb;
     int periods;
 
     initial begin
+        // A run too short for the sweep still runs every other check, and fails on the sweep.
         if (!$value$plusargs("periods=%d", periods)) periods = SWEEP_FIRST + SWEEP_PERIODS + 1;
-        if (periods < SWEEP_FIRST + SWEEP_PERIODS || periods > MAX_RAMPS)
-            $fatal(1, "logic_tb: +periods=%0d leaves no room for the sweep", periods);
+        if (periods < 1 || periods > MAX_RAMPS)
+            $fatal(1, "logic_tb: +periods=%0d is not a count of periods from 1 to %0d", periods, MAX_RAMPS);
 
         // release between edges, a few cycles into the clock
         #30 rst_n = 1;

@@ -180,3 +180,45 @@ def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
     figures = reset_figures(tmp_path, str(unreset))
     assert figures["unknown_outputs"] > 0
     assert figures["restart_failures"] > 0
+
+
+# the testbench's own checks, on a sequencer table with a slip
+
+def bench_failures(tmp_path, old, new, periods=2):
+    with open(os.path.join(ROOT, "rtl", "seq_pkg.sv")) as handle:
+        text = handle.read()
+    assert old in text
+    package = tmp_path / "seq_pkg.sv"
+    package.write_text(text.replace(old, new, 1))
+    sources = [str(package)] + [os.path.join(ROOT, source) for source in logic.BENCHES["logic_tb"][1:]]
+    vvp = compile_sv(sources, tmp_path / "logic_tb.vvp")
+    model = os.path.join(ROOT, logic.MODEL_PARAMETERS)
+    result = subprocess.run(["vvp", "-n", vvp, f"+model={model}", "+f0_start_pct=0", f"+periods={periods}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    return [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+
+
+def test_bench_sees_xfr_close_on_trk(tmp_path):
+    failures = bench_failures(tmp_path, "XFR_ON  = SAMPLE + 2;", "XFR_ON  = SAMPLE + 1;")
+    assert "FAIL no gap between trk and xfr at cycle 1693 (period 0, phase 1181)" in failures
+    assert "FAIL xfr is 1 at cycle 1693 (period 0, phase 1181), expected 0" in failures
+    assert "FAIL no gap between trk and xfr at cycle 2937 (period 1, phase 1181)" in failures
+
+
+def test_bench_sees_run_overlap_reset(tmp_path):
+    failures = bench_failures(tmp_path, "RUN_ON  = N_RESET + N_HOLD;", "RUN_ON  = N_RESET - 1;")
+    assert "FAIL rst and run overlap at cycle 639 (period 0, phase 127)" in failures
+    assert "FAIL run is 1 at cycle 639 (period 0, phase 127), expected 0" in failures
+
+
+def test_short_run_of_the_good_table_fails_on_the_sweep_alone(tmp_path):
+    failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;")
+    assert failures == ["FAIL the input sweep of the columns did not finish"]
+
+
+def test_a_missing_parameter_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "MODEL_PARAMETERS", "model/no_such_parameters.txt")
+    with pytest.raises(logic.LogicError):
+        logic.main()
