@@ -52,7 +52,6 @@ module column_adc #(
     int  count;
     bit  converting;
     bit  garbled;
-    int  sweep_ramp;
 
     int seed;
 
