@@ -98,5 +98,8 @@ noise v(sense) vvh_s dec 40 100k 50meg
 * the totals are the last plot that the analysis writes
 let total = onoise_total * 1e6
 echo "noise_uvrms = $&total"
+* output noise density at the ladder end; the spectrum is the plot before the totals
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
