@@ -87,7 +87,12 @@ build/gds/integrator_core.gds: layout/integrator_core.tcl
 extract: layout
 	signoff extract signoff/integrator.toml integrator_core
 
-model-check logic datasheet:
+# docs/datasheet.md and its curves from a finished sign-off run: make datasheet SIGNOFF_RUN=/path/build/signoff/gabramp
+SIGNOFF_RUN ?= build/signoff/gabramp
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
+
+model-check logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

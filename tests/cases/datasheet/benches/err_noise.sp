@@ -1,0 +1,3 @@
+err_noise test deck
+Xamp a b amp
+.end

@@ -1,0 +1,3 @@
+int_ac test deck
+Xcore a b core
+.end

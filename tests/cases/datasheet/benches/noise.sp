@@ -1,0 +1,4 @@
+noise test deck
+.include $ROOT/blocks/wrap.spice
+Xwrap a b wrap
+.end

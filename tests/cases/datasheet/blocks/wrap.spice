@@ -1,0 +1,3 @@
+.subckt wrap a b
+Xcore a b core
+.ends wrap

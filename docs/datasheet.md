@@ -1,0 +1,232 @@
+# gabramp datasheet
+
+The tables, the figures and their captions between the `generated` marker comments are written by
+`scripts/datasheet.py` from a sign-off run (`make datasheet`), and are rewritten each time it runs. The prose
+around them is written by hand.
+
+<!-- generated: run -->
+Generated from the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
+
+**Draft.** This run lacks the inputs of some curves, so it is not the datasheet of a release: the noise spectrum at tt and ss_hot.
+<!-- end: run -->
+
+## Overview
+
+gabramp is a self-calibrating ramp generator for the column-parallel single-slope ADCs of a large CMOS image
+sensor, on SKY130. Its ramp falls from VH = 1.3 V to VL = 0.5 V in 1024 codes of the 125 MHz column counter, so one
+code is 0.78125 mV and the slope is 97.66 mV/µs. An integrator with C1 = 10 pF is fed by a switched-capacitor V-I
+converter, so I_REF = (VREF − VCM)·f0·C01 and the slope is I_REF/C1. Every period a background loop samples the
+ramp at the far end of the column ladder at the code-1024 edge, compares it with VL on the error amplifier's
+capacitors and moves VFB, the control voltage of the VCO that clocks C01. The loop nulls the spread of C01/C1, the
+mirror and VREF − VCM over process, supply (1.71 to 1.89 V) and temperature (−20 to 85 °C). What it leaves is the
+error amplifier's residual offset and charge injection.
+
+```
+ CLK 125 MHz ─► seq (SystemVerilog) ─► kit buffers ─► switches of every block
+                                   ┌────────────── VFB ◄───────────────────────────┐
+ VREF, VCM ─► vi ◄─ PH1/PH2 ◄─ vco (current-starved ring, non-overlapping phases)  │
+              C01 = 122 fF, OTA holds X at VCM, cascode mirror, RC low-pass         │
+                 │ VB0F, VB1F                                                       │
+ VH ────────► integrator: two-stage Miller op-amp, C1 = 10 pF, regulated-cascode   │
+              PMOS mirror steered by RUN, offset store                             │
+                 │ RAMP                                                            │
+              column ladder 10 × (200 Ω, 2 pF), 8 comparator pairs at the end      │
+                 │ SENSE                                                           │
+ VL, VH ────► erramp: two-stage OTA, C2 (sample), C3 (offset), C4 (transfer) ──────┘
+ VPRE ─────► preset switch onto VFB during power-up
+```
+
+Every block is a hand-written SPICE subcircuit in `blocks/`. The integrator core (op-amp, C1, mirror and
+regulator) is drawn in Magic from the kit's generators. The other blocks are simulated from their schematics.
+
+## Pins
+
+The top level is `gabramp` in `blocks/gabramp.spice`.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | analog supply and the supply of the control-line buffers |
+| VSS | supply | 0 V | ground |
+| VH | reference input | 1.3 V | start of the ramp. The integrator's summing node sits at VH, and the error amplifier uses it as its reference VR |
+| VL | reference input | 0.5 V | target of the ramp's end. C2's near plate moves to VL during XFR |
+| VCM | reference input | 0.5 V | level at which the V-I converter holds its node X |
+| VREF | reference input | 1.3 V | top of C01's swing. The pin takes a charge packet of about 98 fC every VCO cycle |
+| VPRE | analog input | 0.45 to 1.25 V | preset for VFB, connected through PRE during power-up |
+| PRE, RST, AZ, TRK, RUN, XFR | logic inputs | 0 / VDD | control lines from `seq`, each buffered by kit cells (`sky130_fd_sc_hd__buf_2`, `__inv_2`) inside the top level |
+| RAMP | analog output | 1.3 to 0.5 V | integrator output, drives the near end of the column ladder |
+| SENSE | analog input | follows RAMP | far end of the column ladder, sampled onto C2 |
+| VFB | analog output | 0.45 to 1.25 V | the VCO's control voltage, held on C4 and a 0.8 pF capacitor between transfers. It is brought out for observation, and any load on it adds leakage to the droop |
+
+The sequencer is `seq` in `rtl/seq.sv`, clocked by the column clock.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 125 MHz column clock |
+| rst_n | input | asynchronous reset, active low. Power-up starts when it is released |
+| pre | output | VPRE onto VFB, during power-up only |
+| rst | output | shorts C1 |
+| az | output | error amplifier in unity gain, offset stored on C3. It opens at the code-1024 edge, which is the loop's sampling instant |
+| trk | output | C2 tracks SENSE |
+| run | output | mirror current into the summing node, so the ramp runs |
+| xfr | output | C2's near plate to VL and the OTA output to VFB |
+| code0 | output | one-cycle pulse on code 0. The column counters start on it |
+| ready | output | asserted once the loop has run the periods given below, and held |
+
+Every reference in the testbenches reaches its pin through 200 Ω with 100 pF of decoupling at the pin, VPRE
+too, and the clock through 50 Ω with 150 ps edges. VREF must be decoupled well, because C01's packets on it are
+not filtered by the loop. This is also why the error amplifier references VH and not VREF. The ripple left on VH is
+held by the `vr_ripple` row.
+
+## Operation
+
+After `rst_n` is released the sequencer runs power-up once. The bias starts, PRE holds VFB at VPRE, and RST, AZ
+and TRK are closed. Then the same period repeats:
+
+1. Reset and auto-zero. RST shorts C1, so RAMP sits at VH. AZ holds the error amplifier in unity gain and stores its
+   offset on C3, and TRK lets C2 follow SENSE while the ramp is at rest.
+2. Hold. RST opens, and the mirror current still flows into the dump node.
+3. Ramp. RUN steers the current into the summing node. Code 0 comes after a pre-roll of twelve cycles, which covers
+   the lag of the ladder's far end, and `code0` marks it. At the code-1024 edge AZ opens and RUN stops, and TRK
+   opens one cycle later. C2 then holds the far end's level at that instant.
+4. Calibrate. XFR moves C2's near plate to VL and connects the OTA output to VFB with C4 in feedback, so VFB moves
+   by (C2/C4)·(V_end − VL). A ramp that ends high raises f0. AZ closes again at the start of the next period.
+
+`ready` is asserted after the number of periods given below. A column ADC should take codes only while it is
+high. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0 25 % off its lock point.
+
+<!-- generated: sequence -->
+![sequence](sequence.png)
+
+| phase | cycles | count | what happens |
+|---|---|---|---|
+| power-up, once | 512 | `N_POWERUP` | PRE connects VPRE to VFB and opens one cycle before the end; RST, AZ and TRK closed |
+| reset and auto-zero | 128 | `N_RESET` | RST shorts C1; AZ and TRK closed |
+| hold | 16 | `N_HOLD` | RST open; AZ and TRK closed |
+| pre-roll | 12 | `N_PRE` | RUN on; CODE0 marks its last edge |
+| ramp | 1024 | `N_CODES` | codes 0 to 1023; AZ opens and RUN stops at the code-1024 edge, TRK one cycle later |
+| calibrate | 64 | `N_CAL` | XFR for 61 cycles from the second cycle; AZ closes again at the next period |
+
+One period is 1244 cycles (9.952 µs at 125 MHz), and READY rises 16 periods after power-up.
+<!-- end: sequence -->
+
+## Characteristics
+
+Each row of the specification and of the project, at every corner of the sign-off run, with its limit. A row
+that is swept (the integrator over RAMP, for example) shows its worst point at each corner, and a mismatch row
+shows its mean ± 3 sigma. The margin is that of the worst corner, in the row's unit, and is negative where the
+row is missed. The column "from" says what was simulated: the model, the schematic, the drawn core's extracted
+netlist (C only) with the other blocks' schematics, or the extracted layout alone. Rows that still stand in
+`signoff/pending` are marked open with the start of their reason.
+
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high passives), ss_hot (ss, 1.71 V, 85 °C,
+high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
+
+<!-- generated: rows -->
+**Rows of the specification**
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.098 |  |  |  | 1.9 | extracted core, schematic blocks | met |
+| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.098 | 0.0141 | 0.1759 | 0.1821 | 1.82 | extracted core, schematic blocks | met |
+| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.098 | 0.0141 | 0.1759 | 0.1821 | 0.318 | extracted core, schematic blocks | stretch, met |
+| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.2099 | 0.4686 | 0.4626 | 0.0653 | 0.531 | extracted core, schematic blocks | met |
+| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.1126 | 0.1829 | 0.1888 | 0.0428 | 0.0612 | extracted core, schematic blocks | met |
+| Supply current, mean over a ramp period (`idd`) | ≤ 1.2 | mA | 0.3613 |  |  |  | 0.839 | extracted core, schematic blocks | met |
+| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV |  |  |  |  |  | extracted core, schematic blocks | open: the model's per-corner runs are not built yet ...; no value in this run |
+| Ramp periods until \|V_end - VL\| <= 2.0 mV and stays, from f0 off by the given percent (`lock`) | ≤ 12 | periods |  |  |  |  |  | model | open: the real-number model and its lock bench are not built yet; no value in this run |
+| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.08074 to 0.3156 |  |  |  | 1.68 | model | met |
+| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 94.46 |  | 103.5 |  | 46.5 | extracted core, schematic blocks | met |
+| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 94.46 |  | 103.5 |  | −3.54 | extracted core, schematic blocks | stretch, missed |
+| Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted core, schematic blocks | met |
+| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.66 | 78.42 | 75.46 | 69.06 | 14.1 | schematic | met |
+| Phase margin of the V-I converter's loop that holds its node at VCM (`pm_vi`) | ≥ 55 | deg | 59.56 | 59.42 | 60.08 | 58.97 | 3.97 | schematic | met |
+| Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.21 | 84.68 | 84.78 | 81.8 | 26.8 | extracted core, schematic blocks | met |
+| Bias generator within 1% of its final current after the supply reaches 90% (`startup`) | ≤ 2 | us | 0.218 | 0.282 | 0.24 | 0.162 | 1.72 | schematic | met |
+| Self-checking sequencer bench around the model: failed checks (`logic_bench`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's self-checking bench around the model is not built yet; no value in this run |
+| Outputs unknown after reset in Icarus (`logic_reset`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's Icarus reset test is not built yet; no value in this run |
+| Routing violations after the stock flow (`flow_violations`) | ≤ 0 |  |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
+| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 | ns |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
+| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 | ns |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
+
+**Rows of the project, which guard findings of the design review**
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| Signed transfer gain dVFB/(V_end - VL) of the error amplifier; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6662 | 0.667 | 0.6671 | 0.666 | 0.233 | schematic | met |
+| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 84.53 | 82.26 | 84.5 | 81.63 | 26.6 | schematic | met |
+| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 13.71 |  |  |  | 10.7 | extracted core, schematic blocks | met |
+| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | −0.0099 | 0.0289 | 0.0628 | −0.0014 | 0.0372 | extracted core, schematic blocks | met |
+| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.073 | 0.9493 | 0.9621 | 1.031 | 0.127 | extracted core, schematic blocks | met |
+| Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted core, schematic blocks | met |
+| Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 110.7 | 131.1 | 120.2 | 75.82 | 25.8 | schematic | met |
+| Least saturation margin of the V-I converter's OTA, sink and cascode reference (`sat_vi`) | ≥ 50 | mV | 81.18 | 91.87 | 72.63 | 67.37 | 17.4 | schematic | met |
+| Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted core, schematic blocks | met |
+| Error amplifier residual referred to V_end at V_end = VL: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | −0.117 | −0.2241 | 0.1094 | 0.08563 | 0.476 | schematic | met |
+| Droop of the held VFB over one period (`droop`) | −200 to 200 | uV | 0.4368 | 0 | −0.7644 | 0 | 199 | schematic | met |
+| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 12.38 | 1.87 | 5.09 | 2.82 | 87.6 | extracted core, schematic blocks | met |
+| Steady end error from the error amplifier's noise sampled each period, referred to V_end through C_tot/C2, at L = 1.2 (.noise estimate) (`sampled_noise`) | ≤ 250 | uV | 418.5 | 353.2 | 428.2 | 496 | −246 | schematic | open: missed after three recorded attempts ... (missed in this run) |
+| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.01368 to 0.04732 |  |  |  | 0.0527 | model | met |
+
+**Rows of the drawn core alone (extracted layout)**
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| Integrator loop phase margin with C1 and the column load over the ramp's swing, on the drawn core's extracted netlist (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
+
+Rows with no value in this run: `model_agreement`, `lock`, `logic_bench`, `logic_reset`, `flow_violations`, `flow_setup`, `flow_hold`.
+<!-- end: rows -->
+
+## Noise, supply current and area
+
+The ramp noise row (100 kHz to 50 MHz at the ladder end) does not contain the noise that the loop itself samples
+once a period. At each calibrate the error amplifier's noise at the AZ and XFR openings and the kT/C of VFB's
+hold capacitor land on VFB, and the next ramp's end moves with them. Every column of a row sees the same ramp, so
+this is row noise. Both figures are `.noise` estimates, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+<!-- generated: operating -->
+| figure | tt | ss_cold | ss_hot | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| end error sampled from the error amplifier's noise, µV (.noise estimate) | 418.5 | 353.2 | 428.2 | 496 | `err_noise` | schematic |
+| the same, from the charges through one period, µV | 196.8 | 164.2 | 199.4 | 237.7 | `err_noise` | schematic |
+| supply current, mean over a period, mA | 0.3613 | 0.2848 | 0.3612 | 0.4867 | `ramp` | extracted core, schematic blocks |
+| f0 at lock, MHz | 9.525 | 9.506 | 9.395 | 9.462 | `ramp` | extracted core, schematic blocks |
+| VFB at lock (the preset), V | 0.8098 | 0.9097 | 0.8249 | 0.7651 | `ramp` | extracted core, schematic blocks |
+| K/f0 at lock, 1/V | 2.021 | 1.774 | 1.809 | 1.968 | `ramp` | extracted core, schematic blocks |
+| far end (SENSE) at code 0, V | 1.30002 | 1.30022 | 1.30033 | 1.29981 | `ramp` | extracted core, schematic blocks |
+
+The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+<!-- end: operating -->
+
+## Curves
+
+<!-- generated: vco -->
+![f0 against VFB](vco_f0.png)
+
+f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC. A cross marks the lock point that the bench presets.
+<!-- end: vco -->
+
+<!-- generated: linearity -->
+![INL and DNL](ramp_linearity.png)
+
+INL and DNL of the second ramp at the ladder end at tt and ss_cold (the corner of the largest INL is ss_cold), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+<!-- end: linearity -->
+
+<!-- generated: lock -->
+*No lock trajectory in this run.* The `lock` row is open (the real-number model and its lock bench are not built yet), and the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC has no lock trajectories at tt.
+<!-- end: lock -->
+
+<!-- generated: noise -->
+*Not in this run:* the noise spectrum at tt and ss_hot (the noise bench of this run wrote no noise_spectrum.txt).
+<!-- end: noise -->
+
+<!-- generated: phase_margin -->
+![phase margin](pm_integrator.png)
+
+Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+<!-- end: phase_margin -->
+
+![integrator core layout](integrator_core_layout.png)
+
+The drawn integrator core, from `layout/integrator_core.tcl`: the op-amp's pair and load as common-centroid rows,
+C1 as eight MIM plates, and the mirror and its regulator. The GDS is built by `make layout` and is not committed.
