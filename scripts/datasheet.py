@@ -826,8 +826,8 @@ def generate(args):
                                f"`build/gds/integrator_core.gds`. The figures above are from the {run.label}.\n")
 
         if run.missing:
-            blocks["run"] += ("\n**Draft.** This run lacks the inputs of some curves, so it is not the datasheet "
-                              "of a release: " + "; ".join(run.missing) + ".\n")
+            blocks["run"] += ("\n**Draft.** This run lacks the inputs of some curves, so this is not the "
+                              "datasheet of a release. Missing: " + "; ".join(run.missing) + ".\n")
 
         # the markdown, rewritten only when every part was made
         path = os.path.join(args.docs, "datasheet.md")

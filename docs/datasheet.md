@@ -7,7 +7,7 @@ around them is written by hand.
 <!-- generated: run -->
 Generated from the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
 
-**Draft.** This run lacks the inputs of some curves, so it is not the datasheet of a release: the noise spectrum at tt and ss_hot.
+**Draft.** This run lacks the inputs of some curves, so this is not the datasheet of a release. Missing: the noise spectrum at tt and ss_hot.
 <!-- end: run -->
 
 ## Overview
@@ -92,7 +92,9 @@ and TRK are closed. Then the same period repeats:
    by (C2/C4)·(V_end − VL). A ramp that ends high raises f0. AZ closes again at the start of the next period.
 
 `ready` is asserted after the number of periods given below. A column ADC should take codes only while it is
-high. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0 25 % off its lock point.
+high. Code 0 sits at VH to within the integrator's stored offset (the far end's level at code 0 is listed under
+"Noise, supply current and area"), and the `slope` row holds the slope from code 0 to the code-1024 edge within
+0.1 % of 0.8 V in 8.192 µs. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0 25 % off its lock point.
 
 <!-- generated: sequence -->
 ![sequence](sequence.png)
@@ -216,6 +218,10 @@ INL and DNL of the second ramp at the ladder end at tt and ss_cold (the corner o
 *No lock trajectory in this run.* The `lock` row is open (the real-number model and its lock bench are not built yet), and the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC has no lock trajectories at tt.
 <!-- end: lock -->
 
+The same two starts were also run on transistors at tt with `make lock` (whole circuit, the drawn core's extracted
+netlist and the other blocks' schematics, outside CI, twelve periods each). That run is plotted in
+`docs/lock_trajectory.png`, where both starts reach the 2.0 mV bound by the third period.
+
 <!-- generated: noise -->
 *Not in this run:* the noise spectrum at tt and ss_hot (the noise bench of this run wrote no noise_spectrum.txt).
 <!-- end: noise -->
@@ -228,5 +234,6 @@ Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 an
 
 ![integrator core layout](integrator_core_layout.png)
 
-The drawn integrator core, from `layout/integrator_core.tcl`: the op-amp's pair and load as common-centroid rows,
-C1 as eight MIM plates, and the mirror and its regulator. The GDS is built by `make layout` and is not committed.
+The drawn integrator core as `layout/integrator_core.tcl` draws it from the kit's generators. C1's eight MIM plates
+and Cc run along the top, and the op-amp's pair and load (common-centroid rows with dummies), the mirror and its
+regulator sit below, inside the VDD and VSS rings. The GDS is built by `make layout` and is not committed.
