@@ -565,9 +565,9 @@ def sequence_table(counts):
                "RST, AZ and TRK closed"),
               ("reset and auto-zero", "N_RESET", "RST shorts C1; AZ and TRK closed"),
               ("hold", "N_HOLD", "RST open; AZ and TRK closed"),
-              ("pre-roll", "N_PRE", "RUN on; CODE0 marks its last edge"),
-              ("ramp", "N_CODES", "codes 0 to 1023; AZ opens and RUN stops at the code-1024 edge, TRK one "
-               "cycle later"),
+              ("pre-roll", "N_PRE", "RUN on, so the far end of the ladder reaches the ramp's full slope"),
+              ("ramp", "N_CODES", "codes 0 to 1023, CODE0 high during code 0; AZ opens and RUN stops at the "
+               "code-1024 edge, TRK one cycle later"),
               ("calibrate", "N_CAL", f"XFR for {counts['N_XFR']} cycles from the second cycle; AZ closes "
                "again at the next period")]
     lines = ["| phase | cycles | count | what happens |", "|---|---|---|---|"]
@@ -600,8 +600,8 @@ def gds_size(path, cell):
 # the whole datasheet
 
 class Run:
-    def __init__(self, run_dir, integrator_dir, root, draft):
-        self.dir, self.integrator_dir, self.root, self.draft = run_dir, integrator_dir, root, draft
+    def __init__(self, run_dir, draft):
+        self.draft = draft
         self.spec = os.path.join(run_dir, "spec")
         self.label = run_label(run_dir)
         self.missing = []
@@ -627,7 +627,7 @@ def generate(args):
         configs.append(config)
     main, core = configs
     pending = read_pending(args.pending)
-    run = Run(args.run, args.core_run, root, args.draft)
+    run = Run(args.run, args.draft)
     values = {main["name"]: read_values(os.path.join(args.run, "spec", "values.csv")),
               core["name"]: read_values(os.path.join(args.core_run, "spec", "values.csv"))}
     counts = seq_counts.read(args.package)
@@ -765,8 +765,9 @@ def generate(args):
         else:
             blocks["noise"] = ""
         if absent:
-            blocks["noise"] += ("\n" if blocks["noise"] else "") + run.lack("the noise spectrum at " + " and ".join(absent), DatasheetError(
-                "the noise bench of this run wrote no noise_spectrum.txt"))
+            missing = run.lack("the noise spectrum at " + " and ".join(absent),
+                               DatasheetError("the noise bench of this run wrote no noise_spectrum.txt"))
+            blocks["noise"] += ("\n" if blocks["noise"] else "") + missing
 
         # phase margin over the swing
         core_label = run_label(args.core_run)

@@ -104,8 +104,8 @@ high. Code 0 sits at VH to within the integrator's stored offset (the far end's 
 | power-up, once | 512 | `N_POWERUP` | PRE connects VPRE to VFB and opens one cycle before the end; RST, AZ and TRK closed |
 | reset and auto-zero | 128 | `N_RESET` | RST shorts C1; AZ and TRK closed |
 | hold | 16 | `N_HOLD` | RST open; AZ and TRK closed |
-| pre-roll | 12 | `N_PRE` | RUN on; CODE0 marks its last edge |
-| ramp | 1024 | `N_CODES` | codes 0 to 1023; AZ opens and RUN stops at the code-1024 edge, TRK one cycle later |
+| pre-roll | 12 | `N_PRE` | RUN on, so the far end of the ladder reaches the ramp's full slope |
+| ramp | 1024 | `N_CODES` | codes 0 to 1023, CODE0 high during code 0; AZ opens and RUN stops at the code-1024 edge, TRK one cycle later |
 | calibrate | 64 | `N_CAL` | XFR for 61 cycles from the second cycle; AZ closes again at the next period |
 
 One period is 1244 cycles (9.952 µs at 125 MHz), and READY rises 16 periods after power-up.
