@@ -71,15 +71,16 @@ def load_config(path, root):
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from error
     merged = {"name": os.path.splitext(os.path.basename(path))[0], "corner": [], "spec": [], "bench": [],
-              "cell": []}
+              "cell": [], "library": []}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         inner = load_config(os.path.join(root, include), root)
-        for key in ("corner", "spec", "bench", "cell"):
+        for key in ("corner", "spec", "bench", "cell", "library"):
             merged[key] += [dict(entry, locked=True) if key == "spec" else entry for entry in inner[key]]
     for key in ("corner", "bench", "cell"):
         merged[key] += data.get(key, [])
     merged["spec"] += [dict(entry, locked=False) for entry in data.get("spec", [])]
+    merged["library"] += data.get("library", {}).get("cells", [])
     return merged
 
 
@@ -260,12 +261,14 @@ def block_files(deck, root):
                 texts.append(handle.read())
         except OSError as error:
             raise DatasheetError(f"{deck} includes {include}, which cannot be read: {error}") from error
-    return texts
+    # comments name blocks too ("same as the vi cascode"), so they go before the search
+    return [re.sub(r"^\s*\*.*$|\$.*$", "", text, flags=re.M) for text in texts]
 
 
 def bench_sources(config, root):
-    """For each bench: 'model', 'extracted core, schematic blocks' or 'schematic'."""
+    """For each bench: 'model', 'extracted layout', 'extracted core, schematic blocks' or 'schematic'."""
     drawn = {cell["name"] for cell in config["cell"] if cell.get("layout")}
+    library = drawn | set(config["library"])
     sources = {}
     for bench in config["bench"]:
         name = bench["name"]
@@ -274,12 +277,15 @@ def bench_sources(config, root):
             continue
         if "deck" in bench:
             texts = block_files(bench["deck"], root)
-            used = {cell for cell in drawn for text in texts
+            used = {cell for cell in library for text in texts
                     if re.search(rf"^\s*X\S*\s.*\s{re.escape(cell)}(\s|$)", text, re.M | re.I)}
         else:
             cells = bench.get("cell", [])
-            used = drawn & set([cells] if isinstance(cells, str) else cells)
-        sources[name] = "extracted core, schematic blocks" if used else "schematic"
+            used = set([cells] if isinstance(cells, str) else cells)
+        if not used & drawn:
+            sources[name] = "schematic"
+        else:
+            sources[name] = "extracted core, schematic blocks" if used - drawn else "extracted layout"
     return sources
 
 

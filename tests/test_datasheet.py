@@ -279,3 +279,11 @@ def test_a_missing_marker_fails(case):
     root, docs = case
     edit(docs / "datasheet.md", "<!-- end: lock -->", "")
     failing(root, docs)
+
+
+def test_worst_inl_corner_follows_the_values(case):
+    root, docs = case
+    values = root / "run" / "gabramp" / "spec" / "values.csv"
+    edit(values, "inl,tt,0.2,", "inl,tt,0.6,")
+    assert run(root, docs) == 0
+    assert "at tt (the corner of the largest INL is tt)" in (docs / "datasheet.md").read_text()

@@ -1,5 +1,8 @@
 include = "signoff/gabramp.limits.toml"
 
+[library]
+cells = ["core", "amp"]
+
 [[cell]]
 name = "core"
 layout = "build/gds/{cell}.gds"

@@ -117,7 +117,7 @@ Each row of the specification and of the project, at every corner of the sign-of
 that is swept (the integrator over RAMP, for example) shows its worst point at each corner, and a mismatch row
 shows its mean ± 3 sigma. The margin is that of the worst corner, in the row's unit, and is negative where the
 row is missed. The column "from" says what was simulated: the model, the schematic, the drawn core's extracted
-netlist (C only) with the other blocks' schematics, or the extracted layout alone. Rows that still stand in
+netlist (C only) with the other blocks' schematics, or that extracted layout alone. Rows that still stand in
 `signoff/pending` are marked open with the start of their reason.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high passives), ss_hot (ss, 1.71 V, 85 °C,
@@ -139,10 +139,10 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 | V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.08074 to 0.3156 |  |  |  | 1.68 | model | met |
 | Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 94.46 |  | 103.5 |  | 46.5 | extracted core, schematic blocks | met |
 | Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 94.46 |  | 103.5 |  | −3.54 | extracted core, schematic blocks | stretch, missed |
-| Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted core, schematic blocks | met |
+| Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
 | Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.66 | 78.42 | 75.46 | 69.06 | 14.1 | schematic | met |
 | Phase margin of the V-I converter's loop that holds its node at VCM (`pm_vi`) | ≥ 55 | deg | 59.56 | 59.42 | 60.08 | 58.97 | 3.97 | schematic | met |
-| Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.21 | 84.68 | 84.78 | 81.8 | 26.8 | extracted core, schematic blocks | met |
+| Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.21 | 84.68 | 84.78 | 81.8 | 26.8 | extracted layout | met |
 | Bias generator within 1% of its final current after the supply reaches 90% (`startup`) | ≤ 2 | us | 0.218 | 0.282 | 0.24 | 0.162 | 1.72 | schematic | met |
 | Self-checking sequencer bench around the model: failed checks (`logic_bench`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's self-checking bench around the model is not built yet; no value in this run |
 | Outputs unknown after reset in Icarus (`logic_reset`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's Icarus reset test is not built yet; no value in this run |
@@ -159,10 +159,10 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 | Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 13.71 |  |  |  | 10.7 | extracted core, schematic blocks | met |
 | Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | −0.0099 | 0.0289 | 0.0628 | −0.0014 | 0.0372 | extracted core, schematic blocks | met |
 | Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.073 | 0.9493 | 0.9621 | 1.031 | 0.127 | extracted core, schematic blocks | met |
-| Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted core, schematic blocks | met |
+| Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted layout | met |
 | Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 110.7 | 131.1 | 120.2 | 75.82 | 25.8 | schematic | met |
 | Least saturation margin of the V-I converter's OTA, sink and cascode reference (`sat_vi`) | ≥ 50 | mV | 81.18 | 91.87 | 72.63 | 67.37 | 17.4 | schematic | met |
-| Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted core, schematic blocks | met |
+| Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted layout | met |
 | Error amplifier residual referred to V_end at V_end = VL: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | −0.117 | −0.2241 | 0.1094 | 0.08563 | 0.476 | schematic | met |
 | Droop of the held VFB over one period (`droop`) | −200 to 200 | uV | 0.4368 | 0 | −0.7644 | 0 | 199 | schematic | met |
 | Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 12.38 | 1.87 | 5.09 | 2.82 | 87.6 | extracted core, schematic blocks | met |
