@@ -287,3 +287,10 @@ def test_worst_inl_corner_follows_the_values(case):
     edit(values, "inl,tt,0.2,", "inl,tt,0.6,")
     assert run(root, docs) == 0
     assert "at tt (the corner of the largest INL is tt)" in (docs / "datasheet.md").read_text()
+
+
+def test_what_each_bench_simulates():
+    config = datasheet.load_config(os.path.join(CASE, "signoff", "gabramp.toml"), CASE)
+    assert datasheet.bench_sources(config, CASE) == {
+        "ramp": "extracted core, schematic blocks", "noise": "extracted core, schematic blocks",
+        "err_noise": "schematic", "mismatch": "model"}

@@ -1,3 +1,4 @@
 err_noise test deck
-Xamp a b amp
+* the amp sits where the core would
+Xamp a b amp  $ not a core
 .end
