@@ -85,8 +85,8 @@ and TRK are closed. Then the same period repeats:
 1. Reset and auto-zero. RST shorts C1, so RAMP sits at VH. AZ holds the error amplifier in unity gain and stores its
    offset on C3, and TRK lets C2 follow SENSE while the ramp is at rest.
 2. Hold. RST opens, and the mirror current still flows into the dump node.
-3. Ramp. RUN steers the current into the summing node. Code 0 comes after a pre-roll of twelve cycles, which covers
-   the lag of the ladder's far end, and `code0` marks it. At the code-1024 edge AZ opens and RUN stops, and TRK
+3. Ramp. RUN steers the current into the summing node. Code 0 comes after a short pre-roll, which covers the lag
+   of the ladder's far end, and `code0` marks it. At the code-1024 edge AZ opens and RUN stops, and TRK
    opens one cycle later. C2 then holds the far end's level at that instant.
 4. Calibrate. XFR moves C2's near plate to VL and connects the OTA output to VFB with C4 in feedback, so VFB moves
    by (C2/C4)·(V_end − VL). A ramp that ends high raises f0. AZ closes again at the start of the next period.
@@ -94,7 +94,8 @@ and TRK are closed. Then the same period repeats:
 `ready` is asserted after the number of periods given below. A column ADC should take codes only while it is
 high. Code 0 sits at VH to within the integrator's stored offset (the far end's level at code 0 is listed under
 "Noise, supply current and area"), and the `slope` row holds the slope from code 0 to the code-1024 edge within
-0.1 % of 0.8 V in 8.192 µs. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0 25 % off its lock point.
+0.1 % of 0.8 V in 8.192 µs. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0
+25 % off its lock point.
 
 <!-- generated: sequence -->
 ![sequence](sequence.png)
