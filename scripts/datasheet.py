@@ -726,6 +726,7 @@ def generate(args):
             top.set_ylabel("V_end \u2212 VL (mV)")
             bottom.set_ylabel("f0 (MHz)")
             bottom.set_xlabel("ramp period")
+            bottom.xaxis.get_major_locator().set_params(integer=True)
             for axis in (top, bottom):
                 axis.grid(alpha=0.3)
                 axis.legend(fontsize=8)
