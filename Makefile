@@ -101,8 +101,10 @@ logic:
 	$(PYTHON) scripts/logic.py
 	$(MAKE) flow
 
+# docs/datasheet.md and its curves from a finished sign-off run: make datasheet SIGNOFF_RUN=/path/build/signoff/gabramp
+SIGNOFF_RUN ?= build/signoff/gabramp
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

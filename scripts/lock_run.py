@@ -7,6 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_model as lm  # noqa: E402
 import ramp  # noqa: E402
 import ramp_measure as rm  # noqa: E402
 
@@ -57,8 +58,7 @@ def main():
     ramp.compile_sequencer(corner, "seq")
 
     # this corner's block runs and the model; each start is the model's VFB for f0 off its settled f0
-    import loop_model as lm
-    model = ramp.block_runs(corner, 0.0)
+    ramp.block_runs(corner, 0.0)
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
     starts = {f"lock_{'p' if pct > 0 else 'm'}{abs(pct):g}": pct for pct in args.start_pct}
     presets, model_locks = {}, {}
