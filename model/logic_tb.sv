@@ -132,8 +132,9 @@ module logic_tb;
         else
             $display("lock after %0d periods, held for %0d", lock, periods - lock);
 
-        // codes after lock
-        for (int n = lock; n < periods; n++)
+        // Codes once settled, from the ramp after the lock ramp: the lock ramp itself may end up to 2 mV off VL,
+        // which is 2.6 LSB at the top codes.
+        for (int n = lock + 1; n < periods; n++)
             if (worst_of[n] > MAX_CODE_ERROR)
                 fail($sformatf("ramp %0d after lock: worst code error %0d, more than %0d", n, worst_of[n],
                                MAX_CODE_ERROR));

@@ -95,7 +95,8 @@ module seq
             run   <= next_count >= CW'(RUN_ON) && next_count < CW'(SAMPLE);
             xfr   <= next_count >= CW'(XFR_ON) && next_count < CW'(XFR_OFF);
             code0 <= next_count == CW'(CODE0);
-            ready <= periods == PW'(N_READY);
+            // rises on the boundary that ends the last period before ready, with the count that wraps there
+            ready <= periods == PW'(N_READY) || (periods == PW'(N_READY - 1) && count == CW'(PERIOD - 1));
         end
     end
 

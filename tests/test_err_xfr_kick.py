@@ -1,10 +1,14 @@
 """The err_xfr measurements, run on stand-in waveforms with known kicks instead of the error amplifier."""
 
 import os
+import sys
 
 import pytest
 
 from deck_run import run_deck
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import seq_counts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "err_xfr.sp")
@@ -26,11 +30,14 @@ def run(tmp_path, kx, ka, stop=None):
         lines = handle.read().splitlines()
     body = [line for line in lines[1:]
             if not line.lower().startswith(".include $root/blocks/") and not line.startswith("Xe ")]
-    text = "\n".join([lines[0], ".param vdd=1.8", *body])
+    counts = tmp_path / "seq_counts.spice"
+    counts.write_text(seq_counts.spice(seq_counts.read()))
+    text = "\n".join([lines[0], ".param vdd=1.8", *body]).replace("$ROOT/build/seq_counts.spice", str(counts))
     text = text.replace(".control", STAND_IN.replace("kx=0.3", f"kx={kx}").replace("ka=-0.2", f"ka={ka}")
                         + "\n.control", 1)
     if stop:
-        text = text.replace("tran 0.5n 14928n", f"tran 0.5n {stop}")
+        assert "t_stop={tnext + 110*tc}" in text
+        text = text.replace("t_stop={tnext + 110*tc}", f"t_stop={stop}")
     path = tmp_path / "err_xfr_stand_in.sp"
     path.write_text(text + "\n")
     return run_deck(path)
