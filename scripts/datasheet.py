@@ -483,13 +483,12 @@ def sequence_levels(counts, cycle):
         return signals
     elapsed = cycle - counts["N_POWERUP"]
     count = elapsed % counts["PERIOD"]
-    before = max(elapsed - 1, 0) // counts["PERIOD"] if elapsed else 0
     signals.update(PRE=0, RST=int(count < counts["N_RESET"]), AZ=int(count < counts["SAMPLE"]),
                    TRK=int(count < counts["TRK_OFF"]),
                    RUN=int(counts["RUN_ON"] <= count < counts["SAMPLE"]),
                    XFR=int(counts["XFR_ON"] <= count < counts["XFR_OFF"]),
                    CODE0=int(count == counts["CODE0"]),
-                   READY=int(elapsed >= 1 and min(before, counts["N_READY"]) == counts["N_READY"]))
+                   READY=int(elapsed >= counts["N_READY"] * counts["PERIOD"]))
     return signals
 
 

@@ -142,8 +142,8 @@ def test_sequence_levels_follow_the_counts():
     assert datasheet.sequence_levels(counts, start + counts["XFR_ON"])["XFR"] == 1
     assert datasheet.sequence_levels(counts, start + counts["XFR_ON"] - 1)["XFR"] == 0
     ready = start + counts["N_READY"] * counts["PERIOD"]
-    assert datasheet.sequence_levels(counts, ready)["READY"] == 0
-    assert datasheet.sequence_levels(counts, ready + 1)["READY"] == 1
+    assert datasheet.sequence_levels(counts, ready - 1)["READY"] == 0
+    assert datasheet.sequence_levels(counts, ready)["READY"] == 1
 
 
 # the whole datasheet from the small run
