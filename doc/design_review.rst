@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
 corner with real loads. A second reading of the plan and the specification added Q1 to Q4. Each row names
-the test or run that covers it now. "Pending" means the covering part is not built yet and stands in
-``signoff/pending``.
+the test or run that covers it now.
 
 Serious findings
 ----------------
@@ -29,7 +28,8 @@ Serious findings
      - serious
      - dVFB = +(C2/C4)(V_end - VL) with f0 rising with VFB.
      - ``err_xfr`` prints xfr_gain, held positive by the project row ``xfr_gain``; ``ramp`` prints
-       vco_k_sign and fails on a falling f0(VFB); ``lock`` at +/-25 % is pending.
+       vco_k_sign and fails on a falling f0(VFB); the locked row ``lock`` starts the model from f0 -25 % and
+       +25 % at every corner with the transfer's signed gain from that corner's ``err_xfr``.
    * - R3
      - A short pre-roll leaves code 0 up to 1.3 LSB off its line.
      - serious
@@ -40,8 +40,8 @@ Serious findings
      - serious
      - Forward path from one block run at two f0 (V_end per hertz and intercept); L held within 0.8 to 1.2.
      - ``ramp`` prints loop_gain at every corner, from its own transfer, VCO and forward-path runs;
-       ``ramp_step`` prints loop_gain_measured at tt;
-       model_agreement is pending until the model exists.
+       ``ramp_step`` prints loop_gain_measured at tt; the locked row ``model_agreement`` and the project rows
+       ``model_first_ramp`` and ``model_step`` (see P1).
    * - R5
      - Switches at Vref = 1.0 V do not conduct at ss_cold, and the tracking path lags.
      - serious
@@ -85,7 +85,9 @@ Serious findings
      - VFB at lock out of the OTA's swing at ss_cold for a +25 % start.
      - serious
      - f0 rises with VFB and the VCO puts lock mid-swing.
-     - ``ramp`` prints vco_f0_min_mhz, vco_f0_max_mhz and vpre_v at every corner; ``lock`` is pending.
+     - ``ramp`` prints vco_f0_min_mhz, vco_f0_max_mhz and vpre_v at every corner; ``lock`` from f0 +/-25 %
+       at every corner on the model, whose VFB is clamped to the swing that ``err_swing`` measures (where the
+       open-loop gain stays within 6 dB of its peak) and to the span of the VCO sweep.
 
 Second review (Q1 to Q4)
 ------------------------
@@ -203,8 +205,8 @@ were reproduced by runs.
        beside the VCO sweep and ``err_xfr``. The block runs took 2.3 minutes at tt against 5.3 before.
      - The CI time in the README, from a clean-clone run.
 
-Review of the plan's second part (P3, P4)
------------------------------------------
+Review of the plan's second part (P1 to P5)
+-------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +233,36 @@ Review of the plan's second part (P3, P4)
        plates carry SUM. Rz is 1.41 um wide and 34 um long.
      - ``signoff run signoff/integrator.toml`` (DRC, LVS, ``pm_integrator`` on the extracted netlist) and the
        extracted core in every bench of ``signoff/gabramp.toml``.
+   * - P1
+     - A preset at e = 0 hides the model's errors: the loop settles at e* = e_res + d/G, and one period after
+       the preset leaves e* + (1 - L) delta, so a model with G halved or reversed, or its intercept 10 mV off,
+       still agrees within 1 mV at L near 1.
+     - serious
+     - ``ramp`` presets VFB at the model's settled point and compares the model's first-ramp end with the
+       transistors' at every corner; ``ramp_step`` compares the model's second end from a 20 mV start at tt.
+     - locked row ``model_agreement``; project rows ``model_first_ramp`` (ramp.model_first_diff_mv, 1 mV,
+       every corner) and ``model_step`` (ramp_step.model_diff_mv, 1 mV, tt);
+       ``tests/test_model_agreement.py``: G halved and G reversed fail ``model_step``, the intercept moved
+       5 mV either way fails ``model_first_ramp``, and G halved passes ``model_agreement``, as the finding says.
+   * - P2
+     - f is close to linear in VFB, so ln f bends: linear interpolation in ln f between points 0.1 V apart
+       reads f up to 0.66 % low, 5 mV of V_end.
+     - serious
+     - The model and the ramp bench read the sweep through a monotone cubic (Fritsch and Carlson) in ln f, and
+       the sweep is scaled through the f0 that the VCO-clocked forward runs measure at two VFB near lock.
+     - ``tests/test_model.py`` reads a linear f(V) with points 0.1 V apart within 0.1 % half-way between them
+       (linear interpolation in ln f is 0.72 % low there); ``tests/test_ramp_measure.py`` on the correction.
+   * - P5
+     - Logic checks and the model pass a broken sequencer: N_XFR = 2 settles part of the step while
+       non-overlap, order, ``ready`` and the model's lock all pass.
+     - serious
+     - One table of counts (``rtl/seq_pkg.sv``) read by ``seq.sv``, the bench decks (``build/seq_counts.spice``)
+       and the ramp bench; the model runs under ``seq.sv`` and moves VFB by the share of the step that the
+       XFR pulse's own length moves, from the per-cycle shares that ``err_xfr`` prints; ``logic`` checks every
+       output's level at every cycle against counts typed in the bench.
+     - planted fault ``tests/faults/xfr_cut_to_two_cycles.patch`` must fail ``logic_bench`` (339 failed checks:
+       the XFR boundary in every period, and no lock, since two cycles move -0.38 of the step at tt);
+       ``tests/test_model.py`` runs the model under a sequencer with XFR cut to 2 and 3 cycles.
 
 Minor findings
 --------------

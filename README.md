@@ -49,7 +49,9 @@ tied to VH in the top level, never to VREF, whose pin carries C01's charge pulse
 
 ## Sequence
 
-`rtl/seq.sv` runs every period from the 125 MHz column clock. Its counts are parameters.
+`rtl/seq.sv` runs every period from the 125 MHz column clock. Its counts are one table, the package
+`rtl/seq_pkg.sv`, which the bench decks read as `.param`s (`build/seq_counts.spice`, written by `make build`), the
+ramp bench reads through `scripts/seq_counts.py`, and the loop model follows by running under `seq.sv` itself.
 
 | phase | cycles | switches |
 |---|---|---|
@@ -59,18 +61,23 @@ tied to VH in the top level, never to VREF, whose pin carries C01's charge pulse
 | ramp | 12 + 1024 | RUN steers I_REF into the summing node; `code0` marks cycle 12; AZ opens at the code-1024 edge, TRK one cycle later |
 | calibrate | 64 | XFR for 61 cycles from the second cycle: C2's near plate to VL, the OTA output to VFB; AZ closes one cycle after it |
 
-One period is 1244 cycles (9.95 µs), and `ready` rises after 16 periods. In the transistor runs the sequencer runs
-in Icarus through ngspice's `d_cosim`, and each bridge drives a kit buffer (`sky130_fd_sc_hd__buf_2` and `__inv_2`
-in `blocks/gabramp.spice`), never an analog node.
+One period is 1244 cycles (9.95 µs), and `ready` rises on the boundary that ends the sixteenth period. In the
+transistor runs the sequencer runs in Icarus through ngspice's `d_cosim`, and each bridge drives a kit buffer
+(`sky130_fd_sc_hd__buf_2` and `__inv_2` in `blocks/gabramp.spice`), never an analog node. `rst_n` is an
+asynchronous reset whose release must be synchronous to the clock (the flow times it so); the sensor's
+controller releases it from its own reset synchroniser.
 
 ## Using it
 
 | what | command |
 |---|---|
 | set up and run the main job, the whole circuit at any condition | `make ramp CORNER=ss VDD=1.71 TEMP=-20 PASSIVES=high` |
-| the block runs alone (preset, K/f0, loop gain) at any condition | `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high` |
+| the model against the transistors at one condition, from a start 20 mV off VL | `make model-check CORNER=tt` |
+| the block runs alone (model parameters, preset, K/f0, loop gain) at any condition | `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high` |
 | the whole-circuit testbench alone from a preset | `make whole VPRE=0.79` |
-| the whole circuit from f0 25 % off, both signs, twelve periods | `make lock` |
+| the whole circuit on transistors from f0 25 % off, both signs, twelve periods | `make lock` |
+| the sequencer's self-checking bench and reset test, then its OpenROAD flow | `make logic` (`make flow` alone) |
+| the datasheet's tables and curves from a finished sign-off run | `make datasheet SIGNOFF_RUN=build/signoff/gabramp` |
 | one bench deck at the five crossings of the ranges | `make crossings BENCH=vi_ac` |
 | the drawn integrator core (GDS under `build/gds/`) and its C-only extraction | `make layout`, `make extract` |
 | run the tests | `make test` |
@@ -79,52 +86,96 @@ in `blocks/gabramp.spice`), never an analog node.
 | the whole sign-off of both configurations, as CI runs it | `make signoff` |
 | plots of the last tt ramp run | `make plots` |
 
-`make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb` and `dnl_lsb`. The
-whole-circuit testbench is the plain deck `benches/gabramp_tb.sp` (references, clock, the sequencer's bridges,
-the top level and the column load), and `make whole` runs it alone with the corner's header and the compiled
-sequencer in `build/ramp/`. `make lock` writes each period's end error, VFB and f0 to `build/lock/*/lock.csv`.
-Targets that are not built yet (`model-check`, `logic`, `datasheet`) say so and fail.
+`make ramp` prints the figures of the ramp bench, among them `end_error_mv`, `inl_lsb`, `dnl_lsb` and
+`model_diff_mv`. `make model-check` is the same run from a start 20 mV off VL (`STEP_MV=`), and ends with the
+model's and the transistors' end errors side by side, for the first ramp and for the one after a calibrate
+period. The whole-circuit testbench is the plain deck `benches/gabramp_tb.sp` (references, clock, the
+sequencer's bridges, the top level and the column load), and `make whole` runs it alone with the corner's header
+and the compiled sequencer in `build/ramp/`. `make lock` writes each period's end error, VFB and f0 to
+`build/lock/*/lock.csv` and prints the model's lock count from the same starts beside the transistors'.
+`make datasheet` rewrites the generated parts of `docs/datasheet.md` and its PNGs from the run's
+`spec/values.csv` and run folders, and fails when one of them is missing.
 
 The project needs these tools on PATH: ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus
 Verilog, Verilator (lint), Magic with the kit's technology files, netgen and KLayout (the layout's checks),
-Python 3 with NumPy and pytest (matplotlib for `make plots`), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Its verdict is its
-last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME` (the sequencer's flow), Python 3 with NumPy, pytest and
+matplotlib (plots and the datasheet), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that
+judges every row of the specification. Its verdict is its last line, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## How the ramp bench works
 
-`ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs, side by side, the blocks that the
-preset needs: a VCO sweep of f0 against VFB (`benches/vco_sweep.sp` at nine VFB, which also gives the sign of K),
-the error amplifier's one-period transfer deck (`err_xfr`, for the signed transfer gain), and the forward path
-(`benches/forward.sp`: bias, vi, integrator, the column load and the error amplifier as the far end's load, with
-the sequencer's control lines, clocked by the bench at 9.6 and 10.4 MHz), which gives V_end per hertz and its intercept. From these it presets VPRE for
-V_end = VL, reading the sweep through a monotone cubic, and prints the loop gain L, the product of the transfer
-gain, K and V_end per hertz. It then runs the whole circuit from a supply ramp: the sequencer in Icarus
-through ngspice's `d_cosim`, every reference and the clock through a real source impedance with real edges,
-power-up, one calibrate period and one measured ramp into the column ladder and its eight comparator input
-pairs. The end error is SENSE at the instant AZ opens at the second code-1024 edge, less VL. INL and DNL come from
-SENSE sampled at the 1024 code edges of the second ramp (end-point line, LSB = 0.78125 mV). The supply current is
-the mean over one whole period.
+`ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs the blocks that the loop model needs,
+side by side: a VCO sweep of f0 against VFB (`benches/vco_sweep.sp` at nine VFB from 0.45 to 1.25 V, which also
+gives the sign of K), the error amplifier's one-period transfer deck (`err_xfr`: the signed transfer gain, the
+residual, the droop and the share of the step after each cycle of XFR), its output swing (`err_swing`), and the
+forward path (`benches/forward.sp`: the VCO with its control held at a VFB, bias, vi, integrator, the column load
+and the error amplifier as the far end's load, with the sequencer's control lines). The sweep's first three
+points place the two forward runs at the VFB that give f0 3 % either side of 9.5 MHz. They give V_end and the
+code-0 level against f0, and two in-circuit points through which the sweep is scaled.
 
-`ramp_step` is the same run with the preset moved so that the first ramp ends about 20 mV from VL. The loop must
-cut that error at least threefold in one calibrate period.
+From these the bench writes the model's parameters (`model_parameters.txt` in the run folder) and runs the model
+under the sequencer from its settled point, where G (e − e_res) = d. That VFB is the preset. The bench then runs
+the whole circuit from a supply ramp: the sequencer in Icarus through ngspice's `d_cosim`, every reference and
+the clock through a real source impedance with real edges, power-up, one calibrate period and one measured ramp
+into the column ladder and its eight comparator input pairs. The end error is SENSE at the instant AZ opens at
+the second code-1024 edge, less VL. INL and DNL come from SENSE sampled at the 1024 code edges of the second ramp
+(end-point line, LSB = 0.78125 mV). The supply current is the mean over one whole period. `model_diff_mv` is the
+model's end after one calibrate period against the transistors', and `model_first_diff_mv` the same on the first
+ramp; the loop gain L = G |b| K is the model's at its settled point.
 
-## Mismatch and the loop core
+`ramp_step` is the same run with the preset where the model's first ramp ends 20 mV from VL. The loop must cut
+that error at least threefold in one calibrate period, and the model's second end must agree with the
+transistors' within 1 mV, which holds the model's L within about 5 %.
 
-`mismatch` is a command bench (`scripts/mismatch.py`) that runs once for each of 30 fixed seeds at tt. Under the
-sample's seed it runs `err_xfr` (signed transfer gain, residual, droop), an operating point of the vi reference
-against the integrator's source device (the mirror ratio, read where the current leaves the core at SUM) and
-`int_start` (reset, hold and the pre-roll to code 0 through the offset store, with the column load). The loop
-core `model/loop_core.sv`, run in Icarus, takes them as the period equations
+## The loop model
+
+`model/gabramp_model.sv` is the loop at one corner in SystemVerilog with `real` values, run in Icarus under
+`seq.sv` (`model/model_tb.sv` runs it from power-up and counts the lock). At every clock it reads the sequencer's
+lines, and at each ramp
 
     f_n = F(VFB_n),  V_end,n = a + b f_n,  e_n = V_end,n − VL,
-    VFB_n+1 = clamp(VFB_n + G (e_n − e_res) − d, V_lo, V_hi)
+    VFB_n+1 = clamp(VFB_n + G s(N) (e_n − e_res) − d, V_lo, V_hi)
 
-and prints the settled end error e* = e_res + d/G (`end_signed_mv`), the slope from this sample's code-0 level to
-its settled end (`slope_error_pct`) and the lock period from VFB = 0.85 V (`lock_periods`, printed only). No run
-of this bench sweeps the VCO or clocks the forward path, so b comes from the drawn C01 and C1 times the sample's
-mirror ratio, F from K/f0 = 1.8 /V through 10 MHz at 0.85 V, and the window from the VCO's design range, 0.45 to
-1.25 V. The settled error and the slope depend on none of these stand-ins; only `lock_periods` does.
+where F is the VCO sweep read through a monotone cubic in ln f, a and b the forward line, G, e_res and d the
+transfer gain, residual and droop of `err_xfr`, s(N) the share of the step that an XFR pulse of N cycles moves
+(1 for the whole pulse), and V_lo, V_hi the error amplifier's swing (where its open-loop gain stays within 6 dB
+of its peak, 0.35 to 1.47 V at tt) within the sweep's span. N is the length of the XFR pulse that the sequencer
+gave, so a sequencer that cuts the transfer short changes the model's loop gain. SENSE falls from the code-0
+level (a line in f0 from the forward runs) to V_end at the code-1024 edge, and the 64-column check reads it at
+every clock. The model prints the settled error e* = e_res + d/G, the settled VFB and f0, K and L there, and the
+lock count: the ramps that end outside 2.0 mV before every later one stays inside (at least eight more).
+`model/nominal.txt` holds the parameters of one tt ramp run, for the benches that make no block runs.
+
+`lock` (`scripts/lock.py`) runs at each corner, for each of f0 −25 % and +25 %, the VCO sweep, `err_xfr`,
+`err_swing` and two short runs of vi and the integrator clocked by the bench at 9.6 and 10.4 MHz
+(`benches/slope.sp`), whose slope a microsecond into the ramp gives b; a is estimated from the same runs, and
+lock does not depend on it. The model starts at the VFB where f0 is the given percent off its settled f0 and
+prints `lock_periods`; its trajectory is `trajectory.csv` in the run folder.
+
+`mismatch` (`scripts/mismatch.py`) runs once for each of 30 fixed seeds at tt. Under the sample's seed it runs
+`err_xfr`, an operating point of the vi reference against the integrator's source device (the mirror ratio, read
+where the current leaves the core at SUM) and `int_start` (reset, hold and the pre-roll to code 0 through the
+offset store, with the column load), and the model turns them into the settled end error (`end_signed_mv`) and
+the slope from this sample's code-0 level to its settled end (`slope_error_pct`). No run of this bench sweeps
+the VCO or clocks the forward path, so b comes from the drawn C01 and C1 times the sample's mirror ratio, F from
+K/f0 = 1.8 /V through 10 MHz at 0.85 V, and the window from the VCO's design range, 0.45 to 1.25 V. The settled
+error and the slope depend on none of these stand-ins; only the printed lock count does.
+
+## Logic and flow
+
+`logic` (`scripts/logic.py`, no corners) compiles and runs two Icarus benches. `model/logic_tb.sv` wraps
+`seq.sv` around the loop model (`model/nominal.txt`) and the 64-column check (`model/column_adc.sv`: 64
+comparators with their own inputs and offsets of 2 mV sigma, 10-bit counters at 125 MHz from code 0) and counts
+failed checks: every output's level at every cycle against counts typed in the bench (`model/seq_expected.sv`),
+the one-cycle gap between switches that must not overlap, lock within 12 periods from f0 −25 % and +25 %, `ready`,
+a code error of at most one once settled, and no missing code over an input sweep at a quarter LSB. It prints
+`failures`. `model/reset_tb.sv` applies reset at seven points of the sequence and prints `unknown_outputs`, the
+outputs that are x or z from the first edge after reset. `flow` (`scripts/flow.py`, no corners) runs
+OpenROAD-flow-scripts on `seq.sv` for sky130hd (`flow/config.mk`, 8 ns clock, CORNERS = slow fast) and then its
+own timing check on the routed design with the flow's parasitics, once with the slow and once with the fast
+Liberty, with a 5 % derate early and late. It prints `route_violations` and the worse corner's `setup_slack_ns`
+and `hold_slack_ns`.
 
 ## Results
 

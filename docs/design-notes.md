@@ -206,6 +206,43 @@ each take a share. Both rows still hold (1 and 0.25 LSB), and it is not mended y
 about 1.13 V for some tens of nanoseconds before the loop pulls it back. The VCO and vi see this, but vi settles
 before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
 
+**Forward path clocked by the bench.** The block forward path, clocked by bench phases at 9.6 and 10.4 MHz, put
+V_end 1.7 mV above the whole circuit's at the same f0, and the first ramp ended 1.4 to 2.0 mV below VL at the
+four corners. A forward run clocked by the VCO at the preset's VFB (tt) gave V_end 1.76 mV below VL, against
+1.74 mV in the whole circuit, so the bench's phases moved a little less charge than the VCO's drivers do. The
+forward runs are now clocked by the VCO with its control held at two VFB near lock, which also gives two
+in-circuit points of the VCO curve. At tt the model's first ramp then ends 0.111 mV from VL and the transistors'
+0.141 mV (`signoff sim ... ramp --corner tt`).
+
+## model
+
+**A transfer cut short.** The first estimate was that an XFR of 2 cycles would move about a quarter of the step
+(L near 0.27). `err_xfr` now prints the share of the step that VFB has moved after each cycle of XFR, the difference
+of its two runs against the whole pulse: at tt it is -0.82 after one cycle and -0.38 after two, turns positive
+after five, and passes 0.99 after 38. When XFR closes, the OTA's output, which sat at VR in auto-zero, is joined to
+VFB and slews, and the two runs part only after that. A sequencer with XFR cut to 2 cycles therefore gives a loop
+gain near -0.4, and the loop runs away instead of locking slowly. The model takes the share for the length of the
+XFR pulse that the sequencer actually gives.
+
+**Sampling instant in the model.** The model reads the sequencer's lines on the rising edge before they change,
+so a first draft took the ramp's level one clock before the code-1024 edge, one LSB early. The level at an edge now
+counts the cycles of current that ended at that edge, and the end is the level at the edge where AZ opened; the
+tests check the first end against the forward line exactly.
+
+## logic
+
+**ready one cycle late.** The logic bench found `ready` rising at cycle 20417 after reset release, one cycle after
+the boundary that ends the sixteenth period: the register compared the period count, which itself changes on
+that boundary. It now also rises when the count is about to wrap in the last period before ready.
+
+**Codes on the lock ramp.** The lock window is 2.0 mV, and a ramp that ends 0.94 mV off (the lock ramp from f0
++25 % at tt on the model) is 1.2 LSB off at the top codes, so the 64-column check found a code error of 2 there.
+The two limits cannot both hold on the lock ramp. The column codes are now judged from the ramp after it, once
+the loop has settled (0 to 1 code).
+
+**Slack margin in the flow.** The stock flow repairs timing without the 5 % derate that the final timing check
+applies, so its repair aims 0.4 ns past zero for setup and 0.15 ns for hold.
+
 ## crossings
 
 **VCO gain at ff hot with high passives.** At ff 1.89 V 85 °C with high passives (a crossing, run outside CI)
@@ -260,3 +297,7 @@ device in triode as saturated. It is now signed, from the magnitudes of V_DS and
 **Trimmed noise stand-in.** Trimming the stand-in resistor to the lock current made the mirror-current check
 nearly true by construction. The bench now fails first when the untrimmed resistor gives a current more than
 25 % from the lock current (a dead or railed reference read 16 % of it and failed).
+
+**Code-0 level of the forward runs.** The first ramp bench with the model read the code-0 level through the
+per-code sampler with one code, which refuses fewer than three codes, and the run failed after its block runs. It
+now samples SENSE at the code-0 edge itself.
