@@ -135,7 +135,8 @@ def first_words(reason, count=12):
 
 # values of a run
 
-def read_values(path):
+def read_csv(path, columns):
+    """The lines of a CSV file under exactly these column names, each with exactly that many fields."""
     try:
         with open(path, newline="") as handle:
             reader = csv.reader(handle)
@@ -143,12 +144,18 @@ def read_values(path):
             lines = list(reader)
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from error
-    if header != VALUE_COLUMNS:
-        raise DatasheetError(f"{path}: header {header}, expected {VALUE_COLUMNS}")
+    if header != columns:
+        raise DatasheetError(f"{path}: header {header}, expected {columns}")
+    for number_of_line, fields in enumerate(lines, start=2):
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}:{number_of_line}: {len(fields)} fields, expected {len(columns)}")
+    return lines
+
+
+def read_values(path):
+    lines = read_csv(path, VALUE_COLUMNS)
     values = []
     for number_of_line, fields in enumerate(lines, start=2):
-        if len(fields) != len(VALUE_COLUMNS):
-            raise DatasheetError(f"{path}:{number_of_line}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
         row, where, text, unit, netlist = fields
         if not row or not where:
             raise DatasheetError(f"{path}:{number_of_line}: no row or no place")
@@ -422,19 +429,9 @@ def vco_curve(folder, vdd):
 
 def read_table(path, columns, open_end=False):
     """A numeric CSV whose first column counts up by one; with open_end the last line may leave its last field empty."""
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            header = next(reader, None)
-            lines = list(reader)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    if header != columns:
-        raise DatasheetError(f"{path}: header {header}, expected {columns}")
+    lines = read_csv(path, columns)
     table = []
     for index, fields in enumerate(lines, start=2):
-        if len(fields) != len(columns):
-            raise DatasheetError(f"{path}:{index}: {len(fields)} fields, expected {len(columns)}")
         last = open_end and index == len(lines) + 1
         table.append([math.nan if last and text == "" and column == len(columns) - 1
                       else finite(text, f"{path}:{index}") for column, text in enumerate(fields)])
