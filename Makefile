@@ -61,15 +61,15 @@ lock: extract
 	$(PYTHON) scripts/plot_lock.py build/lock/$(CORNER)_$(VDD)v_$(TEMP)c_$(PASSIVES)/lock.csv docs/lock_trajectory.png \
 		"make lock, whole circuit on transistors, $(CORNER) $(VDD) V $(TEMP) C"
 
-noise:
+noise: extract
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) noise --corner ss_hot
 
 # one bench at one sign-off corner: make bench BENCH=int_ac SIGNOFF_CORNER=ss_cold
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIGNOFF_CORNER)
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/integrator.toml
 
@@ -84,7 +84,8 @@ build/gds/integrator_core.gds: layout/integrator_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null
 	test -s $@
 
-extract: layout
+# every bench needs the drawn core's extraction and the sequencer's counts
+extract: layout build/seq_counts.spice
 	signoff extract signoff/integrator.toml integrator_core
 
 # the model against the transistors at one condition, from a start STEP_MV off VL: both ends side by side
@@ -102,9 +103,12 @@ logic:
 	$(MAKE) flow
 
 # docs/datasheet.md and its curves from a finished sign-off run: make datasheet SIGNOFF_RUN=/path/build/signoff/gabramp
+# From a clean clone the default run is made first, as CI makes it.
 SIGNOFF_RUN ?= build/signoff/gabramp
-datasheet:
+datasheet: $(SIGNOFF_RUN)/spec/values.csv
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
+build/signoff/gabramp/spec/values.csv:
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
