@@ -657,8 +657,8 @@ def generate(args):
             axis.plot(vfb, f0 / 1e6, marker=".", label=name)
             log = os.path.join(run.spec, "ramp", name, "command.log")
             lock_figures, _ = figures_in(log)
-            if "vpre_v" in lock_figures and "f0_lock_mhz" in lock_figures:
-                axis.plot(lock_figures["vpre_v"], lock_figures["f0_lock_mhz"], "kx")
+            if "vpre_v" in lock_figures and "settled_f0_mhz" in lock_figures:
+                axis.plot(lock_figures["vpre_v"], lock_figures["settled_f0_mhz"], "kx")
         axis.set_xlabel("VFB (V)")
         axis.set_ylabel("f0 (MHz)")
         axis.grid(alpha=0.3)
@@ -815,7 +815,7 @@ def generate(args):
                 ("the same, from the charges through one period, \u00b5V", "err_noise", "sampled_charge_uv",
                  lambda corner: os.path.join(run.spec, "err_noise", corner, "run.log")),
                 ("supply current, mean over a period, mA", "ramp", "idd_ma", ramp_log),
-                ("f0 at lock, MHz", "ramp", "f0_lock_mhz", ramp_log),
+                ("f0 at lock (the model's settled point), MHz", "ramp", "settled_f0_mhz", ramp_log),
                 ("VFB at lock (the preset), V", "ramp", "vpre_v", ramp_log),
                 ("K/f0 at lock, 1/V", "ramp", "k_over_f0_per_v", ramp_log),
                 ("far end (SENSE) at code 0, V", "ramp", "code0_v", ramp_log)):

@@ -62,7 +62,7 @@ The sequencer is `seq` in `rtl/seq.sv`, clocked by the column clock.
 | port | direction | function |
 |---|---|---|
 | clk | input | 125 MHz column clock |
-| rst_n | input | asynchronous reset, active low. Power-up starts when it is released |
+| rst_n | input | reset, active low, asserted asynchronously. Its release must be synchronous to clk, as the sensor's reset synchroniser gives it. Power-up starts when it is released |
 | pre | output | VPRE onto VFB, during power-up only |
 | rst | output | shorts C1 |
 | az | output | error amplifier in unity gain, offset stored on C3. It opens at the code-1024 edge, which is the loop's sampling instant |
