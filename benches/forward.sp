@@ -1,8 +1,8 @@
 gabramp forward path: VCO, vi, integrator, column load and C2 through the first period at a held VFB
 * The loop is open: the bench holds the VCO's control at VFB, so V_end against f0 comes from the parts that
 * set it, clocked by the VCO's own phases. The error amplifier stays as the far end's load, its C2 tracking
-* SENSE through TRK onto the auto-zeroed island. scripts/ramp.py runs this deck at two VFB near lock for the
-* forward line V_end = a + b f0 and for two in-circuit points of the VCO curve.
+* SENSE through TRK onto the auto-zeroed island. scripts/ramp.py runs this deck at a VFB near lock for a point
+* of the forward line V_end = a + b f0 and an in-circuit point of the VCO curve.
 
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/vi.spice

@@ -13,34 +13,8 @@ import ramp  # noqa: E402
 import ramp_measure as rm  # noqa: E402
 
 PERIODS = 40
-SLOPE_F0 = (0.96 * ramp.F0_NOMINAL, 1.04 * ramp.F0_NOMINAL)
-SLOPE_READ = 1e-6  # the slope run's first level, after RUN
-
-
-def slope_decks(corner):
-    return {f"slope_{index}": ramp.deck_from_file(corner, "benches/slope.sp", {"f0": f"{f0:.6e}"}, f"slope_{index}")
-            for index, f0 in enumerate(SLOPE_F0)}
-
-
-def forward_estimate(outputs):
-    """V_end and the code-0 level against f0, from the slope a microsecond into the ramp carried on to each instant.
-
-    The short run has no pre-roll lag and no long-ramp curvature, so a and the code-0 level are estimates; lock
-    depends on the slope b alone.
-    """
-    counts = ramp.COUNTS
-    to_end = (counts["SAMPLE"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
-    to_code0 = (counts["CODE0"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
-    ends, starts = [], []
-    for f0, output in zip(SLOPE_F0, outputs):
-        slope, level = lm.need(ramp.figures_in(output), ["slope_v_per_us", "level_one_v"], "slope")
-        ends.append((f0, level - slope * 1e6 * to_end))
-        starts.append((f0, level - slope * 1e6 * to_code0))
-    a, b = lm.line(ends)
-    code0_a, code0_b = lm.line(starts)
-    if b >= 0:
-        raise lm.ModelError(f"V_end rises with f0 ({b * 1e15:.4g} mV/GHz): the slope runs are broken")
-    return {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b}
+# five sweep points 0.2 V apart cover f0 from 25 % below to 25 % above lock at every corner
+LOCK_SWEEP = [0.45, 0.65, 0.85, 1.05, 1.25]
 
 
 def main():
@@ -63,8 +37,8 @@ def main():
         handle.write(ramp.SPICEINIT)
 
     # block runs side by side
-    sweeps = ramp.sweep_decks(corner)
-    slopes = slope_decks(corner)
+    sweeps = ramp.sweep_decks(corner, LOCK_SWEEP)
+    slopes = lm.slope_decks(corner)
     decks = {"err_xfr": ramp.deck_from_file(corner, "benches/err_xfr.sp"),
              "err_swing": ramp.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
     outputs = ramp.run_parallel(corner, decks)
@@ -72,7 +46,7 @@ def main():
     if not np.all(np.diff(sweep_f0) > 0):
         raise lm.ModelError("f0 does not rise with VFB over the sweep")
 
-    values = forward_estimate([outputs[name] for name in slopes])
+    values = lm.forward_estimate([outputs[name] for name in slopes])
     xfr = lm.transfer(outputs["err_xfr"])
     swing_low, swing_high = lm.swing(outputs["err_swing"])
     v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)

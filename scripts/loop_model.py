@@ -12,6 +12,8 @@ ROOT = ramp.ROOT
 MODEL_SOURCES = ["rtl/seq_pkg.sv", "rtl/seq.sv", "model/gabramp_model.sv", "model/model_tb.sv"]
 NAMES = ["a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre"]
 PERIOD_LINE = re.compile(r"^period (\d+): vfb_v (\S+) f0_mhz (\S+) error_mv (\S+)$")
+SLOPE_F0 = (0.96 * ramp.F0_NOMINAL, 1.04 * ramp.F0_NOMINAL)
+SLOPE_READ = 1e-6  # the slope run's first level, after RUN
 
 
 class ModelError(RuntimeError):
@@ -88,6 +90,35 @@ def write_parameters(path, values, curve, shares):
             handle.write(f"f {vfb:.6f} {frequency:.9g}\n")
         for cycles in sorted(shares):
             handle.write(f"x {cycles} {shares[cycles]:.6f}\n")
+
+
+
+
+def slope_decks(corner):
+    """vi and the integrator clocked by the bench at two f0, a short way into the ramp."""
+    return {f"slope_{index}": ramp.deck_from_file(corner, "benches/slope.sp", {"f0": f"{f0:.6e}"}, f"slope_{index}")
+            for index, f0 in enumerate(SLOPE_F0)}
+
+
+def forward_estimate(outputs):
+    """V_end and the code-0 level against f0, from the slope a microsecond into the ramp carried on to each instant.
+
+    The short run has no pre-roll lag and no long-ramp curvature, so a and the code-0 level are estimates: lock
+    depends on the slope b alone, and the ramp bench takes the levels from a forward run near lock.
+    """
+    counts = ramp.COUNTS
+    to_end = (counts["SAMPLE"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
+    to_code0 = (counts["CODE0"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
+    ends, starts = [], []
+    for f0, output in zip(SLOPE_F0, outputs):
+        slope, level = need(ramp.figures_in(output), ["slope_v_per_us", "level_one_v"], "slope")
+        ends.append((f0, level - slope * 1e6 * to_end))
+        starts.append((f0, level - slope * 1e6 * to_code0))
+    a, b = line(ends)
+    code0_a, code0_b = line(starts)
+    if b >= 0:
+        raise ModelError(f"V_end rises with f0 ({b * 1e15:.4g} mV/GHz): the slope runs are broken")
+    return {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b}
 
 
 # the model under the sequencer

@@ -31,11 +31,8 @@ N_POWERUP, N_CODES, PERIOD_CYCLES = COUNTS["N_POWERUP"], COUNTS["N_CODES"], COUN
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
-# The sweep's first three points place the forward runs: at the VFB that gives f0 3 % either side of 9.5 MHz,
-# which brackets lock at every corner (9.39 to 9.52 MHz on the drawn core).
+# the sweep's first three points, which place the forward run
 SWEEP_FIRST = [0.65, 0.85, 1.05]
-F0_AROUND = 9.5e6
-FORWARD_SPREAD = 0.03
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -218,15 +215,12 @@ def sweep_curve(corner, names):
     return np.array([p[0] for p in points]), np.array([p[1] for p in points])
 
 
-def forward_vfbs(sweep_vfb, sweep_f0):
-    """VFB for f0 a few percent either side of F0_AROUND on the sweep's first points, kept inside the sweep."""
-    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
-    low, high = sweep_f0.min(), sweep_f0.max()
-    targets = [min(max(F0_AROUND * (1 + sign * FORWARD_SPREAD), low), high) for sign in (-1, 1)]
-    vfbs = [curve.inverse(target) for target in targets]
-    if not vfbs[1] - vfbs[0] > 0.01:
-        raise BenchError(f"the forward runs' VFB {vfbs[0]:.4f} and {vfbs[1]:.4f} V are too close for a line")
-    return vfbs
+def forward_vfb(sweep_vfb, sweep_f0, estimate):
+    """VFB for the f0 where the short slope runs put V_end at VL, read on the sweep's first points."""
+    f0 = (VL - estimate["a"]) / estimate["b"]
+    if not sweep_f0.min() <= f0 <= sweep_f0.max():
+        raise BenchError(f"the slope runs put lock at {f0 / 1e6:.3f} MHz, outside the sweep's first points")
+    return rm.MonotoneCurve(sweep_vfb, sweep_f0).inverse(f0)
 
 
 def forward_points(corner, names, vdd):
@@ -242,21 +236,20 @@ def forward_points(corner, names, vdd):
     return points
 
 
-def forward_lines(points):
-    """V_end = a + b f0 and the code-0 level code0_a + code0_b f0 through the forward runs' points."""
-    b, a = rm.line_through([p["f0"] for p in points], [p["vend"] for p in points])
-    code0_b, code0_a = rm.line_through([p["f0"] for p in points], [p["code0"] for p in points])
+def forward_lines(point, estimate):
+    """V_end = a + b f0 and the code-0 level code0_a + code0_b f0 through the forward run's point, with the
+    slopes against f0 from the short slope runs. The forward run sits at the estimated lock, so the slopes
+    only carry it across the small step to the model's settled f0."""
+    b, code0_b = estimate["b"], estimate["code0_b"]
     if b >= 0:
-        raise BenchError(f"V_end rises with f0 ({b * 1e9:.4g} mV/MHz): the forward path is broken")
-    return a, b, code0_a, code0_b
+        raise BenchError(f"V_end rises with f0 ({b * 1e9:.4g} mV/MHz): the slope runs are broken")
+    return point["vend"] - b * point["f0"], b, point["code0"] - code0_b * point["f0"], code0_b
 
 
-def corrected_curve(sweep_vfb, sweep_f0, vfbs, points):
-    """The sweep scaled to pass through the forward runs' in-circuit f0, by a ratio linear in VFB between them."""
-    curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
-    ratios = [point["f0"] / curve.value(vfb) for vfb, point in zip(vfbs, points)]
-    scale = np.interp(sweep_vfb, vfbs, ratios)
-    return sweep_f0 * scale, ratios
+def corrected_curve(sweep_vfb, sweep_f0, vfb, point):
+    """The sweep scaled to pass through the forward run's in-circuit f0 at its VFB."""
+    ratio = point["f0"] / rm.MonotoneCurve(sweep_vfb, sweep_f0).value(vfb)
+    return sweep_f0 * ratio, ratio
 
 
 def end_of_ramp(time_axis, waves, vdd, number, with_vl=True):
@@ -319,11 +312,14 @@ def block_runs(corner, step_mv):
     the model run from the preset: the settled point, or step_mv from VL on the first ramp."""
     import loop_model as lm
 
-    # the sweep's first points place the forward runs, which start as soon as those points are in
+    # The sweep's first points and the short slope runs place the forward run near lock. It starts as soon as
+    # they are in, beside the rest of the sweep, the transfer and the swing.
     first = sweep_decks(corner, SWEEP_FIRST)
-    run_parallel(corner, first)
-    vfbs = forward_vfbs(*sweep_curve(corner, first))
-    forwards = forward_decks(corner, vfbs)
+    slopes = lm.slope_decks(corner)
+    outputs = run_parallel(corner, {**first, **slopes})
+    estimate = lm.forward_estimate([outputs[name] for name in slopes])
+    vfb_forward = forward_vfb(*sweep_curve(corner, first), estimate)
+    forwards = forward_decks(corner, [vfb_forward])
     rest = sweep_decks(corner, [vfb for vfb in SWEEP_VFB if vfb not in SWEEP_FIRST])
     outputs = run_parallel(corner, {**forwards, "err_xfr": deck_from_file(corner, "benches/err_xfr.sp"),
                                     "err_swing": deck_from_file(corner, "benches/err_swing.sp"), **rest})
@@ -338,9 +334,9 @@ def block_runs(corner, step_mv):
         raise BenchError("f0 does not rise with VFB over the sweep")
 
     # parameters
-    points = forward_points(corner, forwards, corner["vdd"])
-    curve_f0, ratios = corrected_curve(sweep_vfb, sweep_f0, vfbs, points)
-    a, b, code0_a, code0_b = forward_lines(points)
+    point = forward_points(corner, forwards, corner["vdd"])[0]
+    curve_f0, ratio = corrected_curve(sweep_vfb, sweep_f0, vfb_forward, point)
+    a, b, code0_a, code0_b = forward_lines(point, estimate)
     xfr = lm.transfer(outputs["err_xfr"])
     swing_low, swing_high = lm.swing(outputs["err_swing"])
     v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
@@ -348,10 +344,9 @@ def block_runs(corner, step_mv):
               "e_res": xfr["e_res"], "d": xfr["d"], "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2}
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
     lm.write_parameters(parameters, values, list(zip(sweep_vfb, curve_f0)), xfr["shares"])
-    for index, (vfb, point, ratio) in enumerate(zip(vfbs, points, ratios)):
-        print(f"forward_{index}_vfb_v = {vfb:.5f}")
-        print(f"forward_{index}_f0_mhz = {point['f0'] / 1e6:.5f}")
-        print(f"forward_{index}_vco_ratio = {ratio:.6f}")
+    print(f"forward_vfb_v = {vfb_forward:.5f}")
+    print(f"forward_f0_mhz = {point['f0'] / 1e6:.5f}")
+    print(f"forward_vco_ratio = {ratio:.6f}")
     print(f"vend_per_mhz_mv = {b * 1e9:.4f}")
     print(f"xfr_gain = {xfr['g']:.4f}")
     print(f"swing_low_v = {swing_low:.4f}")

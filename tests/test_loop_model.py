@@ -8,7 +8,6 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import lock  # noqa: E402
 import loop_model as lm  # noqa: E402
 
 
@@ -69,13 +68,13 @@ def test_parameter_file_round_trip_runs_the_model(tmp_path):
 
 def test_slope_runs_give_the_forward_line():
     # 0.1 V/us at 10 MHz through the origin of f0, level 1.2 V a microsecond in
-    outputs = [f"slope_v_per_us = {0.1 * f0 / 10e6}\nlevel_one_v = 1.2\n" for f0 in lock.SLOPE_F0]
-    values = lock.forward_estimate(outputs)
+    outputs = [f"slope_v_per_us = {0.1 * f0 / 10e6}\nlevel_one_v = 1.2\n" for f0 in lm.SLOPE_F0]
+    values = lm.forward_estimate(outputs)
     remaining = (1180 - 144) * 8e-9 - 1e-6
     assert values["b"] == pytest.approx(-0.1e6 / 10e6 * remaining, rel=1e-9)
     assert values["a"] == pytest.approx(1.2, abs=1e-9)
     with pytest.raises(lm.ModelError):
-        lock.forward_estimate(["slope_v_per_us = 0.1\n", "level_one_v = 1.2\n"])
+        lm.forward_estimate(["slope_v_per_us = 0.1\n", "level_one_v = 1.2\n"])
 
 
 def test_lock_outside_signoff_fails():

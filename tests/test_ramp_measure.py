@@ -192,40 +192,39 @@ def test_end_of_ramp_takes_the_right_period():
     assert second["f0"] == pytest.approx(10e6, rel=1e-3)
 
 
-def test_forward_runs_bracket_the_frequency_around_lock():
+def test_forward_run_sits_where_the_slope_runs_put_lock():
     sweep_vfb = np.array([0.65, 0.85, 1.05])
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
-    vfbs = ramp.forward_vfbs(sweep_vfb, sweep_f0)
-    for vfb, factor in zip(vfbs, (0.97, 1.03)):
-        assert vfb == pytest.approx(0.85 + np.log(9.5 * factor / 10) / 2.0, abs=2e-3)
+    # V_end falls 80 mV per MHz and equals VL at 9.5 MHz
+    estimate = {"a": 0.5 + 80e-9 * 9.5e6, "b": -80e-9}
+    vfb = ramp.forward_vfb(sweep_vfb, sweep_f0, estimate)
+    assert vfb == pytest.approx(0.85 + np.log(0.95) / 2.0, abs=2e-3)
+    with pytest.raises(ramp.BenchError):
+        ramp.forward_vfb(sweep_vfb, sweep_f0, {"a": 0.5 + 80e-9 * 30e6, "b": -80e-9})
 
 
-def test_forward_lines_through_known_points():
-    # V_end falls 80 mV per MHz and equals VL at exactly 10.2 MHz; code 0 falls 0.5 mV per MHz from 1.305 V
-    points = [{"f0": f0, "vend": 0.5 - 80e-9 * (f0 - 10.2e6), "code0": 1.305 - 0.5e-9 * f0} for f0 in (9.6e6, 10.4e6)]
-    a, b, code0_a, code0_b = ramp.forward_lines(points)
-    assert b == pytest.approx(-80e-9, rel=1e-9)
-    assert (0.5 - a) / b == pytest.approx(10.2e6, rel=1e-9)
-    assert code0_a == pytest.approx(1.305, abs=1e-9) and code0_b == pytest.approx(-0.5e-9, rel=1e-6)
+def test_forward_lines_through_the_forward_point():
+    # the point ends 1.5 mV above VL at 9.6 MHz; V_end falls 80 mV and code 0 falls 0.5 mV per MHz
+    point = {"f0": 9.6e6, "vend": 0.5015, "code0": 1.3}
+    a, b, code0_a, code0_b = ramp.forward_lines(point, {"b": -80e-9, "code0_b": -0.5e-9})
+    assert b == -80e-9 and code0_b == -0.5e-9
+    assert a + b * 9.6e6 == pytest.approx(0.5015, abs=1e-12)
+    assert (0.5 - a) / b == pytest.approx(9.6e6 + 1.5e-3 / 80e-9, rel=1e-9)
+    assert code0_a + code0_b * 9.6e6 == pytest.approx(1.3, abs=1e-12)
 
 
 def test_forward_lines_refuse_a_path_of_the_wrong_sign():
-    points = [{"f0": 9.6e6, "vend": 0.49, "code0": 1.3}, {"f0": 10.4e6, "vend": 0.51, "code0": 1.3}]
     with pytest.raises(ramp.BenchError):
-        ramp.forward_lines(points)
+        ramp.forward_lines({"f0": 9.6e6, "vend": 0.5, "code0": 1.3}, {"b": 80e-9, "code0_b": 0.0})
 
 
-def test_curve_is_scaled_through_the_in_circuit_points():
+def test_curve_is_scaled_through_the_in_circuit_point():
     sweep_vfb = np.linspace(0.45, 1.25, 9)
     sweep_f0 = 10e6 * np.exp(2.0 * (sweep_vfb - 0.85))
     curve = rm.MonotoneCurve(sweep_vfb, sweep_f0)
-    vfbs = [0.80, 0.90]
-    points = [{"f0": 0.99 * curve.value(0.80)}, {"f0": 0.995 * curve.value(0.90)}]
-    corrected, ratios = ramp.corrected_curve(sweep_vfb, sweep_f0, vfbs, points)
-    assert ratios == pytest.approx([0.99, 0.995], rel=1e-9)
-    assert corrected[0] == pytest.approx(0.99 * sweep_f0[0], rel=1e-9)
-    assert corrected[-1] == pytest.approx(0.995 * sweep_f0[-1], rel=1e-9)
-    assert corrected[4] == pytest.approx(0.9925 * sweep_f0[4], rel=1e-9)
+    corrected, ratio = ramp.corrected_curve(sweep_vfb, sweep_f0, 0.80, {"f0": 0.99 * curve.value(0.80)})
+    assert ratio == pytest.approx(0.99, rel=1e-9)
+    assert corrected == pytest.approx(0.99 * sweep_f0, rel=1e-9)
 
 
 def test_end_of_ramp_refuses_a_late_sampling_edge():

@@ -107,12 +107,14 @@ judges every row of the specification. Its verdict is its last line, and only `S
 
 `ramp` is a command bench (`scripts/ramp.py`). At each corner it first runs the blocks that the loop model needs,
 side by side: a VCO sweep of f0 against VFB (`benches/vco_sweep.sp` at nine VFB from 0.45 to 1.25 V, which also
-gives the sign of K), the error amplifier's one-period transfer deck (`err_xfr`: the signed transfer gain, the
-residual, the droop and the share of the step after each cycle of XFR), its output swing (`err_swing`), and the
-forward path (`benches/forward.sp`: the VCO with its control held at a VFB, bias, vi, integrator, the column load
-and the error amplifier as the far end's load, with the sequencer's control lines). The sweep's first three
-points place the two forward runs at the VFB that give f0 3 % either side of 9.5 MHz. They give V_end and the
-code-0 level against f0, and two in-circuit points through which the sweep is scaled.
+gives the sign of K), two short runs of vi and the integrator clocked by the bench at 9.6 and 10.4 MHz
+(`benches/slope.sp`, for V_end per hertz), the error amplifier's one-period transfer deck (`err_xfr`: the signed
+transfer gain, the residual, the droop and the share of the step after each cycle of XFR), its output swing
+(`err_swing`), and the forward path (`benches/forward.sp`: the VCO with its control held at a VFB, bias, vi,
+integrator, the column load and the error amplifier as the far end's load, with the sequencer's control lines).
+The sweep's first three points and the slope runs place the forward run at the VFB where they put V_end at VL.
+It gives V_end and the code-0 level there, and one in-circuit point through which the sweep is scaled; the
+slope runs carry both levels across the small step in f0 to the settled point.
 
 From these the bench writes the model's parameters (`model_parameters.txt` in the run folder) and runs the model
 under the sequencer from its settled point, where G (e − e_res) = d. That VFB is the preset. The bench then runs
