@@ -40,7 +40,7 @@ Serious findings
      - serious
      - Forward path from one block run at two f0 (V_end per hertz and intercept); L held within 0.8 to 1.2.
      - ``ramp`` prints loop_gain at every corner, from its own transfer, VCO and forward-path runs;
-       ``ramp_step`` prints loop_gain_measured at tt; the locked row ``model_agreement`` and the project rows
+       ``ramp`` prints step_loop_gain_measured at tt from its run off VL; the locked row ``model_agreement`` and the project rows
        ``model_first_ramp`` and ``model_step`` (see P1).
    * - R5
      - Switches at Vref = 1.0 V do not conduct at ss_cold, and the tracking path lags.
@@ -107,7 +107,7 @@ Second review (Q1 to Q4)
      - serious
      - A whole-circuit run whose preset puts the first ramp's end about 20 mV off VL must cut that
        error at least threefold in one calibrate period.
-     - project row ``loop_cut`` on ``ramp_step`` at tt; ``make lock`` (whole circuit on transistors at tt from
+     - project row ``loop_cut`` on ``ramp``'s run from 20 mV off VL at tt; ``make lock`` (whole circuit on transistors at tt from
        f0 -25 % and +25 %) locks in 3 periods from either start.
    * - Q2
      - C2's ramp current (C2 S = 98 nA) through a single-stage auto-zeroed OTA freezes an input error of
@@ -239,9 +239,10 @@ Review of the plan's second part (P1 to P5)
        still agrees within 1 mV at L near 1.
      - serious
      - ``ramp`` presets VFB at the model's settled point and compares the model's first-ramp end with the
-       transistors' at every corner; ``ramp_step`` compares the model's second end from a 20 mV start at tt.
+       transistors' at every corner, and at tt runs a second whole circuit from a 20 mV start and compares the
+       model's second end with it.
      - locked row ``model_agreement``; project rows ``model_first_ramp`` (ramp.model_first_diff_mv, 1 mV,
-       every corner) and ``model_step`` (ramp_step.model_diff_mv, 1 mV, tt);
+       every corner) and ``model_step`` (ramp.step_model_diff_mv, 1 mV, tt);
        ``tests/test_model_agreement.py``: G halved and G reversed fail ``model_step``, the intercept moved
        5 mV either way fails ``model_first_ramp``, and G halved passes ``model_agreement``, as the finding says.
    * - P2

@@ -41,7 +41,8 @@ def main():
     slopes = lm.slope_decks(corner)
     decks = {"err_xfr": ramp.deck_from_file(corner, "benches/err_xfr.sp"),
              "err_swing": ramp.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
-    outputs = ramp.run_parallel(corner, decks)
+    # one at a time: the lock runs need no haste, and sign-off runs them beside the ramp benches
+    outputs = ramp.run_parallel(corner, decks, jobs=1)
     sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
     if not np.all(np.diff(sweep_f0) > 0):
         raise lm.ModelError("f0 does not rise with VFB over the sweep")

@@ -58,7 +58,7 @@ def main():
     ramp.compile_sequencer(corner, "seq")
 
     # this corner's block runs and the model; each start is the model's VFB for f0 off its settled f0
-    ramp.block_runs(corner, 0.0)
+    ramp.block_runs(corner)
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
     starts = {f"lock_{'p' if pct > 0 else 'm'}{abs(pct):g}": pct for pct in args.start_pct}
     presets, model_locks = {}, {}

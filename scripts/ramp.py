@@ -31,6 +31,8 @@ N_POWERUP, N_CODES, PERIOD_CYCLES = COUNTS["N_POWERUP"], COUNTS["N_CODES"], COUN
 RELEASE = 0.6e-6
 F0_NOMINAL = 10e6
 SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
+# the step that ramp takes at --step-at corners, mV from VL on the first ramp
+STEP_MV = 20.0
 # the sweep's first three points, which place the forward run
 SWEEP_FIRST = [0.65, 0.85, 1.05]
 
@@ -155,8 +157,11 @@ def run_deck(corner, name, text):
     return output
 
 
-def run_parallel(corner, decks):
-    workers = max(1, min(len(decks), int(os.environ.get("RAMP_JOBS", "3"))))
+def run_parallel(corner, decks, jobs=None):
+    """Runs the decks side by side, RAMP_JOBS at a time (two unless given): sign-off runs eight benches at once,
+    so a bench that takes more threads than that slows the others."""
+    jobs = jobs or int(os.environ.get("RAMP_JOBS", "2"))
+    workers = max(1, min(len(decks), jobs))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_deck, corner, name, text) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -307,9 +312,9 @@ def model_figures(first_model, second_model, first_error, end_error):
     }
 
 
-def block_runs(corner, step_mv):
-    """This corner's VCO sweep, forward path at two VFB, transfer and swing, the model's parameters from them, and
-    the model run from the preset: the settled point, or step_mv from VL on the first ramp."""
+def block_runs(corner):
+    """This corner's VCO sweep, slope runs, forward path, transfer and swing, and the model's parameters from
+    them; returns the parameter file."""
     import loop_model as lm
 
     # The sweep's first points and the short slope runs place the forward run near lock. It starts as soon as
@@ -352,18 +357,61 @@ def block_runs(corner, step_mv):
     print(f"swing_low_v = {swing_low:.4f}")
     print(f"swing_high_v = {swing_high:.4f}")
 
-    # the model from the preset
+    return parameters
+
+
+def model_run(corner, parameters, step_mv, name):
+    """The model from the preset: its settled point, or where its first ramp ends step_mv from VL."""
+    import loop_model as lm
+
     start = ("end_start_mv", step_mv) if step_mv else ("f0_start_pct", 0.0)
-    model = lm.run_model(corner["dir"], parameters, "model", 12, start, os.path.join(corner["dir"], "model.csv"))
+    model = lm.run_model(corner["dir"], parameters, name, 12, start, os.path.join(corner["dir"], f"{name}.csv"))
     if len(model["rows"]) < 2:
         raise BenchError(f"the model ran fewer than two periods (see {model['log']})")
-    figures = model["figures"]
-    for name in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
-        if name not in figures:
-            raise BenchError(f"the model printed no {name} (see {model['log']})")
-        print(f"{name} = {figures[name]:.6f}")
-    print(f"k_over_f0_per_v = {figures['vco_gain_mhz_per_v'] / figures['settled_f0_mhz']:.4f}")
+    for figure in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
+        if figure not in model["figures"]:
+            raise BenchError(f"the model printed no {figure} (see {model['log']})")
     return model
+
+
+def whole_figures(corner, time_axis, waves, model, prefix):
+    """Figures of one whole-circuit run; prefix names the run from a start off VL, which has no measured ramp."""
+    first = end_of_ramp(time_axis, waves, corner["vdd"], 1)
+    end, levels, inl, dnl = measured_ramp(time_axis, waves, corner["vdd"], 2)
+    first_error = first["vend"] - first["vl"]
+    end_error = end["vend"] - end["vl"]
+    vfb_before = float(rm.sample(time_axis, waves["vfb"], [first["instant"]])[0])
+    vfb_after = float(rm.sample(time_axis, waves["vfb"], [end["code0"]])[0])
+    window = (time_axis >= end["code0"]) & (time_axis <= end["instant"])
+    figures = {
+        "first_error_mv": first_error * 1e3,
+        "vfb_step_mv": (vfb_after - vfb_before) * 1e3,
+        "f0_measured_mhz": end["f0"] / 1e6,
+        "vr_ripple_uv": float(np.ptp(waves["vh"][window])) * 1e6,
+    }
+    if model is not None:
+        first_model, second_model = (model["rows"][n]["error_mv"] * 1e-3 for n in (0, 1))
+        figures.update(model_figures(first_model, second_model, first_error, end_error))
+    if prefix:
+        figures.update({
+            "second_error_mv": end_error * 1e3,
+            "error_cut": abs(first_error) / max(abs(end_error), 1e-9),
+            "loop_gain_measured": 1 - end_error / first_error,
+        })
+    else:
+        write_codes(corner, levels, inl, dnl)
+        target_slope = (VH - VL) / (N_CODES * CLOCK)
+        slope = (levels[0] - end["vend"]) / (N_CODES * CLOCK)
+        figures.update({
+            "end_error_mv": abs(end_error) * 1e3,
+            "end_signed_mv": end_error * 1e3,
+            "inl_lsb": abs(rm.worst(inl)[0]),
+            "dnl_lsb": abs(rm.worst(dnl)[0]),
+            "idd_ma": rm.mean_over(time_axis, -waves["idd"], first["code0"], end["code0"]) * 1e3,
+            "code0_v": levels[0],
+            "slope_error_pct": (slope / target_slope - 1) * 100,
+        })
+    return {prefix + name: value for name, value in figures.items()}, first_error, end_error
 
 
 def main():
@@ -373,7 +421,9 @@ def main():
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--passives", default="typical", choices=["typical", "high", "low"])
     parser.add_argument("--step-mv", type=float, default=0.0,
-                        help="move the preset so that the first ramp ends this far from VL")
+                        help="run only from a preset where the model's first ramp ends this far from VL")
+    parser.add_argument("--step-at", help="corners (comma-separated) at which the bench also runs the step "
+                        f"from {STEP_MV:g} mV beside the settled preset")
     parser.add_argument("--vpre", type=float,
                         help="run the whole-circuit deck alone from this preset, without the block runs")
     parser.add_argument("--blocks-only", action="store_true",
@@ -386,57 +436,46 @@ def main():
         handle.write(SPICEINIT)
     compile_sequencer(corner, "seq")
 
-    model = None
+    # the runs: the preset at the model's settled point, and the step from a start off VL, or either alone
+    step_mv = args.step_mv
+    if not step_mv and args.step_at and corner["name"] in args.step_at.split(","):
+        step_mv = STEP_MV
+    cases = {"": 0.0} if not args.step_mv else {}
+    if step_mv:
+        cases["step_"] = step_mv
+    models, presets = {}, {}
     if args.vpre is not None:
-        vpre = args.vpre
+        presets = {"": args.vpre}
+        models = {"": None}
     else:
-        model = block_runs(corner, args.step_mv)
-        vpre = model["rows"][0]["vfb_v"]
-    print(f"vpre_v = {vpre:.5f}")
+        parameters = block_runs(corner)
+        for prefix, start_mv in cases.items():
+            models[prefix] = model_run(corner, parameters, start_mv, f"{prefix}model")
+            presets[prefix] = models[prefix]["rows"][0]["vfb_v"]
+        figures = models[next(iter(cases))]["figures"]
+        for name in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
+            print(f"{name} = {figures[name]:.6f}")
+        print(f"k_over_f0_per_v = {figures['vco_gain_mhz_per_v'] / figures['settled_f0_mhz']:.4f}")
+    for prefix, vpre in presets.items():
+        print(f"{prefix}vpre_v = {vpre:.5f}")
     if args.blocks_only:
         return
 
-    # whole circuit from power-up
-    time_axis, waves, elapsed = whole_run(corner, vpre, 2)
-    first = end_of_ramp(time_axis, waves, corner["vdd"], 1)
-    end, levels, inl, dnl = measured_ramp(time_axis, waves, corner["vdd"], 2)
-    write_codes(corner, levels, inl, dnl)
-    first_error = first["vend"] - first["vl"]
-    end_error = end["vend"] - end["vl"]
-    idd = rm.mean_over(time_axis, -waves["idd"], first["code0"], end["code0"])
-    inl_worst, _ = rm.worst(inl)
-    dnl_worst, _ = rm.worst(dnl)
-    vfb_before = float(rm.sample(time_axis, waves["vfb"], [first["instant"]])[0])
-    vfb_after = float(rm.sample(time_axis, waves["vfb"], [end["code0"]])[0])
-    window = (time_axis >= end["code0"]) & (time_axis <= end["instant"])
-    vr_ripple = float(np.ptp(waves["vh"][window]))
-    target_slope = (VH - VL) / (N_CODES * CLOCK)
-    slope = (levels[0] - end["vend"]) / (N_CODES * CLOCK)
-
-    print(f"first_error_mv = {first_error * 1e3:.4f}")
-    print(f"vfb_step_mv = {(vfb_after - vfb_before) * 1e3:.4f}")
-    print(f"f0_measured_mhz = {end['f0'] / 1e6:.4f}")
-    print(f"vr_ripple_uv = {vr_ripple * 1e6:.2f}")
-    print(f"run_seconds = {elapsed:.0f}")
-    if model is not None:
-        first_model, second_model = (model["rows"][n]["error_mv"] * 1e-3 for n in (0, 1))
-        for name, value in model_figures(first_model, second_model, first_error, end_error).items():
+    # whole circuit from power-up, the runs side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(presets)) as pool:
+        futures = {prefix: pool.submit(whole_run, corner, vpre, 2, f"{prefix}whole")
+                   for prefix, vpre in presets.items()}
+        runs = {prefix: future.result() for prefix, future in futures.items()}
+    for prefix, (time_axis, waves, elapsed) in runs.items():
+        figures, first_error, end_error = whole_figures(corner, time_axis, waves, models[prefix], prefix)
+        print(f"{prefix}run_seconds = {elapsed:.0f}")
+        for name, value in figures.items():
             print(f"{name} = {value:.4f}")
-        print("V_end - VL, mV        model   transistors")
-        print(f"first ramp       {first_model * 1e3:10.4f}  {first_error * 1e3:10.4f}")
-        print(f"after calibrate  {second_model * 1e3:10.4f}  {end_error * 1e3:10.4f}")
-    if args.step_mv:
-        print(f"second_error_mv = {end_error * 1e3:.4f}")
-        print(f"error_cut = {abs(first_error) / max(abs(end_error), 1e-6):.3f}")
-        print(f"loop_gain_measured = {1 - end_error / first_error:.4f}")
-    else:
-        print(f"end_error_mv = {abs(end_error) * 1e3:.4f}")
-        print(f"end_signed_mv = {end_error * 1e3:.4f}")
-        print(f"inl_lsb = {abs(inl_worst):.4f}")
-        print(f"dnl_lsb = {abs(dnl_worst):.4f}")
-        print(f"idd_ma = {idd * 1e3:.4f}")
-        print(f"code0_v = {levels[0]:.5f}")
-        print(f"slope_error_pct = {(slope / target_slope - 1) * 100:.4f}")
+        if models[prefix] is not None:
+            first_model, second_model = (models[prefix]["rows"][n]["error_mv"] for n in (0, 1))
+            print(f"{prefix or 'ramp '}V_end - VL, mV     model   transistors")
+            print(f"first ramp       {first_model:10.4f}  {first_error * 1e3:10.4f}")
+            print(f"after calibrate  {second_model:10.4f}  {end_error * 1e3:10.4f}")
 
 
 if __name__ == "__main__":

@@ -126,9 +126,10 @@ the second code-1024 edge, less VL. INL and DNL come from SENSE sampled at the 1
 model's end after one calibrate period against the transistors', and `model_first_diff_mv` the same on the first
 ramp; the loop gain L = G |b| K is the model's at its settled point.
 
-`ramp_step` is the same run with the preset where the model's first ramp ends 20 mV from VL. The loop must cut
-that error at least threefold in one calibrate period, and the model's second end must agree with the
-transistors' within 1 mV, which holds the model's L within about 5 %.
+At tt the bench runs a second whole circuit beside the first, from the preset where the model's first ramp ends
+20 mV from VL (its figures carry the prefix `step_`, and `make ramp-step` runs it alone at any condition). The
+loop must cut that error at least threefold in one calibrate period, and the model's second end must agree with
+the transistors' within 1 mV, which holds the model's L within about 5 %.
 
 ## The loop model
 
