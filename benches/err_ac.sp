@@ -73,7 +73,7 @@ Xx3 VDD xfrloop vt=1.1
 op
 let sat = 10
 foreach c xa1 xa2 xa3 xx1 xx2 xx3
-  foreach d xm1 xm2 xm5 xm9 xm10 xm11 xm12 xm13
+  foreach d xm1 xm2 xm5 xm9 xm10 xm11 xm12 xm13 xmbp
     let m = 1000
     let m = abs(@m.{$c}.xota.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$c}.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
     if m > 999
@@ -84,7 +84,7 @@ foreach c xa1 xa2 xa3 xx1 xx2 xx3
       let sat = m
     end
   end
-  foreach d xm3 xm4 xm7 xm8 xm14
+  foreach d xm3 xm4 xm7 xm8 xm14 xmbn
     let m = 1000
     let m = abs(@m.{$c}.xota.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$c}.xota.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
     if m > 999

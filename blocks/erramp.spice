@@ -7,7 +7,7 @@
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA from the bias block, wide so IB sits near 0.7 V
 XM5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 25 uA tail, its gm/Id in the pair settles XFR at ss_hot
 XMBP VBPC IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA sets VBP, and VBPC through XRBP
-XRBP VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=64  $ 60 kOhm, 0.3 V below VBP leaves 0.25 V across the top sources
+XRBP VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=42  $ 43 kOhm: more would push XMBP out of saturation at ss_cold, less would take XM3's at ff_hot
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the top sources, so they mirror it
 XMBN VBNC VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA into the NMOS cascode bias leg
 XRBN VBNC NG VSS sky130_fd_pr__res_high_po w=0.35 l=86  $ 80 kOhm, 0.3 V across the bottom mirror above its 0.1 V of degeneration
@@ -22,8 +22,8 @@ XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16
 * folded cascode
 XM3 F1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ 27.5 uA, so each folded branch keeps 2.5 uA at full slew
 XM4 F2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ matches XM3
-XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, wide for a low V_SG so the top sources keep 0.25 V
-XM8 O1 VBPC F2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches XM7
+XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, short and wide for a low V_SG, which XM3 and XMBP share at ss_cold
+XM8 O1 VBPC F2 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches XM7
 XM11 D1 VBNC S1 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide-swing cascode, 15 uA
 XM12 O1 VBNC S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XM11
 XM9 S1 D1 R1 VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long L for output resistance and matching
