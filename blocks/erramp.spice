@@ -22,7 +22,7 @@ XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43.16
 * folded cascode
 XM3 F1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ 27.5 uA, so each folded branch keeps 2.5 uA at full slew
 XM4 F2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16  $ matches XM3
-XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, short and wide for a low V_SG, which XM3 and XMBP share at ss_cold
+XM7 D1 VBPC F1 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 15 uA, short and wide: its low V_SG leaves room for both XM3 and XMBP at ss_cold
 XM8 O1 VBPC F2 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches XM7
 XM11 D1 VBNC S1 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wide-swing cascode, 15 uA
 XM12 O1 VBNC S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XM11
