@@ -163,8 +163,15 @@ XFR edge OUT (1.30 V) and VFB (0.84 V) share charge, OUT dips, XM13 turns off an
 1.18 V for some tens of ns. At AZ closing OUT still sits at VFB's level and drags the island and, through C4, VFB
 down. Returning OUT to VR before AZ closes would need another sequencer line.
 
-**Bias leg at ss_cold.** XMBP, which sets VBPC, has about 10 mV of saturation margin at ss_cold. It is not in
-`err_ac`'s margin list and is listed in `signoff/pending`.
+**Bias leg at ss_cold.** XMBP sinks the PMOS bias leg at VBPC, the gate of the cascodes, so its V_DS is
+VDD − V_SD(XM3) − V_SG(XM7). At ss_cold that leaves about 0.44 V for XM3 and XMBP together. The 60 kΩ XRBP took
+0.27 V of it, which left XMBP with 10 mV of margin (45 mV at ss_hot), and it carried 3.9 µA instead of 4.35. It was
+not in `err_ac`'s margin lists, so no row saw it. No single XRBP length works: at 52 µm XMBP keeps 47 mV at ss_cold
+while XM3 drops to 42 mV at ff_hot. A mirror three times as wide gave XMBP only 13 mV, because the leg then drew
+more current through XRBP. XM7 and XM8 at L = 0.5 µm lower V_SG by 65 to 110 mV (A0 falls by about 5 dB, to
+116 to 122 dB), and a 43 kΩ XRBP splits the wider window. XMBP now has 220 / 85 / 141 / 372 mV and XM3 108 / 115 /
+119 / 98 mV (tt / ss_cold / ss_hot / ff_hot, `err_ac`, schematic). `err_ac` now reads XMBP and XMBN, and a test
+checks that every OTA device whose drain is not its own gate stands in one of its lists.
 
 ## vco
 
