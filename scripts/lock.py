@@ -12,9 +12,20 @@ import loop_model as lm  # noqa: E402
 import ramp  # noqa: E402
 import ramp_measure as rm  # noqa: E402
 
-PERIODS = 40
+PERIODS = 100
 # five sweep points 0.2 V apart cover f0 from 25 % below to 25 % above lock at every corner
 LOCK_SWEEP = [0.45, 0.65, 0.85, 1.05, 1.25]
+
+
+def lock_count(result, periods):
+    """The model run's lock count. A loop that never locks, or starts outside the VFB window, must reach the row
+    as a miss, so its count is the run's length, a lower bound, with a note; a run that failed otherwise raises."""
+    if result["lock"] == "never" and len(result["rows"]) == periods:
+        return periods, f"no lock within the {periods} periods run, or a start outside the VFB window; " \
+                         "lock_periods is printed as the run's length"
+    if result["status"] != 0 or result["lock"] is None or not result["lock"].isdigit():
+        raise lm.ModelError(f"the model run failed (see {result['log']})")
+    return int(result["lock"]), None
 
 
 def main():
@@ -66,9 +77,10 @@ def main():
     for name in ("settled_f0_mhz", "settled_vfb_v", "loop_gain", "start_vfb_v"):
         if name in result["figures"]:
             print(f"{name} = {result['figures'][name]:.6f}")
-    if result["status"] != 0 or result["lock"] is None or not result["lock"].isdigit():
-        raise lm.ModelError(f"the model does not lock from f0 {start_pct:+g} % (see {result['log']})")
-    print(f"lock_periods = {int(result['lock'])}")
+    periods, note = lock_count(result, args.periods)
+    if note:
+        print(f"lock: {note} from f0 {start_pct:+g} %")
+    print(f"lock_periods = {periods}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import lock  # noqa: E402
 import loop_model as lm  # noqa: E402
 
 
@@ -83,3 +84,16 @@ def test_lock_outside_signoff_fails():
                             text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "lock_periods" not in result.stdout
+
+
+def test_lock_count_of_a_loop_that_never_locks_is_the_run_length():
+    rows = [{"period": n} for n in range(100)]
+    assert lock.lock_count({"lock": "3", "status": 0, "rows": rows, "log": "x"}, 100) == (3, None)
+    periods, note = lock.lock_count({"lock": "never", "status": 1, "rows": rows, "log": "x"}, 100)
+    assert periods == 100 and "no lock" in note
+    # a run that stopped early, or printed no count, is a failure and no figure
+    for result in ({"lock": "never", "status": 1, "rows": rows[:5], "log": "x"},
+                   {"lock": None, "status": 1, "rows": [], "log": "x"},
+                   {"lock": "2x", "status": 0, "rows": rows, "log": "x"}):
+        with pytest.raises(lm.ModelError):
+            lock.lock_count(result, 100)
