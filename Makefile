@@ -74,7 +74,7 @@ signoff: build
 	signoff run signoff/integrator.toml
 
 plots:
-	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "schematic, ramp bench at tt"
+	$(PYTHON) scripts/plot_ramp.py $(CODES) docs "drawn core extracted, other blocks schematic; ramp bench at tt"
 
 # integrator core, drawn from the kit's generators; the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -28,6 +28,7 @@ MODEL_BENCHES = {"lock", "mismatch", "logic"}
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CODE_COLUMNS = ["code", "sense_v", "inl_lsb", "dnl_lsb"]
 TRAJECTORY_COLUMNS = ["period", "vfb_v", "f0_mhz", "end_error_mv"]
+LOCK_PLOT_PERIODS = 16
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 VCO_POINT = re.compile(r"^\s*vco_point\s+(\S+)\s+(\S+)\s*$")
 BLOCK = re.compile(r"<!-- generated: (\w+) -->\n.*?<!-- end: \1 -->", re.S)
@@ -714,7 +715,8 @@ def generate(args):
         else:
             figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 5), sharex=True)
             for key in wanted:
-                table = read_table(runs[key], TRAJECTORY_COLUMNS)
+                # the lock row's 12 periods and a few more; the rest of the run is flat
+                table = read_table(runs[key], TRAJECTORY_COLUMNS)[:LOCK_PLOT_PERIODS]
                 top.plot(table[:, 0], table[:, 3], marker="o", markersize=3, label=f"f0 {key[1]:+g} %")
                 bottom.plot(table[:, 0], table[:, 2], marker="o", markersize=3, label=f"f0 {key[1]:+g} %")
             top.axhspan(-2.0, 2.0, color="0.88", label="\u00b12.0 mV")
@@ -728,7 +730,7 @@ def generate(args):
                 axis.legend(fontsize=8)
             top.set_title(f"Lock from f0 off at tt, model (lock bench)\n{run.label}", fontsize=9)
             save(figure, folder, "lock_model.png")
-            blocks["lock"] = (f"![lock](lock_model.png)\n\nEnd error and f0 in each period from f0 " +
+            blocks["lock"] = (f"![lock](lock_model.png)\n\nEnd error and f0 in the first {LOCK_PLOT_PERIODS} periods from f0 " +
                               " and ".join(f"{start:+g} %" for _, start in wanted) +
                               f" at tt, on the model fed by that corner's block runs, `lock` bench, {run.label}.\n")
 

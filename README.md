@@ -183,76 +183,91 @@ and `hold_slack_ns`.
 ## Results
 
 The figures below are from a clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
-`signoff/integrator.toml`). Every bench simulates the drawn integrator core from its extracted netlist (C only,
-`signoff extract`) and the other blocks from their schematics; signoff labels a figure "schematic" where any
-block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on the extracted core alone.
-The figures of `ramp` and `ramp_step` come from whole-circuit transients, the noise figures are `.noise`
-estimates, and the mismatch figures come from the loop core fed by block runs under each sample's seed.
+`signoff/integrator.toml`, commit d96ea7d). Every bench simulates the drawn integrator core from its extracted
+netlist (C only, `signoff extract`) and the other blocks from their schematics; signoff labels a figure
+"schematic" where any block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on the
+extracted core alone. The figures of `ramp` come from whole-circuit transients, the noise figures are `.noise`
+estimates, `lock` and `mismatch` come from the loop model fed by block runs, and `logic` and `flow` from Icarus
+and OpenROAD. `docs/datasheet.md` has every row with its margin, made by `make datasheet` from the same run.
 
 | row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.098 | 0.014 | 0.176 | 0.182 | `ramp` |
-| INL, LSB (≤ 1) | 0.210 | 0.469 | 0.463 | 0.065 | `ramp` |
-| DNL, LSB (≤ 0.25) | 0.113 | 0.183 | 0.189 | 0.043 | `ramp` |
-| supply current, mA (≤ 1.2 at tt) | 0.361 | | | | `ramp` |
-| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.5 | | 103.5 | | `noise` |
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.058 | 0.076 | 0.137 | 0.241 | `ramp` |
+| INL, LSB (≤ 1) | 0.199 | 0.443 | 0.465 | 0.078 | `ramp` |
+| DNL, LSB (≤ 0.25) | 0.103 | 0.176 | 0.186 | 0.055 | `ramp` |
+| supply current, mA (≤ 1.2 at tt) | 0.363 | | | | `ramp` |
+| model against transistors after one calibrate period, mV (≤ 1) | 0.172 | 0.134 | 0.027 | 0.149 | `ramp` and the model |
+| lock from f0 −25 % / +25 %, ramps before lock (≤ 12), model | 2 / 2 | 2 / 2 | 2 / 2 | 1 / 2 | `lock` |
+| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples), model | −0.077 to 0.312 | | | | `mismatch` |
+| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.4 | | 103.5 | | `noise` |
 | integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 85.0 | 86.6 | 88.5 | 73.6 | `int_ac` |
-| error amplifier phase margin, deg (≥ 55) | 74.7 | 78.4 | 75.5 | 69.1 | `err_ac` |
+| error amplifier phase margin, deg (≥ 55) | 75.8 | 81.2 | 76.9 | 69.9 | `err_ac` |
 | V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
 | mirror regulator phase margin, deg (≥ 55), extracted core | 83.2 | 84.7 | 84.8 | 81.8 | `rc_ac` |
 | bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
-| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples) | −0.081 to 0.316 | | | | `mismatch` |
-| model agreement, mV (≤ 1) | pending | pending | pending | pending | the model is not built yet |
-| lock from f0 ± 25 %, periods (≤ 12) | pending | pending | pending | pending | the model is not built yet |
+| sequencer bench, failed checks (0) | 0 | | | | `logic` |
+| sequencer outputs unknown after reset (0) | 0 | | | | `logic` |
+| routing violations (0); setup and hold slack, ns (≥ 0), worst of slow and fast, 5 % derate | 0; 0.881; 0.225 | | | | `flow` |
 
 Project rows, which guard findings of the design review:
 
 | row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
+| model against transistors on the first ramp, mV (≤ 1) | 0.017 | 0.062 | 0.157 | 0.008 | `ramp` and the model |
+| model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.432 | | | | `ramp` and the model |
 | transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.666 | 0.667 | 0.667 | 0.666 | `err_xfr` |
-| transfer-connection phase margin, deg (≥ 55) | 84.5 | 82.3 | 84.5 | 81.6 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1) | −0.010 | 0.029 | 0.063 | −0.001 | `ramp` |
-| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples) | −0.014 to 0.047 | | | | `mismatch` |
-| cut of a 20 mV end error in one calibrate period (≥ 3) | 13.7 | | | | `ramp_step` |
-| loop gain L (0.8 to 1.2) | 1.07 | 0.949 | 0.962 | 1.03 | `ramp` |
-| sampled noise of the loop, µV (≤ 250), .noise estimate | 419 (missed) | 353 (missed) | 428 (missed) | 496 (missed) | `err_noise` |
+| transfer-connection phase margin, deg (≥ 55) | 85.2 | 83.9 | 85.4 | 82.1 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.010 | 0.021 | 0.057 | 0.001 | `ramp` |
+| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.013 to 0.047 | | | | `mismatch` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 13.0 | | | | `ramp` |
+| loop gain L (0.8 to 1.2), model | 1.06 | 0.940 | 0.952 | 1.03 | `ramp` |
+| sampled noise of the loop, µV (≤ 250), .noise estimate | 419 (missed) | 355 (missed) | 430 (missed) | 496 (missed) | `err_noise` |
 | saturation margin, integrator, mV (≥ 50), extracted core | 79.1 | 64.2 | 78.6 | 92.7 | `int_ac` |
-| saturation margin, error amplifier, mV (≥ 50) | 110.7 | 131.1 | 120.2 | 75.8 | `err_ac` |
+| saturation margin, error amplifier, mV (≥ 50) | 108.1 | 84.7 | 117.4 | 72.9 | `err_ac` |
 | saturation margin, vi, mV (≥ 50) | 81.2 | 91.9 | 72.6 | 67.4 | `vi_ac` |
 | mirror source V_SD, mV (≥ 100), extracted core | 196.6 | 171.0 | 214.3 | 222.1 | `rc_ac` |
-| error amplifier residual, mV (± 0.7) | −0.117 | −0.224 | 0.109 | 0.086 | `err_xfr` |
-| droop of VFB, µV a period (± 200) | 0.44 | 0.00 | −0.76 | 0.00 | `err_xfr` |
-| ripple on VR over the ramp, µV (≤ 100) | 12.4 | 1.87 | 5.09 | 2.82 | `ramp` |
+| error amplifier residual, mV (± 0.7) | −0.114 | −0.210 | 0.111 | 0.092 | `err_xfr` |
+| droop of VFB, µV a period (± 200) | 0.44 | 0.00 | −0.87 | 0.00 | `err_xfr` |
+| ripple on VR over the ramp, µV (≤ 100) | 2.98 | 2.89 | 3.32 | 1.29 | `ramp` |
 
 The sampled-noise row is missed at every corner and stands in `signoff/pending` with its attempts
 (`docs/design-notes.md`). The same bench counts the charges through one period as well (`sampled_charge_uv`),
-which gives 197, 164, 199 and 238 µV.
+which gives 196, 164, 199 and 237 µV.
 
-Other figures of the same run: lock f0 is 9.39 to 9.52 MHz with VFB from 0.765 V (ff_hot) to 0.910 V (ss_cold),
-K/f0 at lock is 1.77 to 2.02 /V, the preset put the first ramp's end 1.4 to 2.0 mV below VL at every corner, and
-`ramp_step` cut a 21.8 mV first error to 1.59 mV (L measured 1.073, against 1.073 from its block runs). The
-drawn core is 141.1 x 131.6 µm (18,573 µm²) and checks clean in DRC and LVS.
+Other figures of the same run: the model settles at f0 = 9.38 to 9.50 MHz with VFB from 0.764 V (ff_hot) to
+0.908 V (ss_cold) and K/f0 there of 1.77 to 2.01 /V. From that preset the transistors' first ramp ended −0.27 to
+0.27 mV from VL, within 0.16 mV of the model's. The run from 20 mV off VL at tt cut a 20.3 mV first error to
+−1.56 mV (L measured 1.077, the model's 1.064). The VCO in the forward run read within 0.014 % of the sweep at
+every corner. The drawn core is 141.1 x 131.6 µm (18,573 µm²) and checks clean in DRC and LVS. The three planted
+faults of `signoff/gabramp.toml` were caught: C4 at half size (`lock`: no lock in the 100 periods run at tt and
+ff_hot, 35 to 47 ramps before lock at ss_cold and ss_hot), XFR cut to two cycles (`logic`: 335 failed checks)
+and the Miller capacitor a decade small (`int_ac`: 26.2 to 30.7 degrees).
 
-INL and DNL at ss_cold and ss_hot sit at the start of the ramp (DNL −0.19 LSB at code 0, INL 0.46 LSB by code 6).
+INL and DNL at ss_cold and ss_hot sit at the start of the ramp (DNL −0.18 and −0.19 LSB at code 0, INL 0.44
+and 0.47 LSB at code 6).
 With C2 at 2 pF and the offset store's RUN-edge step the far end takes longer to reach full slope than before
 (0.15 and 0.08 LSB at ss_hot with the first error amplifier and no store).
 
-The measured ramp at tt (`ramp`, schematic) is plotted in `docs/ramp_inl_dnl.png`, and its first and last codes
-in `docs/ramp_ends_dnl.png` (`make plots` redraws them from the last tt run). The drawn core is in
-`docs/integrator_core_layout.png`.
+The measured ramp at tt (`ramp`, drawn core extracted, other blocks schematic, the run above) is plotted in
+`docs/ramp_inl_dnl.png`, and its first and last codes in `docs/ramp_ends_dnl.png` (`make plots` redraws them from
+the last tt run). The drawn core is in `docs/integrator_core_layout.png`.
 
 ### Lock on transistors
 
 `make lock` runs the whole circuit at tt from a preset that puts f0 25 % below and 25 % above its lock point, for
-twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics. It presets VFB from
-the same block runs as `ramp` (lock at 9.52 MHz, VFB = 0.810 V), then reads V_end at every code-1024 edge.
+twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics. The run below was
+made before the loop model existed, with VFB preset from the same block runs as `ramp` then had (lock at
+9.52 MHz, VFB = 0.810 V); `make lock` now takes each start from the model. It reads V_end at every code-1024 edge
+and counts, as the model does, the ramps that end outside 2.0 mV before every later one stays inside.
 
-| start | VPRE | end error of periods 1 to 4, mV | periods to lock (within 2.0 mV for good) | error from period 5 on |
+| start | VPRE | end error of periods 1 to 4, mV | ramps before lock | error from period 5 on |
 |---|---|---|---|---|
-| f0 −25 % | 0.684 V | 198.5, −11.2, 0.76, −0.16 | 3 | −0.07 to −0.11 mV |
-| f0 +25 % | 0.933 V | −201.6, 16.4, −1.31, 0.01 | 3 | −0.05 to −0.10 mV |
+| f0 −25 % | 0.684 V | 198.5, −11.2, 0.76, −0.16 | 2 | −0.07 to −0.11 mV |
+| f0 +25 % | 0.933 V | −201.6, 16.4, −1.31, 0.01 | 2 | −0.05 to −0.10 mV |
 
-Each run took 49 minutes on one ngspice thread, the first quarter of it beside a CI run. The trajectories are plotted in `docs/lock_trajectory.png`.
+Each run took 49 minutes on one ngspice thread, the first quarter of it beside a CI run. The trajectories are
+plotted in `docs/lock_trajectory.png`. The model with `model/nominal.txt` (tt) takes nearly the same path from
+−25 %: 198.4, −9.69, 0.75, 0.07 mV.
 
 ### Crossings outside CI
 
@@ -278,8 +293,15 @@ Everything at the crossings meets its row except the sampled noise, which misses
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 22 min 47 s | 8-core machine, nothing else running |
-| the whole-circuit transient inside `ramp` (24 µs) | 9 min 23 s to 10 min 21 s | one ngspice thread each, the five whole runs side by side in the CI run above |
-| `ramp` at tt alone (`signoff sim`), before the error amplifier joined the forward path | 9 min 25 s, of which 2 min 20 s block runs | 8-core machine, three ngspice threads, beside other work |
-| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the loop core) | about 30 s | one ngspice thread, loaded machine |
-| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 12 s | 8-core machine |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 8 s | 8-core machine, nothing else running |
+| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 16 min 54 s | the same run |
+| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`) | 7 min 45 s | the same run |
+| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 9 min, then 8 min 21 s to 8 min 39 s | the same run, two ngspice threads in the block runs |
+| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread) | 2 min 48 s to 3 min 52 s | the same run |
+| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | about 40 s | the same run |
+| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 1 min 24 s | the same run |
+| `logic` (two bench runs and the reset test in Icarus) | 23 s | the same run |
+| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | about 20 s | the same run |
+
+The benches take at most two ngspice threads (`RAMP_JOBS`), because sign-off runs eight benches at once: with
+three threads each the first complete run took 54 minutes.

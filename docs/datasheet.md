@@ -5,9 +5,7 @@ The tables, the figures and their captions between the `generated` marker commen
 around them is written by hand.
 
 <!-- generated: run -->
-Generated from the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
-
-**Draft.** This run lacks the inputs of some curves, so this is not the datasheet of a release. Missing: the noise spectrum at tt and ss_hot.
+Generated from the sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
 <!-- end: run -->
 
 ## Overview
@@ -129,54 +127,54 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.098 |  |  |  | 1.9 | extracted core, schematic blocks | met |
-| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.098 | 0.0141 | 0.1759 | 0.1821 | 1.82 | extracted core, schematic blocks | met |
-| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.098 | 0.0141 | 0.1759 | 0.1821 | 0.318 | extracted core, schematic blocks | stretch, met |
-| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.2099 | 0.4686 | 0.4626 | 0.0653 | 0.531 | extracted core, schematic blocks | met |
-| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.1126 | 0.1829 | 0.1888 | 0.0428 | 0.0612 | extracted core, schematic blocks | met |
-| Supply current, mean over a ramp period (`idd`) | ≤ 1.2 | mA | 0.3613 |  |  |  | 0.839 | extracted core, schematic blocks | met |
-| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV |  |  |  |  |  | extracted core, schematic blocks | open: the model's per-corner runs are not built yet ...; no value in this run |
-| Ramp periods until \|V_end - VL\| <= 2.0 mV and stays, from f0 off by the given percent (`lock`) | ≤ 12 | periods |  |  |  |  |  | model | open: the real-number model and its lock bench are not built yet; no value in this run |
-| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.08074 to 0.3156 |  |  |  | 1.68 | model | met |
-| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 94.46 |  | 103.5 |  | 46.5 | extracted core, schematic blocks | met |
-| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 94.46 |  | 103.5 |  | −3.54 | extracted core, schematic blocks | stretch, missed |
+| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.0583 |  |  |  | 1.94 | extracted core, schematic blocks | met |
+| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.0583 | 0.0762 | 0.1369 | 0.2407 | 1.76 | extracted core, schematic blocks | met |
+| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.0583 | 0.0762 | 0.1369 | 0.2407 | 0.259 | extracted core, schematic blocks | stretch, met |
+| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.1989 | 0.4429 | 0.4647 | 0.078 | 0.535 | extracted core, schematic blocks | met |
+| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.1032 | 0.1758 | 0.1861 | 0.0553 | 0.0639 | extracted core, schematic blocks | met |
+| Supply current, mean over a ramp period (`idd`) | ≤ 1.2 | mA | 0.3626 |  |  |  | 0.837 | extracted core, schematic blocks | met |
+| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV | 0.1719 | 0.1343 | 0.027 | 0.1486 | 0.828 | extracted core, schematic blocks | met |
+| Ramp periods until \|V_end - VL\| <= 2.0 mV and stays, from f0 off by the given percent (`lock`) | ≤ 12 | periods | 2 | 2 | 2 | 2 | 10 | model | met |
+| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.07733 to 0.3115 |  |  |  | 1.69 | model | met |
+| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 94.44 |  | 103.5 |  | 46.5 | extracted core, schematic blocks | met |
+| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 94.44 |  | 103.5 |  | −3.47 | extracted core, schematic blocks | stretch, missed |
 | Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
-| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.66 | 78.42 | 75.46 | 69.06 | 14.1 | schematic | met |
+| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 75.8 | 81.2 | 76.94 | 69.89 | 14.9 | schematic | met |
 | Phase margin of the V-I converter's loop that holds its node at VCM (`pm_vi`) | ≥ 55 | deg | 59.56 | 59.42 | 60.08 | 58.97 | 3.97 | schematic | met |
 | Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.21 | 84.68 | 84.78 | 81.8 | 26.8 | extracted layout | met |
 | Bias generator within 1% of its final current after the supply reaches 90% (`startup`) | ≤ 2 | us | 0.218 | 0.282 | 0.24 | 0.162 | 1.72 | schematic | met |
-| Self-checking sequencer bench around the model: failed checks (`logic_bench`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's self-checking bench around the model is not built yet; no value in this run |
-| Outputs unknown after reset in Icarus (`logic_reset`) | ≤ 0 |  |  |  |  |  |  | model | open: the sequencer's Icarus reset test is not built yet; no value in this run |
-| Routing violations after the stock flow (`flow_violations`) | ≤ 0 |  |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
-| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 | ns |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
-| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 | ns |  |  |  |  |  | OpenROAD flow | open: the sequencer's OpenROAD flow script is not built yet; no value in this run |
+| Self-checking sequencer bench around the model: failed checks (`logic_bench`) | ≤ 0 |  | 0 |  |  |  | 0 | model | met |
+| Outputs unknown after reset in Icarus (`logic_reset`) | ≤ 0 |  | 0 |  |  |  | 0 | model | met |
+| Routing violations after the stock flow (`flow_violations`) | ≤ 0 |  | 0 |  |  |  | 0 | OpenROAD flow | met |
+| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 | ns | 0.8812 |  |  |  | 0.881 | OpenROAD flow | met |
+| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 | ns | 0.225 |  |  |  | 0.225 | OpenROAD flow | met |
 
 **Rows of the project, which guard findings of the design review**
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Signed transfer gain dVFB/(V_end - VL) of the error amplifier; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6662 | 0.667 | 0.6671 | 0.666 | 0.233 | schematic | met |
-| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 84.53 | 82.26 | 84.5 | 81.63 | 26.6 | schematic | met |
-| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 13.71 |  |  |  | 10.7 | extracted core, schematic blocks | met |
-| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | −0.0099 | 0.0289 | 0.0628 | −0.0014 | 0.0372 | extracted core, schematic blocks | met |
-| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.073 | 0.9493 | 0.9621 | 1.031 | 0.127 | extracted core, schematic blocks | met |
+| Signed transfer gain dVFB/(V_end - VL) of the error amplifier; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6664 | 0.6668 | 0.667 | 0.6659 | 0.233 | schematic | met |
+| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 85.23 | 83.88 | 85.39 | 82.14 | 27.1 | schematic | met |
+| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 13.01 |  |  |  | 10 | extracted core, schematic blocks | met |
+| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | 0.0099 | 0.0211 | 0.0574 | 0.0007 | 0.0426 | extracted core, schematic blocks | met |
+| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.064 | 0.9401 | 0.9523 | 1.029 | 0.136 | extracted core, schematic blocks | met |
 | Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted layout | met |
-| Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 110.7 | 131.1 | 120.2 | 75.82 | 25.8 | schematic | met |
+| Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 108.1 | 84.72 | 117.4 | 72.86 | 22.9 | schematic | met |
 | Least saturation margin of the V-I converter's OTA, sink and cascode reference (`sat_vi`) | ≥ 50 | mV | 81.18 | 91.87 | 72.63 | 67.37 | 17.4 | schematic | met |
 | Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted layout | met |
-| Error amplifier residual referred to V_end at V_end = VL: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | −0.117 | −0.2241 | 0.1094 | 0.08563 | 0.476 | schematic | met |
-| Droop of the held VFB over one period (`droop`) | −200 to 200 | uV | 0.4368 | 0 | −0.7644 | 0 | 199 | schematic | met |
-| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 12.38 | 1.87 | 5.09 | 2.82 | 87.6 | extracted core, schematic blocks | met |
-| Steady end error from the error amplifier's noise sampled each period, referred to V_end through C_tot/C2, at L = 1.2 (.noise estimate) (`sampled_noise`) | ≤ 250 | uV | 418.5 | 353.2 | 428.2 | 496 | −246 | schematic | open: missed after three recorded attempts ... (missed in this run) |
-| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.01368 to 0.04732 |  |  |  | 0.0527 | model | met |
+| Error amplifier residual referred to V_end at V_end = VL: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | −0.1143 | −0.2105 | 0.1113 | 0.09209 | 0.49 | schematic | met |
+| Droop of the held VFB over one period (`droop`) | −200 to 200 | uV | 0.4368 | 0 | −0.8736 | 0 | 199 | schematic | met |
+| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 2.982 | 2.888 | 3.324 | 1.289 | 96.7 | extracted core, schematic blocks | met |
+| Steady end error from the error amplifier's noise sampled each period, referred to V_end through C_tot/C2, at L = 1.2 (.noise estimate) (`sampled_noise`) | ≤ 250 | uV | 419.2 | 355.4 | 429.7 | 495.9 | −246 | schematic | open: missed after three recorded attempts ... (missed in this run) |
+| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.0128 to 0.04653 |  |  |  | 0.0535 | model | met |
+| \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0173 | 0.0621 | 0.1567 | 0.0075 | 0.843 | extracted core, schematic blocks | met |
+| \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4322 |  |  |  | 0.568 | extracted core, schematic blocks | met |
 
 **Rows of the drawn core alone (extracted layout)**
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
 | Integrator loop phase margin with C1 and the column load over the ramp's swing, on the drawn core's extracted netlist (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
-
-Rows with no value in this run: `model_agreement`, `lock`, `logic_bench`, `logic_reset`, `flow_violations`, `flow_setup`, `flow_hold`.
 <!-- end: rows -->
 
 ## Noise, supply current and area
@@ -190,15 +188,15 @@ devices are silent in a transient.
 <!-- generated: operating -->
 | figure | tt | ss_cold | ss_hot | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| end error sampled from the error amplifier's noise, µV (.noise estimate) | 418.5 | 353.2 | 428.2 | 496 | `err_noise` | schematic |
-| the same, from the charges through one period, µV | 196.8 | 164.2 | 199.4 | 237.7 | `err_noise` | schematic |
-| supply current, mean over a period, mA | 0.3613 | 0.2848 | 0.3612 | 0.4867 | `ramp` | extracted core, schematic blocks |
-| f0 at lock, MHz | 9.525 | 9.506 | 9.395 | 9.462 | `ramp` | extracted core, schematic blocks |
-| VFB at lock (the preset), V | 0.8098 | 0.9097 | 0.8249 | 0.7651 | `ramp` | extracted core, schematic blocks |
-| K/f0 at lock, 1/V | 2.021 | 1.774 | 1.809 | 1.968 | `ramp` | extracted core, schematic blocks |
-| far end (SENSE) at code 0, V | 1.30002 | 1.30022 | 1.30033 | 1.29981 | `ramp` | extracted core, schematic blocks |
+| end error sampled from the error amplifier's noise, µV (.noise estimate) | 419.2 | 355.4 | 429.7 | 495.9 | `err_noise` | schematic |
+| the same, from the charges through one period, µV | 196.1 | 163.9 | 199 | 236.8 | `err_noise` | schematic |
+| supply current, mean over a period, mA | 0.3626 | 0.2859 | 0.3642 | 0.4888 | `ramp` | extracted core, schematic blocks |
+| f0 at lock (the model's settled point), MHz | 9.502 | 9.484 | 9.38 | 9.441 | `ramp` | extracted core, schematic blocks |
+| VFB at lock (the preset), V | 0.8086 | 0.9084 | 0.8241 | 0.7639 | `ramp` | extracted core, schematic blocks |
+| K/f0 at lock, 1/V | 2.013 | 1.768 | 1.806 | 1.978 | `ramp` | extracted core, schematic blocks |
+| far end (SENSE) at code 0, V | 1.3 | 1.3002 | 1.3003 | 1.2998 | `ramp` | extracted core, schematic blocks |
 
-The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
 <!-- end: operating -->
 
 ## Curves
@@ -206,17 +204,19 @@ The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from 
 <!-- generated: vco -->
 ![f0 against VFB](vco_f0.png)
 
-f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC. A cross marks the lock point that the bench presets.
+f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC. A cross marks the lock point that the bench presets.
 <!-- end: vco -->
 
 <!-- generated: linearity -->
 ![INL and DNL](ramp_linearity.png)
 
-INL and DNL of the second ramp at the ladder end at tt and ss_cold (the corner of the largest INL is ss_cold), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
 <!-- end: linearity -->
 
 <!-- generated: lock -->
-*No lock trajectory in this run.* The `lock` row is open (the real-number model and its lock bench are not built yet), and the sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC has no lock trajectories at tt.
+![lock](lock_model.png)
+
+End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
 <!-- end: lock -->
 
 The same two starts were also run on transistors at tt with `make lock` (whole circuit, the drawn core's extracted
@@ -224,13 +224,15 @@ netlist and the other blocks' schematics, outside CI, twelve periods each). That
 `docs/lock_trajectory.png`, where both starts reach the 2.0 mV bound by the third period.
 
 <!-- generated: noise -->
-*Not in this run:* the noise spectrum at tt and ss_hot (the noise bench of this run wrote no noise_spectrum.txt).
+![noise density](noise_density.png)
+
+Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
 <!-- end: noise -->
 
 <!-- generated: phase_margin -->
 ![phase margin](pm_integrator.png)
 
-Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit a48d845, finished 2026-12-22 04:26 UTC.
+Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit d96ea7d, finished 2026-12-22 07:22 UTC.
 <!-- end: phase_margin -->
 
 ![integrator core layout](integrator_core_layout.png)
