@@ -222,8 +222,12 @@ Review of the plan's second part (P1 to P5)
        385 core-minutes against the 240 of a 30-minute CI on 8 cores.
      - serious
      - ``mismatch`` runs ``err_xfr``, a mirror operating point and a short integrator run a sample; the forward
-       path is a block run; ``lock`` on the model will run no whole-circuit period.
-     - The CI time in the README.
+       path is one block run near lock, placed by two short slope runs; ``lock`` runs no whole-circuit period
+       (five sweep points, the slope runs, ``err_xfr`` and ``err_swing`` on one thread); the 20 mV step is a
+       second whole run inside ``ramp`` at tt, beside the first, on the same block runs; benches take at most
+       two ngspice threads.
+     - The CI time in the README: 27 min 8 s on a clean clone (54 min before these cuts, with three threads a
+       bench).
    * - P4
      - The drawn core as planned broke its benches and LVS: ``@m`` parameters that extraction renumbers, C1's
        first terminal on the bottom plates, Rz at a width that no generator draws.

@@ -308,3 +308,15 @@ nearly true by construction. The bench now fails first when the untrimmed resist
 **Code-0 level of the forward runs.** The first ramp bench with the model read the code-0 level through the
 per-code sampler with one code, which refuses fewer than three codes, and the run failed after its block runs. It
 now samples SENSE at the code-0 edge itself.
+
+**CI time with the model's benches.** The first complete sign-off with the model, `lock`, `logic` and `flow` took
+54 minutes. Sign-off runs eight benches at once, and the ramp and lock benches each ran three ngspice threads, so
+the block runs of the four ramps took 26 minutes instead of 9, and `ramp_step`, whose rows come after the locked
+ones, started only after them. The ramp bench now places one forward run near lock from two short slope runs
+(b from them, the level from the forward run), runs the 20 mV step at tt as a second whole circuit beside the
+first, and takes two threads; `lock` sweeps five points on one thread. The next clean-clone run took 27 minutes.
+
+**A fault that crashed its bench.** With C4 at half size the model never locked at tt and ff_hot, and the lock
+bench exited with an error. Sign-off counted that as a row with no value, not as a row that went from pass to
+fail, so the fault was not caught. The bench now prints a loop that never locks within its 100 periods, or that
+starts outside the VFB window, as `lock_periods` = 100, which the row misses.
