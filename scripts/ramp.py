@@ -473,9 +473,10 @@ def main():
             print(f"{name} = {value:.4f}")
         if models[prefix] is not None:
             first_model, second_model = (models[prefix]["rows"][n]["error_mv"] for n in (0, 1))
-            print(f"{prefix or 'ramp '}V_end - VL, mV     model   transistors")
-            print(f"first ramp       {first_model:10.4f}  {first_error * 1e3:10.4f}")
-            print(f"after calibrate  {second_model:10.4f}  {end_error * 1e3:10.4f}")
+            start = "from the start off VL" if prefix else "from the settled preset"
+            print(f"V_end - VL in mV, {start}:   model   transistors")
+            print(f"  first ramp                             {first_model:10.4f}  {first_error * 1e3:10.4f}")
+            print(f"  after one calibrate period             {second_model:10.4f}  {end_error * 1e3:10.4f}")
 
 
 if __name__ == "__main__":
