@@ -254,20 +254,20 @@ the last tt run). The drawn core is in `docs/integrator_core_layout.png`.
 
 ### Lock on transistors
 
-`make lock` runs the whole circuit at tt from a preset that puts f0 25 % below and 25 % above its lock point, for
-twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics. The run below was
-made before the loop model existed, with VFB preset from the same block runs as `ramp` then had (lock at
-9.52 MHz, VFB = 0.810 V); `make lock` now takes each start from the model. It reads V_end at every code-1024 edge
-and counts, as the model does, the ramps that end outside 2.0 mV before every later one stays inside.
+`make lock` runs the whole circuit at tt from the model's VFB for f0 25 % below and 25 % above its settled f0, for
+twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics, after the same
+block runs as `ramp`. It reads V_end at every code-1024 edge and counts, as the model does, the ramps that end
+outside 2.0 mV before every later one stays inside. The figures are from `make lock` on a clean clone at commit
+7f8c52e.
 
-| start | VPRE | end error of periods 1 to 4, mV | ramps before lock | error from period 5 on |
+| start | VPRE | end error of periods 1 to 4, mV | ramps before lock, transistors / model | error from period 5 on |
 |---|---|---|---|---|
-| f0 −25 % | 0.684 V | 198.5, −11.2, 0.76, −0.16 | 2 | −0.07 to −0.11 mV |
-| f0 +25 % | 0.933 V | −201.6, 16.4, −1.31, 0.01 | 2 | −0.05 to −0.10 mV |
+| f0 −25 % | 0.683 V | 200.1, −11.3, 0.76, −0.15 | 2 / 2 | −0.07 to −0.10 mV |
+| f0 +25 % | 0.931 V | −199.3, 16.2, −1.32, −0.003 | 2 / 2 | −0.07 to −0.12 mV |
 
-Each run took 49 minutes on one ngspice thread, the first quarter of it beside a CI run. The trajectories are
-plotted in `docs/lock_trajectory.png`. The model with `model/nominal.txt` (tt) takes nearly the same path from
-−25 %: 198.4, −9.69, 0.75, 0.07 mV.
+Each run took 47 minutes on one ngspice thread, the two side by side, the last twenty minutes of them beside a CI
+run. The trajectories are plotted in `docs/lock_trajectory.png`. The model with `model/nominal.txt` (tt) takes
+nearly the same path from −25 %: 198.4, −9.69, 0.75, 0.07 mV.
 
 ### Crossings outside CI
 
@@ -293,7 +293,7 @@ Everything at the crossings meets its row except the sampled noise, which misses
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 8 s | 8-core machine, nothing else running |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 8 s | 8-core machine, nothing else running (27 min 41 s at 7c15d58, beside `make lock`) |
 | its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 16 min 54 s | the same run |
 | its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`) | 7 min 45 s | the same run |
 | `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 9 min, then 8 min 21 s to 8 min 39 s | the same run, two ngspice threads in the block runs |
