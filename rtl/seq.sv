@@ -3,7 +3,10 @@
 // A cycle counter at the 125 MHz column clock steps gabramp through power-up, then through the same
 // period forever: reset with auto-zero, hold, ramp, calibrate. Every output is a register, and switches
 // that must not overlap change at least one cycle apart. AZ opens at the code-1024 edge, which is the
-// loop's sampling instant, TRK one cycle later, and XFR only after TRK has opened.
+// loop's sampling instant, TRK one cycle later, and XFR only after TRK has opened. The offset store settles
+// through its wide path (WIDE) for the first part of reset and through its narrow one for the rest; ARM moves
+// its plate to VH a few cycles into hold, so RUN only steers. FINE joins the tracking capacitor N_ACQ periods
+// after power-up and stays until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -18,6 +21,9 @@ module seq
     output logic trk,
     output logic run,
     output logic xfr,
+    output logic wide,
+    output logic arm,
+    output logic fine,
     output logic code0,
     output logic ready
 );
@@ -55,15 +61,19 @@ module seq
     // plain register and changes exactly on the phase boundary.
     logic          next_powerup;
     logic [CW-1:0] next_count;
+    logic [PW-1:0] next_periods;
 
     always_comb begin
         next_powerup = powerup;
         next_count   = count + 1'b1;
+        next_periods = periods;
         if (powerup && count == CW'(N_POWERUP - 1)) begin
             next_powerup = 1'b0;
             next_count   = '0;
         end else if (!powerup && count == CW'(PERIOD - 1)) begin
             next_count = '0;
+            if (periods != PW'(N_READY))
+                next_periods = periods + 1'b1;
         end
     end
 
@@ -75,6 +85,9 @@ module seq
             trk   <= 1'b1;
             run   <= 1'b0;
             xfr   <= 1'b0;
+            wide  <= 1'b1;
+            arm   <= 1'b0;
+            fine  <= 1'b0;
             code0 <= 1'b0;
             ready <= 1'b0;
         end else if (next_powerup) begin
@@ -85,6 +98,9 @@ module seq
             trk   <= 1'b1;
             run   <= 1'b0;
             xfr   <= 1'b0;
+            wide  <= 1'b1;
+            arm   <= 1'b0;
+            fine  <= 1'b0;
             code0 <= 1'b0;
             ready <= 1'b0;
         end else begin
@@ -94,6 +110,9 @@ module seq
             trk   <= next_count < CW'(TRK_OFF);
             run   <= next_count >= CW'(RUN_ON) && next_count < CW'(SAMPLE);
             xfr   <= next_count >= CW'(XFR_ON) && next_count < CW'(XFR_OFF);
+            wide  <= next_count < CW'(WIDE_OFF);
+            arm   <= next_count >= CW'(ARM_ON) && next_count < CW'(SAMPLE);
+            fine  <= next_periods > PW'(N_ACQ) || (next_periods == PW'(N_ACQ) && next_count >= CW'(FINE_ON));
             code0 <= next_count == CW'(CODE0);
             // rises on the boundary that ends the last period before ready, with the count that wraps there
             ready <= periods == PW'(N_READY) || (periods == PW'(N_READY - 1) && count == CW'(PERIOD - 1));

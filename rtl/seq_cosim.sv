@@ -3,7 +3,7 @@
 
 module seq_cosim (
     input  logic [1:0] din,
-    output logic [7:0] dout
+    output logic [10:0] dout
 );
 
     seq u_seq (
@@ -16,7 +16,10 @@ module seq_cosim (
         .run   (dout[4]),
         .xfr   (dout[5]),
         .code0 (dout[6]),
-        .ready (dout[7])
+        .ready (dout[7]),
+        .wide  (dout[8]),
+        .arm   (dout[9]),
+        .fine  (dout[10])
     );
 
 endmodule

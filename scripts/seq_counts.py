@@ -9,8 +9,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PACKAGE = os.path.join(ROOT, "rtl", "seq_pkg.sv")
 CONSTANT = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([^;]+);")
-NEEDED = ["N_POWERUP", "N_RESET", "N_HOLD", "N_PRE", "N_CODES", "N_CAL", "N_XFR", "N_READY",
-          "RUN_ON", "CODE0", "SAMPLE", "TRK_OFF", "XFR_ON", "XFR_OFF", "PERIOD"]
+NEEDED = ["N_POWERUP", "N_RESET", "N_HOLD", "N_PRE", "N_CODES", "N_CAL", "N_XFR", "N_READY", "N_QUIET",
+          "N_ARM", "N_ACQ", "FINE_ON", "WIDE_OFF", "ARM_ON", "RUN_ON", "CODE0", "SAMPLE", "TRK_OFF", "XFR_ON", "XFR_OFF", "PERIOD"]
 
 
 class CountsError(RuntimeError):
@@ -55,8 +55,15 @@ def read(path=PACKAGE):
     missing = [name for name in NEEDED if name not in counts]
     if missing:
         raise CountsError(f"{path} lacks {', '.join(missing)}")
-    if any(value < 1 for value in counts.values()):
+    # a store with no narrow phase is a legal, if noisy, sequence
+    if any(value < 1 for name, value in counts.items() if name not in ("N_QUIET", "WIDE_OFF")):
         raise CountsError("every count must be positive")
+    if not 0 <= counts["N_QUIET"] < counts["N_RESET"]:
+        raise CountsError("the narrow phase must lie inside reset")
+    if not counts["N_RESET"] < counts["ARM_ON"] < counts["RUN_ON"]:
+        raise CountsError("arm must rise inside hold, at least one cycle after reset opens")
+    if not counts["N_ACQ"] < counts["N_READY"] or not counts["FINE_ON"] < counts["RUN_ON"]:
+        raise CountsError("fine must rise in reset or hold of a period before ready")
     if not counts["XFR_OFF"] < counts["PERIOD"]:
         raise CountsError("the transfer must end inside the period")
     return counts
