@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import ramp  # noqa: E402
+import bench  # noqa: E402
 
 # slow and cold, fast and hot at low supply, fast and cold, passives against the transistors
 CROSSINGS = [
@@ -21,13 +21,13 @@ CROSSINGS = [
 
 def run_one(bench, process, vdd, temp, passives):
     args = argparse.Namespace(process=process, vdd=vdd, temp=temp, passives=passives, folder="crossings")
-    corner = ramp.corner_from_arguments(args)
+    corner = bench.corner_from_arguments(args)
     corner["dir"] = os.path.join(corner["dir"], bench)
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
-        handle.write(ramp.SPICEINIT)
-    output = ramp.run_deck(corner, bench, ramp.deck_from_file(corner, f"benches/{bench}.sp"))
-    return ramp.figures_in(output)
+        handle.write(bench.SPICEINIT)
+    output = bench.run_deck(corner, bench, bench.deck_from_file(corner, f"benches/{bench}.sp"))
+    return bench.figures_in(output)
 
 
 def main():
@@ -42,7 +42,7 @@ def main():
             label = f"{process} {vdd:g} V {temp:g} C {passives} passives"
             try:
                 figures = future.result()
-            except ramp.BenchError as error:
+            except bench.BenchError as error:
                 print(f"{args.bench} at {label}: FAILED, {error}")
                 failed = True
                 continue

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
 import loop_model as lm  # noqa: E402
 import ramp  # noqa: E402
 import ramp_measure as rm  # noqa: E402
@@ -35,7 +36,7 @@ def main():
     parser.add_argument("--periods", type=int, default=PERIODS)
     args = parser.parse_args()
 
-    corner = ramp.corner_from_environment()
+    corner = bench.corner_from_environment()
     if corner is None:
         raise lm.ModelError("run under signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed")
     start_pct = args.start_pct
@@ -45,15 +46,15 @@ def main():
         start_pct = float(os.environ["SIGNOFF_F0_START_PCT"])
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
-        handle.write(ramp.SPICEINIT)
+        handle.write(bench.SPICEINIT)
 
     # block runs side by side
     sweeps = ramp.sweep_decks(corner, LOCK_SWEEP)
     slopes = lm.slope_decks(corner)
-    decks = {"err_xfr": ramp.deck_from_file(corner, "benches/err_xfr.sp"),
-             "err_swing": ramp.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
+    decks = {"err_xfr": bench.deck_from_file(corner, "benches/err_xfr.sp"),
+             "err_swing": bench.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
     # one at a time: the lock runs need no haste, and sign-off runs them beside the ramp benches
-    outputs = ramp.run_parallel(corner, decks, jobs=1)
+    outputs = bench.run_parallel(corner, decks, jobs=1)
     sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
     if not np.all(np.diff(sweep_f0) > 0):
         raise lm.ModelError("f0 does not rise with VFB over the sweep")
@@ -62,7 +63,7 @@ def main():
     xfr = lm.transfer(outputs["err_xfr"])
     swing_low, swing_high = lm.swing(outputs["err_swing"])
     v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
-    values.update({"vh": ramp.VH, "vl": ramp.VL, "g": xfr["g"], "e_res": xfr["e_res"], "d": xfr["d"],
+    values.update({"vh": bench.VH, "vl": bench.VL, "g": xfr["g"], "e_res": xfr["e_res"], "d": xfr["d"],
                    "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2})
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
     lm.write_parameters(parameters, values, list(zip(sweep_vfb, sweep_f0)), xfr["shares"])
@@ -86,6 +87,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (lm.ModelError, ramp.BenchError, rm.WaveformError) as error:
+    except (lm.ModelError, bench.BenchError, rm.WaveformError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,6 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
 import loop_model as lm  # noqa: E402
 import ramp  # noqa: E402
 import ramp_measure as rm  # noqa: E402
@@ -50,12 +51,12 @@ def main():
     parser.add_argument("--start-pct", type=float, nargs="+", default=[-25.0, 25.0])
     args = parser.parse_args()
 
-    corner = ramp.corner_from_arguments(args)
+    corner = bench.corner_from_arguments(args)
     corner["dir"] = corner["dir"].replace(os.path.join("build", "ramp"), os.path.join("build", "lock"))
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
-        handle.write(ramp.SPICEINIT)
-    ramp.compile_sequencer(corner, "seq")
+        handle.write(bench.SPICEINIT)
+    bench.compile_sequencer(corner, "seq")
 
     # this corner's block runs and the model; each start is the model's VFB for f0 off its settled f0
     ramp.block_runs(corner)
@@ -94,6 +95,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ramp.BenchError, rm.WaveformError, RuntimeError) as error:
+    except (bench.BenchError, rm.WaveformError, RuntimeError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,14 +5,14 @@ import os
 import re
 import subprocess
 
-import ramp
+import bench
 import ramp_measure as rm
 
-ROOT = ramp.ROOT
+ROOT = bench.ROOT
 MODEL_SOURCES = ["rtl/seq_pkg.sv", "rtl/seq.sv", "model/gabramp_model.sv", "model/model_tb.sv"]
 NAMES = ["a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre"]
 PERIOD_LINE = re.compile(r"^period (\d+): vfb_v (\S+) f0_mhz (\S+) error_mv (\S+)$")
-SLOPE_F0 = (0.96 * ramp.F0_NOMINAL, 1.04 * ramp.F0_NOMINAL)
+SLOPE_F0 = (0.96 * bench.F0_NOMINAL, 1.04 * bench.F0_NOMINAL)
 SLOPE_READ = 1e-6  # the slope run's first level, after RUN
 
 
@@ -35,7 +35,7 @@ def transfer(output):
     err_xfr gives dVFB = G (e + resid) at the transfer, and the droop as the signed change of VFB a period, so the
     model's e_res is -resid and its d, the loss of VFB a period, is -droop.
     """
-    figures = ramp.figures_in(output)
+    figures = bench.figures_in(output)
     gain, resid_mv, droop_uv = need(figures, ["xfr_gain", "resid_mv", "droop_uv"], "err_xfr")
     shares = {}
     for line in output.splitlines():
@@ -54,7 +54,7 @@ def transfer(output):
 
 
 def swing(output):
-    figures = ramp.figures_in(output)
+    figures = bench.figures_in(output)
     low, high = need(figures, ["swing_low_v", "swing_high_v"], "err_swing")
     if not low < high:
         raise ModelError(f"err_swing: the swing runs from {low} to {high} V")
@@ -96,7 +96,7 @@ def write_parameters(path, values, curve, shares):
 
 def slope_decks(corner):
     """vi and the integrator clocked by the bench at two f0, a short way into the ramp."""
-    return {f"slope_{index}": ramp.deck_from_file(corner, "benches/slope.sp", {"f0": f"{f0:.6e}"}, f"slope_{index}")
+    return {f"slope_{index}": bench.deck_from_file(corner, "benches/slope.sp", {"f0": f"{f0:.6e}"}, f"slope_{index}")
             for index, f0 in enumerate(SLOPE_F0)}
 
 
@@ -106,12 +106,12 @@ def forward_estimate(outputs):
     The short run has no pre-roll lag and no long-ramp curvature, so a and the code-0 level are estimates: lock
     depends on the slope b alone, and the ramp bench takes the levels from a forward run near lock.
     """
-    counts = ramp.COUNTS
-    to_end = (counts["SAMPLE"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
-    to_code0 = (counts["CODE0"] - counts["RUN_ON"]) * ramp.CLOCK - SLOPE_READ
+    counts = bench.COUNTS
+    to_end = (counts["SAMPLE"] - counts["RUN_ON"]) * bench.CLOCK - SLOPE_READ
+    to_code0 = (counts["CODE0"] - counts["RUN_ON"]) * bench.CLOCK - SLOPE_READ
     ends, starts = [], []
     for f0, output in zip(SLOPE_F0, outputs):
-        slope, level = need(ramp.figures_in(output), ["slope_v_per_us", "level_one_v"], "slope")
+        slope, level = need(bench.figures_in(output), ["slope_v_per_us", "level_one_v"], "slope")
         ends.append((f0, level - slope * 1e6 * to_end))
         starts.append((f0, level - slope * 1e6 * to_code0))
     a, b = line(ends)
@@ -153,7 +153,7 @@ def run_model(folder, parameters, name, periods, start=None, trajectory=None):
             values = [float(group) for group in match.groups()[1:]]
             rows.append({"period": int(match.group(1)), "vfb_v": values[0], "f0_mhz": values[1],
                          "error_mv": values[2]})
-    figures = ramp.figures_in(result.stdout)
+    figures = bench.figures_in(result.stdout)
     locked = re.search(r"^lock_periods = (\S+)$", result.stdout, re.M)
     return {"rows": rows, "figures": figures, "status": result.returncode, "log": log,
             "lock": locked.group(1) if locked else None}

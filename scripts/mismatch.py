@@ -6,12 +6,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
 import loop_model as lm  # noqa: E402
-import ramp  # noqa: E402
 
-ROOT = ramp.ROOT
-VH, VL, VCM, VREF = ramp.VH, ramp.VL, ramp.VCM, ramp.VREF
-CLOCK, N_CODES = ramp.CLOCK, ramp.N_CODES
+ROOT = bench.ROOT
+VH, VL, VCM, VREF = bench.VH, bench.VL, bench.VCM, bench.VREF
+CLOCK, N_CODES = bench.CLOCK, bench.N_CODES
 
 # Stand-ins. No run of this bench sweeps the VCO, clocks the forward path or swings the error amplifier's
 # output, so the loop model takes the forward line's slope from the drawn C01 and C1 and this sample's mirror
@@ -34,14 +34,14 @@ MismatchError = lm.ModelError
 
 def deck_from_bench(corner, name):
     """A bench deck as it is, with the corner's header and netlist in place of its own cell includes."""
-    return ramp.deck_from_file(corner, f"benches/{name}.sp")
+    return bench.deck_from_file(corner, f"benches/{name}.sp")
 
 
 need = lm.need
 
 
 def transfer(corner):
-    return lm.transfer(ramp.run_deck(corner, "err_xfr", deck_from_bench(corner, "err_xfr")))
+    return lm.transfer(bench.run_deck(corner, "err_xfr", deck_from_bench(corner, "err_xfr")))
 
 
 def mirror(corner):
@@ -81,7 +81,7 @@ def mirror(corner):
         ".end",
         "",
     ])
-    figures = ramp.figures_in(ramp.run_deck(corner, "mirror", text))
+    figures = bench.figures_in(bench.run_deck(corner, "mirror", text))
     source, reference, vx = need(figures, ["mirror_source_ua", "mirror_reference_ua", "x_v"], "mirror")
     if abs(vx - VCM) > 0.02:
         raise MismatchError(f"the vi loop did not settle X at VCM (X = {vx:.4f} V)")
@@ -89,7 +89,7 @@ def mirror(corner):
 
 
 def start(corner):
-    figures = ramp.figures_in(ramp.run_deck(corner, "int_start", deck_from_bench(corner, "int_start")))
+    figures = bench.figures_in(bench.run_deck(corner, "int_start", deck_from_bench(corner, "int_start")))
     code0, rest_mv, code0_mv = need(figures, ["code0_v", "rest_offset_mv", "code0_offset_mv"], "int_start")
     return code0, rest_mv, code0_mv
 
@@ -133,12 +133,12 @@ def loop(folder, parameters, shares):
 
 
 def main():
-    corner = ramp.corner_from_environment()
+    corner = bench.corner_from_environment()
     if corner is None:
         raise MismatchError("run under signoff: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed")
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
-        handle.write(ramp.SPICEINIT)
+        handle.write(bench.SPICEINIT)
 
     # this sample's block runs
     xfr = transfer(corner)
@@ -168,6 +168,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MismatchError, ramp.BenchError) as error:
+    except (MismatchError, bench.BenchError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

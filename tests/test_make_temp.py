@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import ramp  # noqa: E402
+import bench  # noqa: E402
 
 
 def test_make_does_not_pass_temp_to_icarus(tmp_path):
@@ -20,7 +20,7 @@ def test_make_does_not_pass_temp_to_icarus(tmp_path):
 def test_ramp_compile_with_temp_in_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("TEMP", "-20")
     monkeypatch.setenv("TMP", "-20")
-    vvp = ramp.compile_sequencer({"dir": str(tmp_path)}, "seq")
+    vvp = bench.compile_sequencer({"dir": str(tmp_path)}, "seq")
     assert os.path.getsize(tmp_path / vvp) > 0
 
 

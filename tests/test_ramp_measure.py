@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
-import ramp_measure as rm  # noqa: E402
+import bench  # noqa: E402
 import ramp  # noqa: E402
+import ramp_measure as rm  # noqa: E402
 
 LSB = rm.LSB_V
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -199,7 +200,7 @@ def test_forward_run_sits_where_the_slope_runs_put_lock():
     estimate = {"a": 0.5 + 80e-9 * 9.5e6, "b": -80e-9}
     vfb = ramp.forward_vfb(sweep_vfb, sweep_f0, estimate)
     assert vfb == pytest.approx(0.85 + np.log(0.95) / 2.0, abs=2e-3)
-    with pytest.raises(ramp.BenchError):
+    with pytest.raises(bench.BenchError):
         ramp.forward_vfb(sweep_vfb, sweep_f0, {"a": 0.5 + 80e-9 * 30e6, "b": -80e-9})
 
 
@@ -214,7 +215,7 @@ def test_forward_lines_through_the_forward_point():
 
 
 def test_forward_lines_refuse_a_path_of_the_wrong_sign():
-    with pytest.raises(ramp.BenchError):
+    with pytest.raises(bench.BenchError):
         ramp.forward_lines({"f0": 9.6e6, "vend": 0.5, "code0": 1.3}, {"b": 80e-9, "code0_b": 0.0})
 
 
@@ -290,13 +291,13 @@ def deck_corner(tmp_path):
 
 
 def test_deck_from_file_sets_parameters_and_drops_the_netlist_blocks(tmp_path):
-    text = ramp.deck_from_file(deck_corner(tmp_path), "benches/forward.sp",
+    text = bench.deck_from_file(deck_corner(tmp_path), "benches/forward.sp",
                                {"vfb": "0.812345", "tstop": "1.4e-05"}, "fwd_0")
     lines = text.splitlines()
     assert lines[0].startswith("gabramp forward path")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert not any("blocks/vi.spice" in line or "blocks/bias.spice" in line for line in lines)
-    assert any(line.endswith("blocks/integrator.spice") and ramp.ROOT in line for line in lines)
+    assert any(line.endswith("blocks/integrator.spice") and bench.ROOT in line for line in lines)
     assert any(line.startswith(".param vfb=0.812345 ") for line in lines)
     assert any(line.startswith(".param") and "tstop=1.4e-05" in line for line in lines)
     assert "wrdata fwd_0.txt" in text and "forward.txt" not in text
@@ -304,13 +305,13 @@ def test_deck_from_file_sets_parameters_and_drops_the_netlist_blocks(tmp_path):
 
 
 def test_deck_from_file_refuses_an_unknown_parameter(tmp_path):
-    with pytest.raises(ramp.BenchError):
-        ramp.deck_from_file(deck_corner(tmp_path), "benches/forward.sp", {"f_zero": "1e7"})
+    with pytest.raises(bench.BenchError):
+        bench.deck_from_file(deck_corner(tmp_path), "benches/forward.sp", {"f_zero": "1e7"})
 
 
 def test_deck_from_file_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(OSError):
-        ramp.deck_from_file(deck_corner(tmp_path), "benches/no_such_deck.sp")
+        bench.deck_from_file(deck_corner(tmp_path), "benches/no_such_deck.sp")
 
 
 def test_end_of_ramp_fails_without_vl():
