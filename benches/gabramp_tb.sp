@@ -51,9 +51,10 @@ Vrstn rstn 0 pwl(0 0 {release} 0 {release + 0.2n} 1.8)
 * sequencer in Icarus; the first node of a d_cosim vector is its most significant bit
 aadc [rstn clk] [rstn_d clk_d] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
-aseq [rstn_d clk_d] [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
+aseq [rstn_d clk_d] [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
 .model seq d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay=1e-12
-adac [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [ready code0 xfr run trk az rst pre] to_analog
+adac [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d]
++ [fine arm wide ready code0 xfr run trk az rst pre] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 Rready ready 0 1meg
 
@@ -61,7 +62,7 @@ Rready ready 0 1meg
 Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
 
 * gabramp and its column load
-Xtop vdd 0 vh vl vcm vref vpre pre rst az trk run xfr ramp sense vfb gabramp
+Xtop vdd 0 vh vl vcm vref vpre pre rst az trk run xfr wide arm fine ramp sense vfb gabramp
 Xload ramp sense vddc 0 cazb vsig vbn column_load
 
 .control
