@@ -48,27 +48,29 @@ def main():
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
         handle.write(bench.SPICEINIT)
 
-    # block runs side by side
+    # Block runs one at a time: the lock runs need no haste, and sign-off runs them beside the ramp benches. The
+    # sweep and the slope runs come first, since the transfer runs at the VFB where they put lock.
     sweeps = ramp.sweep_decks(corner, LOCK_SWEEP)
     slopes = lm.slope_decks(corner)
-    decks = {"err_xfr": bench.deck_from_file(corner, "benches/err_xfr.sp"),
-             "err_swing": bench.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
-    # one at a time: the lock runs need no haste, and sign-off runs them beside the ramp benches
+    decks = {"err_swing": bench.deck_from_file(corner, "benches/err_swing.sp"), **slopes, **sweeps}
     outputs = bench.run_parallel(corner, decks, jobs=1)
     sweep_vfb, sweep_f0 = ramp.sweep_curve(corner, sweeps)
     if not np.all(np.diff(sweep_f0) > 0):
         raise lm.ModelError("f0 does not rise with VFB over the sweep")
-
     values = lm.forward_estimate([outputs[name] for name in slopes])
-    xfr = lm.transfer(outputs["err_xfr"])
+    vfb_lock = ramp.forward_vfb(sweep_vfb, sweep_f0, values)
+    transfer = bench.deck_from_file(corner, "benches/err_xfr.sp", {"vt": f"{vfb_lock:.4f}"})
+    xfr = lm.transfer(bench.run_deck(corner, "err_xfr", transfer))
+
     swing_low, swing_high = lm.swing(outputs["err_swing"])
     v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
-    values.update({"vh": bench.VH, "vl": bench.VL, "g": xfr["g"], "e_res": xfr["e_res"], "d": xfr["d"],
-                   "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2})
+    values.update({"vh": bench.VH, "vl": bench.VL, "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2,
+                   **lm.transfer_values(xfr)})
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
-    lm.write_parameters(parameters, values, list(zip(sweep_vfb, sweep_f0)), xfr["shares"])
+    lm.write_parameters(parameters, values, list(zip(sweep_vfb, sweep_f0)), xfr)
 
-    for name, value in (("vend_per_mhz_mv", values["b"] * 1e9), ("xfr_gain", xfr["g"]),
+    for name, value in (("vend_per_mhz_mv", values["b"] * 1e9), ("lock_vfb_estimate_v", vfb_lock),
+                        ("xfr_gain", xfr["g"]), ("xfr_gain_fine", xfr["g_fine"]),
                         ("swing_low_v", swing_low), ("swing_high_v", swing_high)):
         print(f"{name} = {value:.5f}")
 

@@ -10,7 +10,8 @@ import ramp_measure as rm
 
 ROOT = bench.ROOT
 MODEL_SOURCES = ["rtl/seq_pkg.sv", "rtl/seq.sv", "model/gabramp_model.sv", "model/model_tb.sv"]
-NAMES = ["a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre"]
+NAMES = ["a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre", "g_fine", "e_res_fine",
+         "d_fine", "fine_dvfb"]
 PERIOD_LINE = re.compile(r"^period (\d+): vfb_v (\S+) f0_mhz (\S+) error_mv (\S+)$")
 SLOPE_F0 = (0.96 * bench.F0_NOMINAL, 1.04 * bench.F0_NOMINAL)
 SLOPE_READ = 1e-6  # the slope run's first level, after RUN
@@ -29,28 +30,44 @@ def need(figures, names, run):
     return [figures[name] for name in names]
 
 
+def share_table(output, label, run):
+    """The share of the step after each XFR cycle, from the deck's `LABEL N SHARE` lines."""
+    shares = {}
+    for line in output.splitlines():
+        match = re.match(rf"^\s*{label}\s+(\S+)\s+(\S+)\s*$", line)
+        if not match:
+            continue
+        if not (rm.is_number(match.group(1)) and rm.is_number(match.group(2))):
+            raise ModelError(f"{run}: cannot read '{line.strip()}'")
+        cycles = float(match.group(1))
+        if cycles != int(cycles) or int(cycles) in shares:
+            raise ModelError(f"{run}: bad or repeated cycle count in '{line.strip()}'")
+        shares[int(cycles)] = float(match.group(2))
+    if not shares or sorted(shares) != list(range(1, max(shares) + 1)):
+        raise ModelError(f"{run} printed no whole table of {label} shares")
+    return shares
+
+
 def transfer(output):
-    """Signed gain, residual and droop of err_xfr, and the share of the step after each XFR cycle.
+    """Signed gain, residual and droop of err_xfr in acquisition and in fine, the share of the step after each XFR
+    cycle in both, and VFB's move at the fine edge.
 
     err_xfr gives dVFB = G (e + resid) at the transfer, and the droop as the signed change of VFB a period, so the
     model's e_res is -resid and its d, the loss of VFB a period, is -droop.
     """
     figures = bench.figures_in(output)
     gain, resid_mv, droop_uv = need(figures, ["xfr_gain", "resid_mv", "droop_uv"], "err_xfr")
-    shares = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*xfr_settle\s+(\S+)\s+(\S+)\s*$", line)
-        if not match:
-            continue
-        if not (rm.is_number(match.group(1)) and rm.is_number(match.group(2))):
-            raise ModelError(f"err_xfr: cannot read '{line.strip()}'")
-        cycles = float(match.group(1))
-        if cycles != int(cycles) or int(cycles) in shares:
-            raise ModelError(f"err_xfr: bad or repeated cycle count in '{line.strip()}'")
-        shares[int(cycles)] = float(match.group(2))
-    if not shares or sorted(shares) != list(range(1, max(shares) + 1)):
-        raise ModelError("err_xfr printed no whole table of transfer shares")
-    return {"g": gain, "e_res": -resid_mv * 1e-3, "d": -droop_uv * 1e-6, "shares": shares}
+    gain_fine, resid_fine_mv, droop_fine_uv, fine_dvfb_mv = need(
+        figures, ["xfr_gain_fine", "resid_fine_mv", "droop_fine_uv", "fine_dvfb_mv"], "err_xfr")
+    return {"g": gain, "e_res": -resid_mv * 1e-3, "d": -droop_uv * 1e-6,
+            "shares": share_table(output, "xfr_settle", "err_xfr"),
+            "g_fine": gain_fine, "e_res_fine": -resid_fine_mv * 1e-3, "d_fine": -droop_fine_uv * 1e-6,
+            "fine_dvfb": fine_dvfb_mv * 1e-3, "shares_fine": share_table(output, "xfr_settle_fine", "err_xfr")}
+
+
+def transfer_values(xfr):
+    """The transfer's entries of the parameter file."""
+    return {name: xfr[name] for name in ("g", "e_res", "d", "g_fine", "e_res_fine", "d_fine", "fine_dvfb")}
 
 
 def swing(output):
@@ -75,7 +92,8 @@ def line(points):
     return intercept, slope
 
 
-def write_parameters(path, values, curve, shares):
+def write_parameters(path, values, curve, xfr):
+    """The model's parameter file; xfr is the transfer as read by transfer(), for its two share tables."""
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ModelError(f"model parameters lack {', '.join(missing)}")
@@ -83,15 +101,14 @@ def write_parameters(path, values, curve, shares):
     if bad:
         raise ModelError(f"model parameters {', '.join(bad)} are not finite")
     with open(path, "w") as handle:
-        handle.write("version 1\n")
+        handle.write("version 2\n")
         for name in NAMES:
             handle.write(f"{name} {values[name]:.9g}\n")
         for vfb, frequency in curve:
             handle.write(f"f {vfb:.6f} {frequency:.9g}\n")
-        for cycles in sorted(shares):
-            handle.write(f"x {cycles} {shares[cycles]:.6f}\n")
-
-
+        for label, table in (("x", xfr["shares"]), ("xf", xfr["shares_fine"])):
+            for cycles in sorted(table):
+                handle.write(f"{label} {cycles} {table[cycles]:.6f}\n")
 
 
 def slope_decks(corner):

@@ -67,7 +67,8 @@ def mirror(corner):
         "Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi",
         "* core with the mirror steered into SUM, reset open, SUM held at VH through an ammeter",
         "Vrst rst 0 0", f"Vrstb rstb 0 {corner['vdd']}", f"Vrun run 0 {corner['vdd']}", "Vrunb runb 0 0",
-        "Xcore vdd 0 vh vb0f vb1f rst rstb run runb ib_int ramp sum sum ma ma vh integrator_core",
+        f"Varm arm 0 {corner['vdd']}",
+        "Xcore vdd 0 vh vb0f vb1f rst rstb run runb arm ib_int ramp sum sum ma ma vh integrator_core",
         "Vsum vh sum 0",
         ".control",
         "op",
@@ -90,8 +91,8 @@ def mirror(corner):
 
 def start(corner):
     figures = bench.figures_in(bench.run_deck(corner, "int_start", deck_from_bench(corner, "int_start")))
-    code0, rest_mv, code0_mv = need(figures, ["code0_v", "rest_offset_mv", "code0_offset_mv"], "int_start")
-    return code0, rest_mv, code0_mv
+    return dict(zip(["code0", "rest_mv", "code0_mv", "dnl_first"],
+                    need(figures, ["code0_v", "rest_offset_mv", "code0_offset_mv", "dnl_first_lsb"], "int_start")))
 
 
 def vco_curve():
@@ -109,12 +110,10 @@ def loop_parameters(xfr, ratio, code0):
         "code0_b": 0.0,
         "vh": VH,
         "vl": VL,
-        "g": xfr["g"],
-        "e_res": xfr["e_res"],
-        "d": xfr["d"],
         "v_lo": VFB_WINDOW[0],
         "v_hi": VFB_WINDOW[1],
         "vpre": VFB_START,
+        **lm.transfer_values(xfr),
     }
 
 
@@ -123,9 +122,14 @@ def slope_error_pct(code0, settled):
     return ((code0 - (VL + settled)) / (VH - VL) - 1) * 100
 
 
-def loop(folder, parameters, shares):
+def fine_step_mv(parameters, vco_gain):
+    """V_end's move at the fine edge: VFB's step there through the VCO's gain and the forward line's slope."""
+    return parameters["fine_dvfb"] * vco_gain * parameters["b"] * 1e3
+
+
+def loop(folder, parameters, xfr):
     path = os.path.join(folder, "model_parameters.txt")
-    lm.write_parameters(path, parameters, vco_curve(), shares)
+    lm.write_parameters(path, parameters, vco_curve(), xfr)
     result = lm.run_model(folder, path, "model", PERIODS)
     if "settled_error_mv" not in result["figures"]:
         raise MismatchError(f"the model printed no settled error (see {result['log']})")
@@ -143,23 +147,31 @@ def main():
     # this sample's block runs
     xfr = transfer(corner)
     ratio, reference_ratio = mirror(corner)
-    code0, rest_mv, code0_mv = start(corner)
+    first = start(corner)
+    code0 = first["code0"]
     print(f"xfr_gain = {xfr['g']:.5f}")
+    print(f"xfr_gain_fine = {xfr['g_fine']:.5f}")
     print(f"resid_mv = {-xfr['e_res'] * 1e3:.5f}")
     print(f"droop_uv = {-xfr['d'] * 1e6:.4f}")
     print(f"mirror_ratio = {ratio:.5f}")
     print(f"reference_ratio = {reference_ratio:.5f}")
     print(f"code0_v = {code0:.6f}")
-    print(f"rest_offset_mv = {rest_mv:.4f}")
-    print(f"code0_offset_mv = {code0_mv:.4f}")
+    print(f"rest_offset_mv = {first['rest_mv']:.4f}")
+    print(f"code0_offset_mv = {first['code0_mv']:.4f}")
+    print(f"dnl_first_lsb = {first['dnl_first']:.5f}")
 
-    result = loop(corner["dir"], loop_parameters(xfr, ratio, code0), xfr["shares"])
+    parameters = loop_parameters(xfr, ratio, code0)
+    result = loop(corner["dir"], parameters, xfr)
     figures = result["figures"]
     settled = figures["settled_error_mv"] * 1e-3
     print(f"end_signed_mv = {settled * 1e3:.5f}")
     print(f"slope_error_pct = {slope_error_pct(code0, settled):.5f}")
     if "loop_gain" in figures:
         print(f"loop_gain = {figures['loop_gain']:.5f}")
+    if "vco_gain_mhz_per_v" not in figures:
+        raise MismatchError(f"the model printed no VCO gain at its settled point (see {result['log']})")
+    print(f"fine_dvfb_mv = {xfr['fine_dvfb'] * 1e3:.5f}")
+    print(f"fine_step_mv = {fine_step_mv(parameters, figures['vco_gain_mhz_per_v'] * 1e6):.5f}")
     if result["status"] != 0 or result["lock"] is None or not result["lock"].isdigit():
         raise MismatchError(f"the model found no lock from the fixed start (see {result['log']})")
     print(f"lock_periods = {int(result['lock'])}")

@@ -142,7 +142,7 @@ def block_runs(corner):
     """This corner's VCO sweep, slope runs, forward path, transfer and swing, and the model's parameters from
     them; returns the parameter file."""
     # The sweep's first points and the short slope runs place the forward run near lock. It starts as soon as
-    # they are in, beside the rest of the sweep, the transfer and the swing.
+    # they are in, beside the rest of the sweep, the swing and the transfer, which runs at that VFB too.
     first = sweep_decks(corner, SWEEP_FIRST)
     slopes = lm.slope_decks(corner)
     outputs = run_parallel(corner, {**first, **slopes})
@@ -150,7 +150,8 @@ def block_runs(corner):
     vfb_forward = forward_vfb(*sweep_curve(corner, first), estimate)
     forwards = forward_decks(corner, [vfb_forward])
     rest = sweep_decks(corner, [vfb for vfb in SWEEP_VFB if vfb not in SWEEP_FIRST])
-    outputs = run_parallel(corner, {**forwards, "err_xfr": deck_from_file(corner, "benches/err_xfr.sp"),
+    transfer = deck_from_file(corner, "benches/err_xfr.sp", {"vt": f"{vfb_forward:.4f}"})
+    outputs = run_parallel(corner, {**forwards, "err_xfr": transfer,
                                     "err_swing": deck_from_file(corner, "benches/err_swing.sp"), **rest})
     sweep_vfb, sweep_f0 = sweep_curve(corner, {**first, **rest})
     for vfb, frequency in zip(sweep_vfb, sweep_f0):
@@ -169,15 +170,17 @@ def block_runs(corner):
     xfr = lm.transfer(outputs["err_xfr"])
     swing_low, swing_high = lm.swing(outputs["err_swing"])
     v_lo, v_hi = lm.window(swing_low, swing_high, sweep_vfb)
-    values = {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b, "vh": VH, "vl": VL, "g": xfr["g"],
-              "e_res": xfr["e_res"], "d": xfr["d"], "v_lo": v_lo, "v_hi": v_hi, "vpre": (v_lo + v_hi) / 2}
+    values = {"a": a, "b": b, "code0_a": code0_a, "code0_b": code0_b, "vh": VH, "vl": VL, "v_lo": v_lo, "v_hi": v_hi,
+              "vpre": (v_lo + v_hi) / 2, **lm.transfer_values(xfr)}
     parameters = os.path.join(corner["dir"], "model_parameters.txt")
-    lm.write_parameters(parameters, values, list(zip(sweep_vfb, curve_f0)), xfr["shares"])
+    lm.write_parameters(parameters, values, list(zip(sweep_vfb, curve_f0)), xfr)
     print(f"forward_vfb_v = {vfb_forward:.5f}")
     print(f"forward_f0_mhz = {point['f0'] / 1e6:.5f}")
     print(f"forward_vco_ratio = {ratio:.6f}")
     print(f"vend_per_mhz_mv = {b * 1e9:.4f}")
     print(f"xfr_gain = {xfr['g']:.4f}")
+    print(f"xfr_gain_fine = {xfr['g_fine']:.4f}")
+    print(f"fine_dvfb_mv = {xfr['fine_dvfb'] * 1e3:.4f}")
     print(f"swing_low_v = {swing_low:.4f}")
     print(f"swing_high_v = {swing_high:.4f}")
 

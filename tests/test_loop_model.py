@@ -12,9 +12,13 @@ import lock  # noqa: E402
 import loop_model as lm  # noqa: E402
 
 
-def xfr_output(gain=0.66, resid_mv=-0.11, droop_uv=0.44, shares=((1, -0.8), (2, 0.4), (3, 1.0))):
+def xfr_output(gain=0.66, resid_mv=-0.11, droop_uv=0.44, shares=((1, -0.8), (2, 0.4), (3, 1.0)),
+               fine=(0.18, 0.07, -0.9, 0.012), shares_fine=((1, -0.5), (2, 0.7), (3, 1.0))):
     lines = ["run a: vend 0.52 dvfb 0.0133", f"xfr_gain = {gain}", f"resid_mv = {resid_mv}", f"droop_uv = {droop_uv}"]
+    lines += [f"{name} = {value}" for name, value in
+              zip(("xfr_gain_fine", "resid_fine_mv", "droop_fine_uv", "fine_dvfb_mv"), fine)]
     lines += [f"xfr_settle {cycles} {share}" for cycles, share in shares]
+    lines += [f"xfr_settle_fine {cycles} {share}" for cycles, share in shares_fine]
     return "\n".join(lines) + "\n"
 
 
@@ -24,6 +28,13 @@ def test_transfer_takes_the_model_signs():
     assert xfr["e_res"] == pytest.approx(0.11e-3)
     assert xfr["d"] == pytest.approx(-0.44e-6)
     assert xfr["shares"] == {1: -0.8, 2: 0.4, 3: 1.0}
+    assert xfr["g_fine"] == pytest.approx(0.18)
+    assert xfr["e_res_fine"] == pytest.approx(-0.07e-3)
+    assert xfr["d_fine"] == pytest.approx(0.9e-6)
+    assert xfr["fine_dvfb"] == pytest.approx(12e-6)
+    assert xfr["shares_fine"] == {1: -0.5, 2: 0.7, 3: 1.0}
+    # the two tables are kept apart
+    assert lm.share_table(xfr_output(), "xfr_settle", "run") == {1: -0.8, 2: 0.4, 3: 1.0}
 
 
 @pytest.mark.parametrize("text", [
@@ -33,7 +44,12 @@ def test_transfer_takes_the_model_signs():
     xfr_output(shares=((1, 0.5), (1, 0.6), (2, 1.0))),
     xfr_output(shares=((1, 0.5), (2.5, 1.0))),
     xfr_output().replace("xfr_settle 2 0.4", "xfr_settle 2 0.4x"),
-], ids=["no_gain", "no_shares", "gap", "repeated", "fraction", "garbled"])
+    xfr_output().replace("xfr_gain_fine = 0.18\n", ""),
+    xfr_output().replace("fine_dvfb_mv = 0.012\n", ""),
+    xfr_output(shares_fine=()),
+    xfr_output(shares_fine=((1, 0.5), (3, 1.0))),
+], ids=["no_gain", "no_shares", "gap", "repeated", "fraction", "garbled", "no_fine_gain", "no_fine_step",
+        "no_fine_shares", "fine_gap"])
 def test_transfer_refuses_a_broken_run(text):
     with pytest.raises(lm.ModelError):
         lm.transfer(text)

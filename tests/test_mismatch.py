@@ -20,16 +20,29 @@ def test_slope_error_of_a_high_start_and_a_high_end():
 SHARES = {1: 0.5, 2: 1.0}
 
 
-def transfer(gain, resid, droop):
-    """err_xfr's figures as the bench prints them: the residual and the droop with their own signs."""
-    lines = [f"xfr_gain = {gain}", f"resid_mv = {resid * 1e3}", f"droop_uv = {droop * 1e6}"]
+def transfer(gain, resid, droop, fine_gain=None, fine_dvfb=0.0):
+    """err_xfr's figures as the bench prints them: the residual and the droop with their own signs. The fine state
+    has the same residual and droop, and a quarter of the gain unless given."""
+    fine_gain = 0.27 * gain if fine_gain is None else fine_gain
+    lines = [f"xfr_gain = {gain}", f"resid_mv = {resid * 1e3}", f"droop_uv = {droop * 1e6}",
+             f"xfr_gain_fine = {fine_gain}", f"resid_fine_mv = {resid * 1e3}", f"droop_fine_uv = {droop * 1e6}",
+             f"fine_dvfb_mv = {fine_dvfb * 1e3}"]
     lines += [f"xfr_settle {cycles} {share}" for cycles, share in SHARES.items()]
+    lines += [f"xfr_settle_fine {cycles} {share}" for cycles, share in SHARES.items()]
     return mismatch.lm.transfer("\n".join(lines))
+
+
+def test_fine_step_through_the_vco_and_the_forward_line():
+    # 1 mV on VFB at 18 MHz/V and -80 mV/MHz is 1.44 mV down at the end; the sign follows VFB's
+    parameters = {"fine_dvfb": 1e-3, "b": -80e-9}
+    assert mismatch.fine_step_mv(parameters, 18e6) == pytest.approx(-1.44, rel=1e-9)
+    assert mismatch.fine_step_mv({**parameters, "fine_dvfb": -0.5e-3}, 18e6) == pytest.approx(0.72, rel=1e-9)
 
 
 def test_parameters_carry_the_transfer_signs():
     parameters = mismatch.loop_parameters(transfer(0.6, 0.5e-3, 2e-6), 1.02, 1.2999)
     assert parameters["g"] == 0.6
+    assert parameters["g_fine"] == pytest.approx(0.162)
     assert parameters["e_res"] == pytest.approx(-0.5e-3)
     assert parameters["d"] == pytest.approx(-2e-6)
     assert parameters["a"] == 1.2999
@@ -47,7 +60,7 @@ def test_parameters_carry_the_transfer_signs():
 ])
 def test_settled_end_from_the_loop_model(tmp_path, resid, droop, gain, settled_mv):
     xfr = transfer(gain, resid, droop)
-    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr["shares"])
+    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr)
     assert result["status"] == 0
     assert result["figures"]["settled_error_mv"] == pytest.approx(settled_mv, rel=1e-5)
     assert int(result["lock"]) >= 0
@@ -55,7 +68,7 @@ def test_settled_end_from_the_loop_model(tmp_path, resid, droop, gain, settled_m
 
 def test_loop_model_failure_gives_a_status(tmp_path):
     xfr = transfer(-0.6, 0.0, 0.0)
-    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr["shares"])
+    result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr)
     assert result["status"] != 0
     assert result["lock"] == "never"
 
