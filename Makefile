@@ -53,11 +53,13 @@ VPRE ?= 0.85
 whole: extract
 	$(PYTHON) scripts/ramp.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) --vpre $(VPRE)
 
-# the whole circuit from f0 25 % off, both signs, twelve periods; writes build/lock/CONDITION/lock.csv
-PERIODS ?= 12
+# the whole circuit from f0 25 % below, through the fine edge of the ninth period; writes
+# build/lock/CONDITION/lock.csv (START="-25 25" runs both signs side by side)
+PERIODS ?= 20
+START ?= -25
 lock: extract
 	$(PYTHON) scripts/lock_run.py --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --passives $(PASSIVES) \
-		--periods $(PERIODS) --start-pct -25 25
+		--periods $(PERIODS) --start-pct $(START)
 	$(PYTHON) scripts/plot_lock.py build/lock/$(CORNER)_$(VDD)v_$(TEMP)c_$(PASSIVES)/lock.csv docs/lock_trajectory.png \
 		"make lock, whole circuit on transistors, $(CORNER) $(VDD) V $(TEMP) C"
 
