@@ -476,25 +476,29 @@ def sequence_levels(counts, cycle):
     """Levels of the sequencer's outputs during one clock cycle after reset, decoded as seq.sv decodes them."""
     signals = {}
     if cycle < counts["N_POWERUP"]:
-        signals.update(PRE=int(cycle != counts["N_POWERUP"] - 1), RST=1, AZ=1, TRK=1, RUN=0, XFR=0, CODE0=0,
-                       READY=0)
+        signals.update(PRE=int(cycle != counts["N_POWERUP"] - 1), RST=1, WIDE=1, ARM=0, AZ=1, TRK=1, RUN=0, XFR=0,
+                       CODE0=0, FINE=0, READY=0)
         return signals
     elapsed = cycle - counts["N_POWERUP"]
     count = elapsed % counts["PERIOD"]
-    signals.update(PRE=0, RST=int(count < counts["N_RESET"]), AZ=int(count < counts["SAMPLE"]),
+    signals.update(PRE=0, RST=int(count < counts["N_RESET"]), WIDE=int(count < counts["WIDE_OFF"]),
+                   ARM=int(counts["ARM_ON"] <= count < counts["SAMPLE"]), AZ=int(count < counts["SAMPLE"]),
                    TRK=int(count < counts["TRK_OFF"]),
                    RUN=int(counts["RUN_ON"] <= count < counts["SAMPLE"]),
                    XFR=int(counts["XFR_ON"] <= count < counts["XFR_OFF"]),
                    CODE0=int(count == counts["CODE0"]),
+                   FINE=int(elapsed >= counts["N_ACQ"] * counts["PERIOD"] + counts["FINE_ON"]),
                    READY=int(elapsed >= counts["N_READY"] * counts["PERIOD"]))
     return signals
 
 
 def sequence_windows(counts):
-    """Power-up, the first period, and the start of the period in which READY rises."""
+    """Power-up, the first period, and the starts of the periods in which FINE and READY rise."""
     start = counts["N_POWERUP"]
+    fine_period = start + counts["N_ACQ"] * counts["PERIOD"]
     ready_period = start + counts["N_READY"] * counts["PERIOD"]
     return [(0, start, "power-up"), (start, start + counts["PERIOD"], "period 1"),
+            (fine_period, fine_period + counts["RUN_ON"], f"period {counts['N_ACQ'] + 1}"),
             (ready_period, ready_period + counts["RUN_ON"], f"period {counts['N_READY'] + 1}")]
 
 
@@ -566,8 +570,11 @@ def draw_sequence(counts, folder):
 def sequence_table(counts):
     phases = [("power-up, once", "N_POWERUP", "PRE connects VPRE to VFB and opens one cycle before the end; "
                "RST, AZ and TRK closed"),
-              ("reset and auto-zero", "N_RESET", "RST shorts C1; AZ and TRK closed"),
-              ("hold", "N_HOLD", "RST open; AZ and TRK closed"),
+              ("reset and auto-zero", "N_RESET", f"RST shorts C1; AZ and TRK closed; the offset store settles "
+               f"through its wide path (WIDE) for the first {counts['WIDE_OFF']} cycles and through its narrow "
+               f"one for the last {counts['N_QUIET']}"),
+              ("hold", "N_HOLD", f"RST open; AZ and TRK closed; ARM moves the store's plate to VH and drops the "
+               f"start lift {counts['N_ARM']} cycles in, so the ramp rests at its start level before RUN"),
               ("pre-roll", "N_PRE", "RUN on, so the far end of the ladder reaches the ramp's full slope"),
               ("ramp", "N_CODES", "codes 0 to 1023, CODE0 high during code 0; AZ opens and RUN stops at the "
                "code-1024 edge, TRK one cycle later"),
@@ -576,7 +583,10 @@ def sequence_table(counts):
     lines = ["| phase | cycles | count | what happens |", "|---|---|---|---|"]
     lines += [f"| {phase} | {counts[key]} | `{key}` | {what} |" for phase, key, what in phases]
     lines += ["", f"One period is {counts['PERIOD']} cycles ({number(counts['PERIOD'] * 8e-3, 4)} \u00b5s at "
-              f"125 MHz), and READY rises {counts['N_READY']} periods after power-up."]
+              f"125 MHz). FINE rises {counts['FINE_ON']} cycles into period {counts['N_ACQ'] + 1}, once the loop "
+              f"has acquired, and joins C4x beside C4 for the tracking loop gain; READY rises "
+              f"{counts['N_READY']} periods after power-up. ARM and WIDE repeat every period; FINE and READY "
+              "stay high until reset."]
     return "\n".join(lines) + "\n"
 
 

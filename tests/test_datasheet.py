@@ -144,6 +144,15 @@ def test_sequence_levels_follow_the_counts():
     ready = start + counts["N_READY"] * counts["PERIOD"]
     assert datasheet.sequence_levels(counts, ready - 1)["READY"] == 0
     assert datasheet.sequence_levels(counts, ready)["READY"] == 1
+    assert datasheet.sequence_levels(counts, start + counts["WIDE_OFF"] - 1)["WIDE"] == 1
+    assert datasheet.sequence_levels(counts, start + counts["WIDE_OFF"])["WIDE"] == 0
+    assert datasheet.sequence_levels(counts, start + counts["ARM_ON"] - 1)["ARM"] == 0
+    assert datasheet.sequence_levels(counts, start + counts["ARM_ON"])["ARM"] == 1
+    assert datasheet.sequence_levels(counts, start + counts["SAMPLE"])["ARM"] == 0
+    fine = start + counts["N_ACQ"] * counts["PERIOD"] + counts["FINE_ON"]
+    assert datasheet.sequence_levels(counts, fine - 1)["FINE"] == 0
+    assert datasheet.sequence_levels(counts, fine)["FINE"] == 1
+    assert datasheet.sequence_levels(counts, fine + counts["PERIOD"])["FINE"] == 1
 
 
 # the whole datasheet from the small run
