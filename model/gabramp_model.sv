@@ -2,7 +2,9 @@
 // The VCO curve gives f0 from VFB, the forward line gives the far end of the ramp from f0, and at each transfer
 // the error amplifier moves VFB by its signed gain times the sampled end error less its residual, scaled by the
 // share of the step that an XFR pulse of that many cycles moves, less the droop, and clamped to its swing.
-// Every figure comes from a parameter file (+model=FILE) that a bench writes from its own block runs.
+// Once FINE joins C4x the transfer takes the fine state's gain, residual, droop and shares, and VFB steps by
+// fine_dvfb on FINE's rising edge. Every figure comes from a parameter file (+model=FILE) that a bench writes
+// from its own block runs.
 
 `timescale 1ns / 1ps
 
@@ -14,6 +16,7 @@ module gabramp_model (
     input  logic trk,
     input  logic run,
     input  logic xfr,
+    input  logic fine,
     input  logic code0,
     output real  sense,
     output real  vfb,
@@ -27,11 +30,15 @@ module gabramp_model (
     localparam int  N_CODES = 1024;
     localparam int  MAX_POINTS = 64;
     localparam int  MAX_SHARES = 256;
+    localparam int  VERSION = 2;
+    localparam int  ACQUIRE = 0, TRACK = 1;
 
     // forward line V_end = a + b f and code-0 level code0_a + code0_b f, VH at rest and VL
     real a, b, code0_a, code0_b, vh, vl;
     // error amplifier: signed transfer gain, residual referred to V_end, droop of VFB a period, output swing
     real g, e_res, d, v_lo, v_hi;
+    // the same with C4x joined, and the step of VFB when it joins
+    real g_fine, e_res_fine, d_fine, fine_dvfb;
     // preset
     real vpre;
 
@@ -41,9 +48,9 @@ module gabramp_model (
     real curve_slope [0:MAX_POINTS-1];
     int  points;
 
-    // share of the whole transfer that a pulse of n cycles moves
-    real share_of [0:MAX_SHARES];
-    int  share_cycles;
+    // share of the whole transfer that a pulse of n cycles moves, in acquisition (x lines) and in fine (xf lines)
+    real share_of [0:1][0:MAX_SHARES];
+    int  share_cycles [0:1];
 
     int failures;
 
@@ -66,20 +73,26 @@ module gabramp_model (
     endtask
 
     task automatic read_parameters(input string path);
-        int    handle, line_number, index, words;
+        localparam int NAMES = 17;
+        int    handle, line_number, index, words, state;
         string line, name, word1, word2, word3;
         bit    ok1, ok2;
         real   first, second;
-        bit    seen [0:12];
-        real   value [0:12];
-        string names [0:12];
-        bit    share_seen [0:MAX_SHARES];
+        bit    seen [0:NAMES-1];
+        real   value [0:NAMES-1];
+        string names [0:NAMES-1];
+        bit    share_seen [0:1][0:MAX_SHARES];
+        string share_key [0:1];
 
-        names = '{"a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre", "version"};
+        names = '{"a", "b", "code0_a", "code0_b", "vh", "vl", "g", "e_res", "d", "v_lo", "v_hi", "vpre", "version",
+                  "g_fine", "e_res_fine", "d_fine", "fine_dvfb"};
+        share_key = '{"x", "xf"};
         foreach (seen[i]) seen[i] = 0;
-        foreach (share_seen[i]) share_seen[i] = 0;
+        for (int s = 0; s < 2; s++) begin
+            for (int n = 0; n <= MAX_SHARES; n++) share_seen[s][n] = 0;
+            share_cycles[s] = 0;
+        end
         points = 0;
-        share_cycles = 0;
         line_number = 0;
 
         handle = $fopen(path, "r");
@@ -113,17 +126,19 @@ module gabramp_model (
                 continue;
             end
 
-            // transfer share: x CYCLES SHARE
-            if (name == "x") begin
+            // transfer share: x CYCLES SHARE in acquisition, xf CYCLES SHARE in fine
+            state = name == "x" ? ACQUIRE : (name == "xf" ? TRACK : -1);
+            if (state >= 0) begin
                 if (words != 3 || !ok1 || !ok2 || first != $floor(first) || first < 1.0 || first > MAX_SHARES)
                     fail($sformatf("line %0d: a transfer share needs a cycle count from 1 to %0d and a number",
                                    line_number, MAX_SHARES));
-                else if (share_seen[int'(first)])
-                    fail($sformatf("line %0d: the share after %0d cycles is given twice", line_number, int'(first)));
+                else if (share_seen[state][int'(first)])
+                    fail($sformatf("line %0d: the %s share after %0d cycles is given twice", line_number, name,
+                                   int'(first)));
                 else begin
-                    share_seen[int'(first)] = 1;
-                    share_of[int'(first)] = second;
-                    if (int'(first) > share_cycles) share_cycles = int'(first);
+                    share_seen[state][int'(first)] = 1;
+                    share_of[state][int'(first)] = second;
+                    if (int'(first) > share_cycles[state]) share_cycles[state] = int'(first);
                 end
                 continue;
             end
@@ -145,6 +160,12 @@ module gabramp_model (
         end
         $fclose(handle);
 
+        // A file of another version lacks the fine state or means something else by its lines, so it is refused
+        // before its names are checked.
+        if (seen[12] && value[12] != VERSION) begin
+            fail($sformatf("the parameter file is of version %0g, not %0d", value[12], VERSION));
+            return;
+        end
         foreach (seen[i])
             if (!seen[i]) fail($sformatf("parameter %s is missing", names[i]));
         a = value[0];
@@ -159,13 +180,18 @@ module gabramp_model (
         v_lo = value[9];
         v_hi = value[10];
         vpre = value[11];
-        if (seen[12] && value[12] != 1.0) fail("the parameter file is of another version");
+        g_fine = value[13];
+        e_res_fine = value[14];
+        d_fine = value[15];
+        fine_dvfb = value[16];
         if (points < 2) fail("the VCO curve needs at least two points");
-        if (share_cycles == 0) fail("the transfer shares are missing");
-        for (int n = 1; n <= share_cycles; n++)
-            if (!share_seen[n]) fail($sformatf("the share after %0d cycles is missing", n));
-        if (share_cycles > 0 && share_of[share_cycles] != 1.0)
-            fail("the share of the longest transfer must be 1");
+        for (int s = 0; s < 2; s++) begin
+            if (share_cycles[s] == 0) fail($sformatf("the transfer shares (%s lines) are missing", share_key[s]));
+            for (int n = 1; n <= share_cycles[s]; n++)
+                if (!share_seen[s][n]) fail($sformatf("the %s share after %0d cycles is missing", share_key[s], n));
+            if (share_cycles[s] > 0 && share_of[s][share_cycles[s]] != 1.0)
+                fail($sformatf("the %s share of the longest transfer must be 1", share_key[s]));
+        end
     endtask
 
     // VCO curve: monotone cubic (Fritsch and Carlson) in ln f
@@ -249,25 +275,31 @@ module gabramp_model (
         found = 1;
     endtask
 
-    function automatic real share(input int cycles);
+    function automatic real share(input int state, input int cycles);
         if (cycles <= 0) return 0.0;
-        if (cycles >= share_cycles) return 1.0;
-        return share_of[cycles];
+        if (cycles >= share_cycles[state]) return 1.0;
+        return share_of[state][cycles];
     endfunction
 
-    // settled point, where g (e - e_res) = d
+    // settled point of each state, where g (e - e_res) = d
 
     real e_settled, f_settled, vfb_settled, loop_gain;
     bit  settled_inside;
+    real e_settled_track, f_settled_track, vfb_settled_track, loop_gain_track;
+    bit  settled_inside_track;
 
-    task automatic settle();
-        settled_inside = 0;
-        loop_gain = 0.0;
-        if (g == 0.0) return;
-        e_settled = e_res + d / g;
-        f_settled = (vl + e_settled - a) / b;
-        F_inverse(f_settled, v_lo, v_hi, settled_inside, vfb_settled);
-        if (settled_inside) loop_gain = -g * b * K(vfb_settled);
+    task automatic settle(input real gain, input real residual, input real droop, output real e_point,
+                          output real f_point, output real vfb_point, output bit in_window, output real gain_point);
+        in_window = 0;
+        gain_point = 0.0;
+        e_point = 0.0;
+        f_point = 0.0;
+        vfb_point = 0.0;
+        if (gain == 0.0) return;
+        e_point = residual + droop / gain;
+        f_point = (vl + e_point - a) / b;
+        F_inverse(f_point, v_lo, v_hi, in_window, vfb_point);
+        if (in_window) gain_point = -gain * b * K(vfb_point);
     endtask
 
     // set-up
@@ -290,7 +322,9 @@ module gabramp_model (
         if (failures == 0 && b == 0.0) fail("b is zero: the forward line has no slope");
         if (failures != 0) $fatal(1, "gabramp_model: %0d error(s) in the parameters", failures);
 
-        settle();
+        settle(g, e_res, d, e_settled, f_settled, vfb_settled, settled_inside, loop_gain);
+        settle(g_fine, e_res_fine, d_fine, e_settled_track, f_settled_track, vfb_settled_track, settled_inside_track,
+               loop_gain_track);
         // +f0_start_pct=P presets VFB where f0 is P % off the settled f0, wherever that lies
         if ($value$plusargs("f0_start_pct=%f", start_pct)) begin
             if (!settled_inside) $fatal(1, "gabramp_model: no settled point inside the VFB window to start from");
@@ -315,7 +349,7 @@ module gabramp_model (
 
     real level, level0, slope, vfb_now, vfb_before, error_sampled;
     int  cycles_run, cycle_code0, xfr_cycles;
-    bit  run_was, xfr_was, az_was, code0_seen;
+    bit  run_was, xfr_was, az_was, fine_was, code0_seen, xfr_fine;
 
     initial begin
         sense = 0.0;
@@ -330,6 +364,8 @@ module gabramp_model (
         run_was = 0;
         xfr_was = 0;
         az_was = 0;
+        fine_was = 0;
+        xfr_fine = 0;
         code0_seen = 0;
         xfr_cycles = 0;
         cycles_run = 0;
@@ -337,12 +373,21 @@ module gabramp_model (
     end
 
     always @(posedge clk) begin
-        // VFB: the preset, then one step for each transfer pulse, by the share its length moves
+        // VFB: the preset, the step where C4x joins, then one step for each transfer pulse, by the share its
+        // length moves in the state the pulse began in
         if (pre) vfb_now = vpre;
-        if (xfr && !xfr_was) vfb_before = vfb_now;
+        if (fine && !fine_was) vfb_now = clamp(vfb_now + fine_dvfb, v_lo, v_hi);
+        if (xfr && !xfr_was) begin
+            vfb_before = vfb_now;
+            xfr_fine = fine;
+        end
         if (xfr) xfr_cycles = xfr_cycles + 1;
         if (xfr_was && !xfr) begin
-            vfb_now = clamp(vfb_before + g * share(xfr_cycles) * (error_sampled - e_res) - d, v_lo, v_hi);
+            if (xfr_fine)
+                vfb_now = clamp(vfb_before + g_fine * share(TRACK, xfr_cycles) * (error_sampled - e_res_fine) - d_fine,
+                                v_lo, v_hi);
+            else
+                vfb_now = clamp(vfb_before + g * share(ACQUIRE, xfr_cycles) * (error_sampled - e_res) - d, v_lo, v_hi);
             xfr_cycles = 0;
         end
 
@@ -380,6 +425,7 @@ module gabramp_model (
         run_was = run;
         xfr_was = xfr;
         az_was = az;
+        fine_was = fine;
     end
 
 endmodule
