@@ -12,10 +12,11 @@ module logic_tb;
     localparam int  SWEEP_PERIODS = 128;
     localparam int  MAX_CODE_ERROR = 1;
     localparam int  MAX_RAMPS = 4096;
+    localparam int  MIN_FINE = 8;           // ramps in fine before the lock is judged
 
     logic clk = 0;
     logic rst_n = 0;
-    logic pre, rst, az, trk, run, xfr, code0, ready;
+    logic pre, rst, az, trk, run, xfr, wide, arm, fine, code0, ready;
 
     real sense, vfb, f0, end_error, code0_level;
     int  samples;
@@ -28,7 +29,7 @@ module logic_tb;
     seq dut (.*);
 
     gabramp_model model (
-        .clk, .pre, .rst, .az, .trk, .run, .xfr, .code0,
+        .clk, .pre, .rst, .az, .trk, .run, .xfr, .fine, .code0,
         .sense, .vfb, .f0, .end_error, .code0_level, .samples
     );
 
@@ -55,24 +56,25 @@ module logic_tb;
     always @(posedge clk)
         if (released) cycle <= cycle + 1;
 
-    // levels and non-overlap, read mid-cycle
-    localparam int PAIRS = 6;
+    // levels, non-overlap and WIDE inside reset, read mid-cycle
+    localparam int PAIRS = 7;
     int first [PAIRS];
     int second [PAIRS];
 
     initial begin
-        first = '{RST, RUN, AZ, TRK, PRE, PRE};
-        second = '{RUN, XFR, XFR, XFR, XFR, RUN};
+        first = '{RST, RUN, AZ, TRK, PRE, PRE, RST};
+        second = '{RUN, XFR, XFR, XFR, XFR, RUN, ARM};
     end
 
-    logic [7:0] now, previous, expected;
-    logic [7:0] mismatch_previous = '0;
+    outputs_t now, previous, expected;
+    outputs_t mismatch_previous = '0;
+    bit wide_outside_previous = 0;
 
     always @(negedge clk) if (released) begin
-        now = {pre, rst, az, trk, run, xfr, code0, ready};
+        now = {fine, arm, wide, pre, rst, az, trk, run, xfr, code0, ready};
         expected = levels(cycle);
 
-        for (int i = 0; i < 8; i++) begin
+        for (int i = 0; i < OUTPUTS; i++) begin
             if (now[i] !== expected[i] && !mismatch_previous[i])
                 fail($sformatf("%s is %b at %s, expected %b", name_of(i), now[i], where(cycle), expected[i]));
             mismatch_previous[i] = now[i] !== expected[i];
@@ -86,11 +88,17 @@ module logic_tb;
                                        || (previous[first[p]] === 1'b1 && now[second[p]] === 1'b1)))
                 fail($sformatf("no gap between %s and %s at %s", name_of(first[p]), name_of(second[p]), where(cycle)));
         end
+
+        // RST is high through power-up and reset, so WIDE must lie inside it
+        if (now[WIDE] !== 1'b0 && now[RST] !== 1'b1 && !wide_outside_previous)
+            fail($sformatf("wide is %b outside reset and power-up at %s", now[WIDE], where(cycle)));
+        wide_outside_previous = now[WIDE] !== 1'b0 && now[RST] !== 1'b1;
         previous = now;
     end
 
-    // end error of each ramp, from the model
+    // end error of each ramp, from the model, and whether it ran in fine
     real error_of [MAX_RAMPS];
+    bit  fine_of [MAX_RAMPS];
     int  worst_of [MAX_RAMPS];
     int  last_samples = 0;
 
@@ -98,8 +106,10 @@ module logic_tb;
         if (samples != last_samples + 1 || samples > MAX_RAMPS)
             fail($sformatf("the model's sample count jumped from %0d to %0d at %s", last_samples, samples,
                            where(cycle)));
-        else
+        else begin
             error_of[samples - 1] = end_error;
+            fine_of[samples - 1] = fine === 1'b1;
+        end
         last_samples = samples;
     end
 
@@ -108,7 +118,7 @@ module logic_tb;
         worst_of[ramps - 1] = worst_error;
 
     task automatic judge(input int periods);
-        int lock;
+        int lock, acquisition;
 
         if (samples != periods)
             fail($sformatf("the model sampled %0d ramp ends in %0d periods", samples, periods));
@@ -119,9 +129,24 @@ module logic_tb;
             fail($sformatf("%0d ramps gave the columns a SENSE or code-0 level that is no finite number", unreadable));
 
         for (int n = 0; n < periods; n++)
-            $display("ramp %0d: end_error_mv %.4f worst_code_error %0d", n, error_of[n] * 1.0e3, worst_of[n]);
+            if (fine_of[n])
+                $display("ramp %0d: end_error_mv %.4f worst_code_error %0d fine", n, error_of[n] * 1.0e3, worst_of[n]);
+            else
+                $display("ramp %0d: end_error_mv %.4f worst_code_error %0d", n, error_of[n] * 1.0e3, worst_of[n]);
 
-        // lock: the first ramp from which every end error stays inside the window
+        // ramps before fine rose, and enough after it to judge the lock through its edge
+        acquisition = 0;
+        while (acquisition < periods && !fine_of[acquisition]) acquisition++;
+        if (acquisition == periods)
+            fail($sformatf("fine did not rise in the %0d ramps run, so the lock through its edge is not judged",
+                           periods));
+        else if (periods - acquisition < MIN_FINE)
+            fail($sformatf("the run ends %0d ramps after fine rose, fewer than the %0d that judge the lock",
+                           periods - acquisition, MIN_FINE));
+        else
+            $display("fine from ramp %0d", acquisition);
+
+        // lock: the first ramp from which every end error stays inside the window, through the fine edge
         lock = periods;
         while (lock > 0 && error_of[lock - 1] <= LOCK_WINDOW && error_of[lock - 1] >= -LOCK_WINDOW)
             lock--;
@@ -145,6 +170,8 @@ module logic_tb;
         else begin
             if (SWEEP_FIRST < lock)
                 fail($sformatf("the input sweep started at ramp %0d, before lock", SWEEP_FIRST));
+            if (SWEEP_FIRST < acquisition)
+                fail($sformatf("the input sweep started at ramp %0d, before fine rose", SWEEP_FIRST));
             if (unhit_ideal != 0)
                 fail($sformatf("the sweep left %0d codes of the ideal transfer unhit, so it is too coarse",
                                unhit_ideal));

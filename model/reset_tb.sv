@@ -11,7 +11,7 @@ module reset_tb;
 
     logic clk = 0;
     logic rst_n = 1'bx;
-    logic pre, rst, az, trk, run, xfr, code0, ready;
+    logic pre, rst, az, trk, run, xfr, wide, arm, fine, code0, ready;
 
     always #4 clk = ~clk;
 
@@ -22,13 +22,13 @@ module reset_tb;
     bit  watching = 0;
     bit  released = 0;
     int  cycle = 0;
-    logic [7:0] now, expected;
-    logic [7:0] mismatch_previous = '0;
+    outputs_t now, expected;
+    outputs_t mismatch_previous = '0;
 
     // unknown outputs, on both edges
     task automatic look(input string edge_name);
-        now = {pre, rst, az, trk, run, xfr, code0, ready};
-        for (int i = 0; i < 8; i++)
+        now = {fine, arm, wide, pre, rst, az, trk, run, xfr, code0, ready};
+        for (int i = 0; i < OUTPUTS; i++)
             if ($isunknown(now[i])) begin
                 if (unknown_outputs < REPORTED && released)
                     $display("UNKNOWN %s is %b at the %s edge of %s", name_of(i), now[i], edge_name, where(cycle));
@@ -44,12 +44,19 @@ module reset_tb;
         if (released) cycle <= cycle + 1;
     end
 
-    // sequence after each release
+    // reset levels while rst_n is low, and the sequence after each release
     always @(negedge clk) if (watching) begin
         look("falling");
-        if (released) begin
+        if (!released) begin
+            expected = levels(0);
+            for (int i = 0; i < OUTPUTS; i++)
+                if (now[i] !== expected[i]) begin
+                    $display("FAIL in reset: %s is %b, expected %b", name_of(i), now[i], expected[i]);
+                    restart_failures++;
+                end
+        end else begin
             expected = levels(cycle);
-            for (int i = 0; i < 8; i++) begin
+            for (int i = 0; i < OUTPUTS; i++) begin
                 if (now[i] !== expected[i] && !mismatch_previous[i]) begin
                     $display("FAIL after release: %s is %b at %s, expected %b", name_of(i), now[i], where(cycle),
                              expected[i]);
@@ -67,6 +74,12 @@ module reset_tb;
         #2 rst_n = 0;
         released = 0;
         $display("reset asserted at %s: %s", where(at_cycle + 1), label);
+
+        // fine, once risen, must fall with rst_n and not wait for the clock
+        #1 if (at_cycle + 1 >= FINE_AT && fine !== 1'b0) begin
+            $display("FAIL fine is %b just after reset asserted at %s", fine, where(at_cycle + 1));
+            restart_failures++;
+        end
         repeat (HOLD) @(posedge clk);
         #2 rst_n = 1;
         released = 1;
@@ -85,7 +98,9 @@ module reset_tb;
         reset_at(POWERUP + PERIOD + 140, "hold");
         reset_at(POWERUP + 2 * PERIOD + 700, "ramp");
         reset_at(POWERUP + 3 * PERIOD + 1200, "XFR");
-        reset_at(POWERUP + 8 * PERIOD + 600, "half-way through the count of periods to ready");
+        reset_at(POWERUP + 8 * PERIOD + 20, "reset phase just before fine rises");
+        reset_at(FINE_AT + 2, "just after fine rose");
+        reset_at(POWERUP + 8 * PERIOD + 600, "in fine, half-way through the count of periods to ready");
         reset_at(READY_AT + 1000, "after ready");
 
         // one clean start through ready

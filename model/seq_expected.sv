@@ -12,11 +12,21 @@ package seq_expected;
     localparam int PERIOD = 1244;
     localparam int READY_AT = POWERUP + 16 * PERIOD;
 
+    // fine rises at cycle 32 of the ninth period and stays until the next reset
+    localparam int FINE_AT = POWERUP + 8 * PERIOD + 32;
+
     // output order in every vector below
+    localparam int OUTPUTS = 11;
+    localparam int FINE = 10, ARM = 9, WIDE = 8;
     localparam int PRE = 7, RST = 6, AZ = 5, TRK = 4, RUN = 3, XFR = 2, CODE0 = 1, READY = 0;
+
+    typedef logic [OUTPUTS-1:0] outputs_t;
 
     function automatic string name_of(input int index);
         case (index)
+            FINE: return "fine";
+            ARM: return "arm";
+            WIDE: return "wide";
             PRE: return "pre";
             RST: return "rst";
             AZ: return "az";
@@ -28,25 +38,29 @@ package seq_expected;
         endcase
     endfunction
 
-    function automatic logic [7:0] levels(input int cycle);
+    function automatic outputs_t levels(input int cycle);
         int phase;
-        logic [7:0] out = '0;
+        outputs_t out = '0;
 
         if (cycle < POWERUP) begin
             out[PRE] = cycle < POWERUP - 1;
             out[RST] = 1;
             out[AZ] = 1;
             out[TRK] = 1;
+            out[WIDE] = 1;
             return out;
         end
 
         phase = (cycle - POWERUP) % PERIOD;
         out[RST] = phase < 128;
+        out[WIDE] = phase < 53;
+        out[ARM] = phase >= 132 && phase < 1180;
         out[AZ] = phase < 1180;
         out[TRK] = phase < 1181;
         out[RUN] = phase >= 144 && phase < 1180;
         out[XFR] = phase >= 1182 && phase < 1243;
         out[CODE0] = phase == 156;
+        out[FINE] = cycle >= FINE_AT;
         out[READY] = cycle >= READY_AT;
         return out;
     endfunction

@@ -159,16 +159,41 @@ def test_unknown_ramp_shape_fails(swept):
 
 # reset test
 
-def reset_figures(tmp_path, sequencer):
+def reset_run(tmp_path, sequencer):
     sources = [os.path.join(ROOT, "rtl", "seq_pkg.sv"), sequencer, os.path.join(ROOT, "model", "seq_expected.sv"),
                os.path.join(ROOT, "model", "reset_tb.sv")]
     vvp = compile_sv(sources, tmp_path / "reset_tb.vvp")
     process, log = logic.start_run(vvp, [], str(tmp_path / "reset_tb.log"))
-    return logic.figures_of(logic.finish_run(process, log, "reset_tb"), ["restart_failures", "unknown_outputs"])
+    text = logic.finish_run(process, log, "reset_tb")
+    return text, logic.figures_of(text, ["restart_failures", "unknown_outputs"])
+
+
+def reset_figures(tmp_path, sequencer):
+    return reset_run(tmp_path, sequencer)[1]
+
+
+def sequencer_without(tmp_path, line):
+    """A copy of seq.sv without the first occurrence of a line."""
+    with open(os.path.join(ROOT, "rtl", "seq.sv")) as handle:
+        text = handle.read()
+    assert line in text
+    copy = tmp_path / "seq.sv"
+    copy.write_text(text.replace(line, "", 1))
+    return str(copy)
 
 
 def test_reset_test_passes_the_sequencer_without_unknowns(tmp_path):
-    assert reset_figures(tmp_path, os.path.join(ROOT, "rtl", "seq.sv"))["unknown_outputs"] == 0
+    text, figures = reset_run(tmp_path, os.path.join(ROOT, "rtl", "seq.sv"))
+    assert figures == {"restart_failures": 0, "unknown_outputs": 0}
+    assert "reset asserted at cycle 10499 (period 8, phase 35): just after fine rose" in text
+
+
+def test_reset_test_sees_fine_held_through_reset(tmp_path):
+    # fine left out of the asynchronous reset keeps its level while rst_n is low
+    text, figures = reset_run(tmp_path, sequencer_without(tmp_path, "            fine  <= 1'b0;\n"))
+    assert "FAIL fine is 1 just after reset asserted at cycle 10499 (period 8, phase 35)" in text
+    assert "FAIL in reset: fine is 1, expected 0" in text
+    assert figures["restart_failures"] > 0
 
 
 def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
@@ -184,7 +209,7 @@ def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
 
 # the testbench's own checks, on a sequencer table with a slip
 
-def bench_failures(tmp_path, old, new, periods=2):
+def bench_failures(tmp_path, old, new, periods=2, model=None, start_pct=0):
     with open(os.path.join(ROOT, "rtl", "seq_pkg.sv")) as handle:
         text = handle.read()
     assert old in text
@@ -192,11 +217,20 @@ def bench_failures(tmp_path, old, new, periods=2):
     package.write_text(text.replace(old, new, 1))
     sources = [str(package)] + [os.path.join(ROOT, source) for source in logic.BENCHES["logic_tb"][1:]]
     vvp = compile_sv(sources, tmp_path / "logic_tb.vvp")
-    model = os.path.join(ROOT, logic.MODEL_PARAMETERS)
-    result = subprocess.run(["vvp", "-n", vvp, f"+model={model}", "+f0_start_pct=0", f"+periods={periods}"],
-                            capture_output=True, text=True)
+    model = model or os.path.join(ROOT, logic.MODEL_PARAMETERS)
+    result = subprocess.run(["vvp", "-n", vvp, f"+model={model}", f"+f0_start_pct={start_pct}",
+                             f"+periods={periods}"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
     return [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+
+
+def nominal_with(tmp_path, old, new):
+    with open(os.path.join(ROOT, logic.MODEL_PARAMETERS)) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "parameters.txt"
+    path.write_text(text.replace(old, new, 1))
+    return str(path)
 
 
 def test_bench_sees_xfr_close_on_trk(tmp_path):
@@ -212,9 +246,52 @@ def test_bench_sees_run_overlap_reset(tmp_path):
     assert "FAIL run is 1 at cycle 639 (period 0, phase 127), expected 0" in failures
 
 
-def test_short_run_of_the_good_table_fails_on_the_sweep_alone(tmp_path):
+def test_bench_sees_arm_overlap_reset(tmp_path):
+    failures = bench_failures(tmp_path, "ARM_ON  = N_RESET + N_ARM;", "ARM_ON  = N_RESET - 1;")
+    assert "FAIL rst and arm overlap at cycle 639 (period 0, phase 127)" in failures
+    assert "FAIL arm is 1 at cycle 639 (period 0, phase 127), expected 0" in failures
+
+
+def test_bench_sees_arm_rise_as_reset_ends(tmp_path):
+    failures = bench_failures(tmp_path, "N_ARM     = 4;", "N_ARM     = 0;")
+    assert "FAIL no gap between rst and arm at cycle 640 (period 0, phase 128)" in failures
+    assert not any("overlap" in failure for failure in failures)
+
+
+def test_bench_sees_wide_outside_reset(tmp_path):
+    failures = bench_failures(tmp_path, "WIDE_OFF = N_RESET - N_QUIET;", "WIDE_OFF = N_RESET + 1;")
+    assert "FAIL wide is 1 outside reset and power-up at cycle 640 (period 0, phase 128)" in failures
+    assert "FAIL wide is 1 at cycle 565 (period 0, phase 53), expected 0" in failures
+
+
+def test_bench_sees_fine_rise_a_period_late(tmp_path):
+    failures = bench_failures(tmp_path, "N_ACQ     = 8;", "N_ACQ     = 9;", periods=10)
+    assert "FAIL fine is 0 at cycle 10496 (period 8, phase 32), expected 1" in failures
+    assert not any(failure.startswith("FAIL fine is 1") for failure in failures)
+
+
+def test_bench_sees_fine_rise_a_cycle_early(tmp_path):
+    failures = bench_failures(tmp_path, "FINE_ON   = 32;", "FINE_ON   = 31;", periods=10)
+    assert "FAIL fine is 1 at cycle 10495 (period 8, phase 31), expected 0" in failures
+
+
+def test_lock_is_counted_through_the_fine_edge(tmp_path):
+    # 20 mV of VFB where C4x joins moves V_end by about 32 mV, which L = 0.29 takes 9 ramps to bring inside 2 mV
+    model = nominal_with(tmp_path, "fine_dvfb 0\n", "fine_dvfb 0.02\n")
+    failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;", periods=30, model=model)
+    assert "FAIL lock after 17 periods, more than 12" in failures
+    failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;", periods=30, start_pct=-25)
+    assert not any(failure.startswith("FAIL lock") for failure in failures)
+
+
+def test_short_run_of_the_good_table_fails_on_what_it_cannot_reach(tmp_path):
+    # two periods reach neither the fine edge nor the end of the sweep; ten reach the edge but not eight ramps in fine
     failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;")
-    assert failures == ["FAIL the input sweep of the columns did not finish"]
+    assert failures == ["FAIL fine did not rise in the 2 ramps run, so the lock through its edge is not judged",
+                        "FAIL the input sweep of the columns did not finish"]
+    failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;", periods=10)
+    assert failures == ["FAIL the run ends 2 ramps after fine rose, fewer than the 8 that judge the lock",
+                        "FAIL the input sweep of the columns did not finish"]
 
 
 def test_a_missing_parameter_file_fails(tmp_path, monkeypatch):
