@@ -11,7 +11,7 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/seq_pkg.sv $(PROJECT_DIR)/rtl/seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# About 200 cells fill a third of this core, which still holds three straps of the stock grid's
+# About 160 cells fill two fifths of this core, which still holds three straps of the stock grid's
 # met4 and met5. The core's corners sit on the site and row grid.
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 10.12 10.88 80.04 78.88

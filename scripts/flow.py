@@ -12,10 +12,15 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import logic  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
+RESET_BENCH = [ROOT / "model" / "seq_expected.sv", ROOT / "model" / "reset_tb.sv"]
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 
 STA_TCL = """\
 {liberty}
@@ -184,6 +189,33 @@ def run_sta(work, corner, liberty, results):
     return sta_figures(output.stdout)
 
 
+# The routed netlist through the reset test, on the kit's functional cell models. Their flops take 1 ns from
+# clock to Q and every other cell none, so the clock tree's buffers cannot race the data in simulation.
+def cell_models():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [folder / name for name in CELL_MODELS]
+
+
+def netlist_failures(work, design, models):
+    for path in list(models) + list(design):
+        if not Path(path).is_file():
+            raise FlowError(f"missing {path}")
+    vvp = work / "netlist_reset_tb.vvp"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "reset_tb", "-o", str(vvp)]
+    command += [str(path) for path in list(models) + list(design) + RESET_BENCH]
+    result = subprocess.run(command, capture_output=True, text=True, env=logic.icarus_environment())
+    if result.returncode != 0:
+        raise FlowError(f"iverilog failed on the routed netlist: {result.stderr.strip()[-2000:]}")
+    log = work / "netlist_reset_tb.log"
+    try:
+        process, stream = logic.start_run(str(vvp), [], str(log))
+        text = logic.finish_run(process, stream, "the reset test on the routed netlist")
+        figures = logic.figures_of(text, ["restart_failures", "unknown_outputs"], "the reset test on the routed netlist")
+    except logic.LogicError as error:
+        raise FlowError(str(error)) from error
+    return figures["restart_failures"] + figures["unknown_outputs"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR, else build/flow)")
@@ -218,10 +250,12 @@ def main():
         print(f"flow: {corner}: setup {figures[corner][0]:.4f} ns, hold {figures[corner][1]:.4f} ns "
               f"({names}, derate {DERATE_EARLY}/{DERATE_LATE})")
     setup, hold = worst_over_corners(figures)
+    netlist = netlist_failures(work, [results / "6_final.v"], cell_models())
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"netlist_failures = {netlist}")
 
 
 if __name__ == "__main__":

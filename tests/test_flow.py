@@ -92,6 +92,35 @@ def test_sta_log_cut_short():
         flow.sta_figures(text)
 
 
+# the reset test on a netlist, here the sequencer's source standing in for the routed one
+
+SEQUENCER = [ROOT / "rtl" / "seq_pkg.sv", ROOT / "rtl" / "seq.sv"]
+
+
+def test_sequencer_passes_the_netlist_reset_test(tmp_path):
+    assert flow.netlist_failures(tmp_path, SEQUENCER, []) == 0
+
+
+def test_netlist_with_arm_overlapping_reset_fails(tmp_path):
+    package = tmp_path / "seq_pkg.sv"
+    text = SEQUENCER[0].read_text()
+    assert "ARM_ON  = N_RESET + N_ARM;" in text
+    package.write_text(text.replace("ARM_ON  = N_RESET + N_ARM;", "ARM_ON  = N_RESET - 1;"))
+    assert flow.netlist_failures(tmp_path, [package, SEQUENCER[1]], []) > 0
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.netlist_failures(tmp_path, [tmp_path / "6_final.v"], [])
+
+
+def test_netlist_that_does_not_compile_fails(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module seq (input clk);\n")
+    with pytest.raises(flow.FlowError, match="iverilog failed"):
+        flow.netlist_failures(tmp_path, [netlist], [])
+
+
 # the whole script
 
 def run_script(tmp_path, flow_home):
