@@ -191,7 +191,7 @@ def test_reset_test_passes_the_sequencer_without_unknowns(tmp_path):
 def test_reset_test_sees_fine_held_through_reset(tmp_path):
     # fine left out of the asynchronous reset keeps its level while rst_n is low
     text, figures = reset_run(tmp_path, sequencer_without(tmp_path, "            fine  <= 1'b0;\n"))
-    assert "FAIL fine is 1 just after reset asserted at cycle 10499 (period 8, phase 35)" in text
+    assert "FAIL fine is 1 half a cycle after reset asserted at cycle 10499 (period 8, phase 35)" in text
     assert "FAIL in reset: fine is 1, expected 0" in text
     assert figures["restart_failures"] > 0
 
