@@ -160,8 +160,7 @@ module gabramp_model (
         end
         $fclose(handle);
 
-        // A file of another version lacks the fine state or means something else by its lines, so it is refused
-        // before its names are checked.
+        // a file of another version is refused whole, without the list of names it lacks
         if (seen[12] && value[12] != VERSION) begin
             fail($sformatf("the parameter file is of version %0g, not %0d", value[12], VERSION));
             return;
