@@ -163,11 +163,16 @@ def main():
     parameters = loop_parameters(xfr, ratio, code0)
     result = loop(corner["dir"], parameters, xfr)
     figures = result["figures"]
-    settled = figures["settled_error_mv"] * 1e-3
+    # after ready the loop runs in fine, so its settled point there is the one that holds
+    if "settled_error_track_mv" not in figures:
+        raise MismatchError(f"the model printed no settled error in fine (see {result['log']})")
+    settled = figures["settled_error_track_mv"] * 1e-3
+    print(f"end_acquisition_mv = {figures['settled_error_mv']:.5f}")
     print(f"end_signed_mv = {settled * 1e3:.5f}")
     print(f"slope_error_pct = {slope_error_pct(code0, settled):.5f}")
-    if "loop_gain" in figures:
-        print(f"loop_gain = {figures['loop_gain']:.5f}")
+    for name in ("loop_gain", "loop_gain_track"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.5f}")
     if "vco_gain_mhz_per_v" not in figures:
         raise MismatchError(f"the model printed no VCO gain at its settled point (see {result['log']})")
     print(f"fine_dvfb_mv = {xfr['fine_dvfb'] * 1e3:.5f}")

@@ -21,6 +21,8 @@ SWEEP_VFB = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
 STEP_MV = 20.0
 # the sweep's first three points, which place the forward run
 SWEEP_FIRST = [0.65, 0.85, 1.05]
+# model periods: the fine edge in the ninth and eight ramps after it, which the model needs to judge lock
+MODEL_PERIODS = 20
 
 
 def sweep_decks(corner, points=SWEEP_VFB):
@@ -190,10 +192,12 @@ def block_runs(corner):
 def model_run(corner, parameters, step_mv, name):
     """The model from the preset: its settled point, or where its first ramp ends step_mv from VL."""
     start = ("end_start_mv", step_mv) if step_mv else ("f0_start_pct", 0.0)
-    model = lm.run_model(corner["dir"], parameters, name, 12, start, os.path.join(corner["dir"], f"{name}.csv"))
-    if len(model["rows"]) < 2:
-        raise BenchError(f"the model ran fewer than two periods (see {model['log']})")
-    for figure in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
+    model = lm.run_model(corner["dir"], parameters, name, MODEL_PERIODS, start,
+                         os.path.join(corner["dir"], f"{name}.csv"))
+    if model["status"] != 0 or len(model["rows"]) < MODEL_PERIODS:
+        raise BenchError(f"the model run failed or stopped early (see {model['log']})")
+    for figure in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain",
+                   "loop_gain_track", "settled_error_track_mv"):
         if figure not in model["figures"]:
             raise BenchError(f"the model printed no {figure} (see {model['log']})")
     return model
@@ -278,7 +282,8 @@ def main():
             models[prefix] = model_run(corner, parameters, start_mv, f"{prefix}model")
             presets[prefix] = models[prefix]["rows"][0]["vfb_v"]
         figures = models[next(iter(cases))]["figures"]
-        for name in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain"):
+        for name in ("settled_error_mv", "settled_f0_mhz", "settled_vfb_v", "vco_gain_mhz_per_v", "loop_gain",
+                     "settled_error_track_mv", "loop_gain_track"):
             print(f"{name} = {figures[name]:.6f}")
         print(f"k_over_f0_per_v = {figures['vco_gain_mhz_per_v'] / figures['settled_f0_mhz']:.4f}")
     for prefix, vpre in presets.items():

@@ -69,18 +69,23 @@ def test_swing_and_window():
 
 def test_parameter_file_round_trip_runs_the_model(tmp_path):
     values = {"a": 1.3, "b": -80e-9, "code0_a": 1.3, "code0_b": 0.0, "vh": 1.3, "vl": 0.5, "g": 0.625,
-              "e_res": 0.0, "d": 0.0, "v_lo": 0.45, "v_hi": 1.25, "vpre": 0.85}
+              "e_res": 0.0, "d": 0.0, "v_lo": 0.45, "v_hi": 1.25, "vpre": 0.85, "g_fine": 0.17, "e_res_fine": 0.0,
+              "d_fine": 0.0, "fine_dvfb": 0.0}
     curve = [(0.45 + 0.1 * i, 10e6 * (1 + 1.0 * (0.45 + 0.1 * i - 0.85))) for i in range(9)]
     path = str(tmp_path / "parameters.txt")
-    lm.write_parameters(path, values, curve, {1: 0.3, 2: 1.0})
+    shares = {"shares": {1: 0.3, 2: 1.0}, "shares_fine": {1: 0.2, 2: 1.0}}
+    lm.write_parameters(path, values, curve, shares)
+    assert open(path).read().startswith("version 2\n")
     result = lm.run_model(str(tmp_path), path, "model", 20, ("f0_start_pct", -10))
     assert result["status"] == 0, open(result["log"]).read()
     assert len(result["rows"]) == 20 and result["rows"][0]["f0_mhz"] == pytest.approx(9.0, rel=1e-4)
     assert result["lock"].isdigit()
     with pytest.raises(lm.ModelError):
-        lm.write_parameters(path, {**values, "g": float("nan")}, curve, {1: 1.0})
+        lm.write_parameters(path, {**values, "g": float("nan")}, curve, shares)
     with pytest.raises(lm.ModelError):
-        lm.write_parameters(path, {key: value for key, value in values.items() if key != "d"}, curve, {1: 1.0})
+        lm.write_parameters(path, {key: value for key, value in values.items() if key != "d"}, curve, shares)
+    with pytest.raises(lm.ModelError):
+        lm.write_parameters(path, {key: value for key, value in values.items() if key != "g_fine"}, curve, shares)
 
 
 def test_slope_runs_give_the_forward_line():

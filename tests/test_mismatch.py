@@ -52,18 +52,23 @@ def test_parameters_carry_the_transfer_signs():
     assert nominal == pytest.approx(-8192e-9 * 0.8 * 122e-15 / 9.96e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("resid, droop, gain, settled_mv", [
-    (0.5e-3, 0.0, 0.625, -0.5),
-    (-0.3e-3, 0.0, 0.625, 0.3),
-    (0.0, 0.5e-3, 0.625, -0.8),
-    (0.0, -0.5e-3, 0.5, 1.0),
+@pytest.mark.parametrize("resid, droop, gain, settled_mv, track_mv", [
+    (0.5e-3, 0.0, 0.625, -0.5, -0.5),
+    (-0.3e-3, 0.0, 0.625, 0.3, 0.3),
+    (0.0, 0.2e-3, 0.625, -0.32, -0.2 / (0.27 * 0.625)),
+    (0.0, 0.5e-3, 0.625, -0.8, -0.5 / (0.27 * 0.625)),
+    (0.0, -0.5e-3, 0.5, 1.0, 0.5 / (0.27 * 0.5)),
 ])
-def test_settled_end_from_the_loop_model(tmp_path, resid, droop, gain, settled_mv):
+def test_settled_end_from_the_loop_model(tmp_path, resid, droop, gain, settled_mv, track_mv):
     xfr = transfer(gain, resid, droop)
     result = mismatch.loop(str(tmp_path), mismatch.loop_parameters(xfr, 1.0, 1.3), xfr)
-    assert result["status"] == 0
     assert result["figures"]["settled_error_mv"] == pytest.approx(settled_mv, rel=1e-5)
-    assert int(result["lock"]) >= 0
+    # in fine the droop is divided by the smaller gain; a settled point outside 2.0 mV never locks
+    assert result["figures"]["settled_error_track_mv"] == pytest.approx(track_mv, rel=1e-5)
+    if abs(track_mv) <= 2.0:
+        assert result["status"] == 0 and int(result["lock"]) >= 0
+    else:
+        assert result["status"] != 0 and result["lock"] == "never"
 
 
 def test_loop_model_failure_gives_a_status(tmp_path):
