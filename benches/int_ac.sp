@@ -1,5 +1,6 @@
 int_ac: integrator loop gain with C1, the column load and C2, at RAMP = vramp
 .include $ROOT/blocks/integrator_core.spice
+.include $ROOT/blocks/integrator_az.spice
 .include $ROOT/benches/lib/column_load.spice
 
 .param vramp=0.9
@@ -12,9 +13,13 @@ Ch vh 0 1n
 Vsig vsig 0 0.9
 Vc2 c2ref 0 1.3
 
-* control lines: reset open, mirror steered into the summing node
+* control lines: reset open, store armed, mirror steered into the summing node
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
+Vwide wide 0 0
+Vwideb wideb 0 {vdd}
+Varm arm 0 {vdd}
+Varmb armb 0 0
 Vrun run 0 {vdd}
 Vrunb runb 0 0
 
@@ -30,15 +35,18 @@ XR1 vb0 vb1 ra0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ib1 vb1 0 1u
 
-* integrator, loop broken at the op-amp input gate
-Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum inn ma ma vh integrator_core
+* integrator with its offset store, loop broken at the op-amp input gate
+Xint vdd 0 vh vb0 vb1 rst rstb run runb arm ib ramp sum inn ma ma inp integrator_core
+Xaz vdd 0 vh rst rstb wide wideb arm armb ramp inp integrator_az
 Lbreak sum inn 1e9
 Cbreak inn inj 1
 Vinj inj 0 dc 0 ac 1
 
-* DC path across C1 that puts RAMP at vramp; open at every frequency of interest
+* DC path across C1 that puts RAMP at vramp, and VH's level on the stored input, which floats on Caz in the
+* ramp; both are open at every frequency of interest
 Vhold sum hold {1.3 - vramp}
 Lhold hold ramp 1e12
+Linp inp vh 1e12
 
 * load
 Xload ramp sense vdd 0 vdd vsig vbn column_load
@@ -55,6 +63,7 @@ Einn c_inn 0 inn 0 1
 Etail c_tail 0 xint.tail 0 1
 Eo1 c_o1 0 xint.o1 0 1
 Evh c_vh 0 vh 0 1
+Einp c_inp 0 inp 0 1
 Eramp c_ramp 0 ramp 0 1
 Eib c_ib 0 ib 0 1
 Ema c_ma 0 ma 0 1
@@ -72,7 +81,7 @@ Edump c_dump 0 xint.dump 0 1
 
 * op-amp
 Xcm1 c_d1 c_inn c_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-Xcm2 c_o1 c_vh c_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+Xcm2 c_o1 c_inp c_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 Xcm3 c_d1 c_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xcm4 c_o1 c_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xcm5 c_ramp c_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2

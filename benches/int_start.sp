@@ -1,17 +1,20 @@
-int_start: integrator from reset into the ramp, start level of the ramp under the op-amp's offset
+int_start: integrator from reset into the ramp, start level and first codes of the ramp under the op-amp's offset
 .include $ROOT/blocks/integrator_core.spice
 .include $ROOT/blocks/integrator_az.spice
 .include $ROOT/blocks/integrator.spice
 .include $ROOT/benches/lib/column_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* one whole period, then the next reset, hold and pre-roll up to code 0, at the sequencer's counts
+* one whole period, then the next reset, hold and ramp up to code 32, at the sequencer's counts
 .include $ROOT/build/seq_counts.spice
 .param tc=8n te=0.15n
-.param thold1={seq_n_reset*tc} trun1={seq_run_on*tc} tcal1={seq_sample*tc}
-.param trst2={seq_period*tc} thold2={(seq_period + seq_n_reset)*tc} trun2={(seq_period + seq_run_on)*tc}
+.param twide1={seq_wide_off*tc} thold1={seq_n_reset*tc} tarm1={seq_arm_on*tc} trun1={seq_run_on*tc}
+.param tcal1={seq_sample*tc}
+.param trst2={seq_period*tc} twide2={(seq_period + seq_wide_off)*tc} thold2={(seq_period + seq_n_reset)*tc}
+.param tarm2={(seq_period + seq_arm_on)*tc} trun2={(seq_period + seq_run_on)*tc}
 .param tcode0={(seq_period + seq_code0)*tc}
-.csparam t_code01={seq_code0*tc} t_cal1={tcal1} t_run2={trun2} t_code0={tcode0}
-.csparam t_stop={tcode0 + 2*tc}
+.csparam t_code01={seq_code0*tc} t_cal1={tcal1} t_run2={trun2} t_code0={tcode0} t_code={tc}
+.csparam t_stop={tcode0 + 33*tc}
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -21,11 +24,19 @@ Ch vh 0 1n
 Vsig vsig 0 0.9
 Vc2 c2ref 0 1.3
 
-* control lines
+* the sequencer's lines, each through a kit buffer and a kit inverter as in the top level
 Vrst rst 0 pwl(0 {vdd} {thold1} {vdd} {thold1+te} 0 {trst2} 0 {trst2+te} {vdd} {thold2} {vdd} {thold2+te} 0)
-Vrstb rstb 0 pwl(0 0 {thold1} 0 {thold1+te} {vdd} {trst2} {vdd} {trst2+te} 0 {thold2} 0 {thold2+te} {vdd})
+Vwide wide 0 pwl(0 {vdd} {twide1} {vdd} {twide1+te} 0 {trst2} 0 {trst2+te} {vdd} {twide2} {vdd} {twide2+te} 0)
+Varm arm 0 pwl(0 0 {tarm1} 0 {tarm1+te} {vdd} {tcal1} {vdd} {tcal1+te} 0 {tarm2} 0 {tarm2+te} {vdd})
 Vrun run 0 pwl(0 0 {trun1} 0 {trun1+te} {vdd} {tcal1} {vdd} {tcal1+te} 0 {trun2} 0 {trun2+te} {vdd})
-Vrunb runb 0 pwl(0 {vdd} {trun1} {vdd} {trun1+te} 0 {tcal1} 0 {tcal1+te} {vdd} {trun2} {vdd} {trun2+te} 0)
+Xbuf_rst rst 0 0 vdd vdd rst_t sky130_fd_sc_hd__buf_2
+Xinv_rst rst 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
+Xbuf_wide wide 0 0 vdd vdd wide_t sky130_fd_sc_hd__buf_2
+Xinv_wide wide 0 0 vdd vdd wide_b sky130_fd_sc_hd__inv_2
+Xbuf_arm arm 0 0 vdd vdd arm_t sky130_fd_sc_hd__buf_2
+Xinv_arm arm 0 0 vdd vdd arm_b sky130_fd_sc_hd__inv_2
+Xbuf_run run 0 0 vdd vdd run_t sky130_fd_sc_hd__buf_2
+Xinv_run run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
 
 * bias current and comparator tail bias
 Iib vdd ib 10u
@@ -41,7 +52,7 @@ XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 Ib1 vb1 0 1u
 
 * integrator and its load
-Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp integrator
+Xint vdd 0 vh vb0 vb1 rst_t rst_b wide_t wide_b arm_t arm_b run_t run_b ib ramp integrator
 Xload ramp sense vdd 0 vdd vsig vbn column_load
 * C2 as the error amplifier draws it, two plates of 1 pF
 XC2 sense c2ref sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -73,7 +84,7 @@ alterparam iref = $&iref_trim
 reset
 tran 0.5n $&t_stop 0 0.5n
 
-* RAMP sits at VH plus the op-amp's offset until the RUN edge, when the store takes the offset out
+* RAMP rests at VH and the lift from ARM on, until the RUN edge
 let tbefore = t_run2 - 2n
 let rest = -1
 let vhrest = -1
@@ -94,6 +105,51 @@ if rest < 0 or vhrest < 0 or code0 < 0 or vhcode0 < 0 or sense0 < 0 or start2 < 
   quit 1
 end
 
+* first codes: SENSE at the edges of codes 0 to 32, against the line through the first and last, in the mean
+* step of these codes, since the loop does not hold the slope here
+let ncodes = 32
+let levels = vector(ncodes + 1)
+let k = 0
+while k <= ncodes
+  let tk = t_code0 + k*t_code
+  let level = -1
+  meas tran level find v(sense) at=$&tk > /dev/null
+  if level < 0
+    echo "ERROR: SENSE at code $&k was not found"
+    quit 1
+  end
+  let levels[k] = level
+  let k = k + 1
+end
+let step = (levels[0] - levels[ncodes])/ncodes
+if step <= 0
+  echo "ERROR: the ramp does not fall over its first codes"
+  quit 1
+end
+let inl_worst = 0
+let dnl_worst = 0
+let dnl_code0 = 0
+let k = 0
+while k <= ncodes
+  let inl = (levels[k] - (levels[0] - k*step))/step
+  if abs(inl) > abs(inl_worst)
+    let inl_worst = inl
+  end
+  if k < ncodes
+    let dnl = (levels[k] - levels[k+1] - step)/step
+    if k = 0
+      let dnl_code0 = dnl
+    end
+    if abs(dnl) > abs(dnl_worst)
+      let dnl_worst = dnl
+    end
+  end
+  let k = k + 1
+end
+let inl_first = abs(inl_worst)
+let dnl_first = abs(dnl_worst)
+let step_uv = 1e6*step
+
 let rest_mv = 1000*(rest - vhrest)
 let code0_mv = 1000*(code0 - vhcode0)
 let span_error_mv = 1000*(start2 - end2 - (tran1.start1 - 0.5))
@@ -103,5 +159,11 @@ echo "code0_v = $&sense0"
 echo "trim_ratio = $&tran1.trim"
 echo "previous_end_v = $&end2"
 echo "trim_miss_mv = $&span_error_mv"
+echo "inl_first_lsb = $&inl_first"
+echo "dnl_first_lsb = $&dnl_first"
+echo "inl_first_signed_lsb = $&inl_worst"
+echo "dnl_first_signed_lsb = $&dnl_worst"
+echo "dnl_code0_lsb = $&dnl_code0"
+echo "first_step_uv = $&step_uv"
 .endc
 .end

@@ -1,5 +1,6 @@
 rc_ac: loop gain of the mirror's cascode regulator, and the mirror's output resistance
 .include $ROOT/blocks/integrator_core.spice
+.include $ROOT/blocks/integrator_az.spice
 .include $ROOT/benches/lib/column_load.spice
 
 .param vramp=0.9
@@ -11,9 +12,13 @@ Rh vh_src vh 100
 Ch vh 0 1n
 Vsig vsig 0 0.9
 
-* control lines: reset open, mirror steered into the summing node
+* control lines: reset open, store armed, mirror steered into the summing node
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
+Vwide wide 0 0
+Vwideb wideb 0 {vdd}
+Varm arm 0 {vdd}
+Varmb armb 0 0
 Vrun run 0 {vdd}
 Vrunb runb 0 0
 
@@ -31,7 +36,9 @@ XR2 vb1 vb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 Ib1 vb1 0 1u
 
 * integrator in its ramp state, regulator loop broken at the sense gate
-Xint vdd 0 vh vb0 vb1 rst rstb run runb ib ramp sum sum ma mag vh integrator_core
+Xint vdd 0 vh vb0 vb1 rst rstb run runb arm ib ramp sum sum ma mag inp integrator_core
+Xaz vdd 0 vh rst rstb wide wideb arm armb ramp inp integrator_az
+Linp inp vh 1e12
 Lbreak ma mag 1e9
 Cbreak mag inj 1
 Vinj inj 0 dc 0 ac 1
@@ -40,7 +47,7 @@ Lhold hold ramp 1e12
 Xload ramp sense vdd 0 vdd vsig vbn column_load
 
 * second copy with its summing node driven, for the output resistance of the mirror
-Xout vdd 0 vh vb0 vb1 rst rstb run runb ib2 rampo sumo vh mo mo vh integrator_core
+Xout vdd 0 vh vb0 vb1 rst rstb run runb arm ib2 rampo sumo vh mo mo vh integrator_core
 Vsumo sumo 0 dc 1.3 ac 0
 Vrampo rampo 0 {vramp}
 

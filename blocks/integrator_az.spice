@@ -1,28 +1,39 @@
 * Offset store of the integrator op-amp: Caz in the non-inverting input's path
 
 * In reset INP sits on VH and A on RAMP, which the op-amp holds at VH plus its offset, so Caz takes the offset.
-* RST opens both sides, and at the RUN edge A moves to VH, which puts INP at VH less the offset and RAMP at VH.
-.subckt integrator_az VDD VSS VH RST RSTB RUN RUNB RAMP INP
+* The wide path settles the reset step, and the narrow one leaves a band of about 0.5 MHz for the last part of
+* reset. RST opens INP, which fixes the stored charge; ARM then moves A to VH, so INP sits at VH less the offset
+* and RAMP at VH before RUN steers the current.
+.subckt integrator_az VDD VSS VH RST RSTB WIDE WIDEB ARM ARMB RAMP INP
 
-* store
-XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ 5 pF in four of C1's plates: 29 uV of kT/C, and the input gate leaves under 2 % of the offset
+* store, 10 pF in eight of C1's plates
+XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ as large as the reset loop allows: kT/C 20 uV at 27 C
 XCaz2 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz3 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz4 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCaz5 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCaz6 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCaz7 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
+XCaz8 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 
-* INP to VH in reset, with its half-size dummy; its opening sets the stored level
-XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide against XMa2, so little of RAMP reaches INP through Caz in reset
-XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.6 as=1.6 pd=11.58 ps=11.58  $ a little under half size: XMa1 hands INP under half its charge, and INP and A both float in hold
+* INP to VH in reset, with its dummy; its opening sets the stored charge
+XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so INP stays on VH while RAMP moves A
+XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.91 as=1.91 pd=13.78 ps=13.78  $ over half size: with the kit buffers XMa1 opens before its dummy closes, and its share into INP is trimmed out at tt
 
-* A to RAMP in reset
-XMa2 A RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ narrow, so only a few percent of RAMP reaches INP through Caz, yet Caz settles within reset
-XMa2d A RST A VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
+* wide path, A to RAMP while WIDE
+XMa2 A WIDEB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm: settles Caz within WIDE, and keeps Caz from loading RAMP near the reset loop's crossover
+XMa2d A WIDE A VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half size
 
-* A to VH from the RUN edge to the end of the ramp
-XMa3 A RUNB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so its thermal noise on INP stays small; settles the step on INP within a few ns
-XMa3d A RUN A VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ half size, since A floats in calibrate
+* narrow path, A to RAMP through the rest of reset
+XRn A an VSS sky130_fd_pr__res_high_po w=0.69 l=53  $ about 32 kOhm with Caz: 0.5 MHz, less dependent on the corner than a long switch
+XMa4 an RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ a few kOhm, small beside XRn
+XMa4d an RST an VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
+
+* A to VH from ARM to the end of the ramp
+XMa3 A ARMB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so its thermal noise on INP stays small; settles A within a few ns
+XMa3d A ARM A VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ half size, since A floats in calibrate
 
 * wire loads
 Cw1 INP VSS 5f
-Cw2 A VSS 5f
+Cw2 A VSS 10f
 .ends integrator_az

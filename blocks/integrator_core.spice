@@ -3,7 +3,7 @@
 * The loop benches break the op-amp input (INN) from the summing node (SUM) and the
 * regulator's sense gate (MAG) from the mirror node (MA); the block ties each pair.
 * INP is the op-amp's non-inverting input, which the offset store drives.
-.subckt integrator_core VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP
+.subckt integrator_core VDD VSS VH VB0F VB1F RST RSTB RUN RUNB ARM IB RAMP SUM INN MA MAG INP
 
 * bias
 XMb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference for every sink, 10 uA in
@@ -40,11 +40,11 @@ XC1h SUM RAMP sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XMr1 SUM RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt for drive at 1.3 V in ss
 XMr2 SUM RST SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes back half the channel charge
 
-* Start step: P sits at the dump level through reset and hold and falls to VSS at the RUN edge, which
+* Start step: P sits at the dump level through reset and falls to VSS on ARM, a few cycles before RUN, which
 * lifts RAMP by Cs/C1 times that level. Code 0 then lands at VH instead of one pre-roll lag of slope below it.
 XCs SUM P sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54  $ 44 fF against 9.96 pF lifts RAMP 5.8 mV, the pre-roll shortfall at tt
 XMp1 P RSTB dump VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ small, charges P within reset
-XMp2 P RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small, the step need not be fast
+XMp2 P ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small, the step need not be fast
 
 * mirror source device and regulated cascode
 XM0 MA VB0F VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the vi reference device

@@ -122,7 +122,7 @@ if {[catch {
         {mos XMd1 nfet_01v8 2 1 1 {bm VH btail VSS}}
         {mos XMd2 nfet_01v8 2 1 1 {dump dump btail VSS}}
         {mos XMdr nfet_01v8 2 2 1 {rd rd VSS VSS}}
-        {mos XMp2 nfet_01v8 0.42 0.15 1 {P RUN VSS VSS}}
+        {mos XMp2 nfet_01v8 0.42 0.15 1 {P ARM VSS VSS}}
         {res XRz res_high_po_1p41 1.41 34 1 {o1 cz VSS}}
     }
 
@@ -556,7 +556,7 @@ if {[catch {
     }
     port_label VDD m4 [expr {($vdd_ring_x0 + $vdd_ring_x1) / 2.0}] [expr {($ring_y0 + $ring_y1) / 2.0}]
     port_label VSS m3 [expr {($vss_ring_x0 + $vss_ring_x1) / 2.0}] [expr {($ring_y0 + $ring_y1) / 2.0}]
-    foreach net {VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP} {
+    foreach net {VH VB0F VB1F RST RSTB RUN RUNB ARM IB RAMP SUM INN MA MAG INP} {
         if {[dict exists $trunk_x $net]} {
             set ys [dict get $trunk_y $net]
             port_label $net m4 [dict get $trunk_x $net] [lindex $ys 0]
