@@ -7,6 +7,7 @@ gabramp forward path: VCO, vi, integrator, column load and C2 through the first 
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/vi.spice
 .include $ROOT/blocks/integrator_core.spice
+.include $ROOT/blocks/integrator_az.spice
 .include $ROOT/blocks/integrator.spice
 .include $ROOT/blocks/erramp.spice
 .include $ROOT/blocks/vco.spice
@@ -57,11 +58,12 @@ Vrstn rstn 0 pwl(0 0 {release} 0 {release + 0.2n} 1.8)
 * sequencer in Icarus; the first node of a d_cosim vector is its most significant bit
 aadc [rstn clk] [rstn_d clk_d] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
-aseq [rstn_d clk_d] [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
+aseq [rstn_d clk_d] [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] seq
 .model seq d_cosim simulation="ivlng" sim_args=["seq.vvp"] delay=1e-12
-adac [ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [ready code0 xfr run trk az rst pre] to_analog
+adac [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [fine arm wide ready code0 xfr run trk az rst pre] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 Rready ready 0 1meg
+Rfine fine 0 1meg
 
 * control lines through kit cells, as in the top level
 Xbuf_pre pre 0 0 vdd vdd pre_t sky130_fd_sc_hd__buf_2
@@ -74,6 +76,10 @@ Xbuf_trk trk 0 0 vdd vdd trk_t sky130_fd_sc_hd__buf_2
 Xinv_trk trk 0 0 vdd vdd trk_b sky130_fd_sc_hd__inv_2
 Xbuf_run run 0 0 vdd vdd run_t sky130_fd_sc_hd__buf_2
 Xinv_run run 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_2
+Xbuf_wide wide 0 0 vdd vdd wide_t sky130_fd_sc_hd__buf_2
+Xinv_wide wide 0 0 vdd vdd wide_b sky130_fd_sc_hd__inv_2
+Xbuf_arm arm 0 0 vdd vdd arm_t sky130_fd_sc_hd__buf_2
+Xinv_arm arm 0 0 vdd vdd arm_b sky130_fd_sc_hd__inv_2
 Xbuf_xfr xfr 0 0 vdd vdd xfr_t sky130_fd_sc_hd__buf_2
 Xinv_xfr xfr 0 0 vdd vdd xfr_b sky130_fd_sc_hd__inv_2
 Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
@@ -83,7 +89,7 @@ Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
 Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
 Xvco vdd 0 vco_fb ib_vco ph1 ph1b ph2 ph2b vco
 Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi
-Xint vdd 0 vh vb0f vb1f rst_t rst_b run_t run_b ib_int ramp integrator
+Xint vdd 0 vh vb0f vb1f rst_t rst_b wide_t wide_b arm_t arm_b run_t run_b ib_int ramp integrator
 Xerr vdd 0 sense vl vh az_t az_b trk_t trk_b xfr_t xfr_b pre_t pre_b vpre ib_err vfb erramp
 Cw_vb0f vb0f 0 20f
 Cw_vb1f vb1f 0 20f

@@ -18,11 +18,11 @@ XCaz8 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 
 * INP to VH in reset, with its dummy; its opening sets the stored charge
 XMa1 INP RSTB VH VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so INP stays on VH while RAMP moves A
-XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 ad=1.91 as=1.91 pd=13.78 ps=13.78  $ over half size: with the kit buffers XMa1 opens before its dummy closes, and its share into INP is trimmed out at tt
+XMa1d INP RST INP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ under half size, trimmed at tt with the kit buffers: XMa1 hands INP under half its charge
 
 * wide path, A to RAMP while WIDE
-XMa2 A WIDEB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm: settles Caz within WIDE, and keeps Caz from loading RAMP near the reset loop's crossover
-XMa2d A WIDE A VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half size
+XMa2 A WIDEB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ settles Caz from the reset step within WIDE at ss_hot; wider costs the reset loop's phase margin at ff_hot
+XMa2d A WIDE A VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ half size
 
 * narrow path, A to RAMP through the rest of reset
 XRn A an VSS sky130_fd_pr__res_high_po w=0.69 l=53  $ about 32 kOhm with Caz: 0.5 MHz, less dependent on the corner than a long switch
