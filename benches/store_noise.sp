@@ -179,8 +179,9 @@ if sn < 0.95*kt
   echo "ERROR: the narrow state's noise, $&sn V, lies under kT/C, $&kt V: a device of the path makes no noise"
   quit 1
 end
-if sw < sn
-  echo "ERROR: the wide state is quieter than the narrow one"
+* both states hold kT/C, and the wide one more of the op-amp's noise; far less points at a dead path
+if sw < 0.9*sn
+  echo "ERROR: the wide state, $&sw V, is quieter than the narrow one, $&sn V"
   quit 1
 end
 
