@@ -7,7 +7,7 @@
 .subckt integrator_az VDD VSS VH RST RSTB WIDE WIDEB ARM ARMB RAMP INP
 
 * store, 10 pF in eight of C1's plates
-XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ as large as the reset loop allows: kT/C 20 uV at 27 C
+XCaz1 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8  $ kT/C 20 uV at 27 C; a larger store would cost the wide phase more of its reset-loop margin at ff_hot
 XCaz2 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz3 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 XCaz4 INP A sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
@@ -25,7 +25,7 @@ XMa2 A WIDEB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=
 XMa2d A WIDE A VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ half size
 
 * narrow path, A to RAMP through the rest of reset
-XRn A an VSS sky130_fd_pr__res_high_po w=0.69 l=53  $ about 32 kOhm with Caz: 0.5 MHz, less dependent on the corner than a long switch
+XRn A an VSS sky130_fd_pr__res_high_po w=0.69 l=53  $ about 34 kOhm with Caz, 0.5 MHz; a poly resistor moves less over the corners than a long switch
 XMa4 an RSTB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ a few kOhm, small beside XRn
 XMa4d an RST an VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half size
 
