@@ -48,11 +48,18 @@ Cw1 O1 VSS 5f
 .ends erramp_ota
 
 * switches and capacitors around the OTA, ISL is the island
-.subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT
+.subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE VFB ISL OUT
 
 * auto-zero switch and its dummy
 XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive at 1.3 V, sized with the island so its RC stays well above the crossover
 XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMAZ, takes back its channel charge at the sampling edge
+
+* C4x's island plate: with AZ in acquisition, always in fine
+XMSA ISX AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens at the sampling edge, so small; settles ISX and PARK within reset
+XMSAD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as large as XMSA: in fine all of its charge lands on the island, and in acquisition the share on ISX returns to VFB almost whole at AZ closing
+XMSF ISX FINEB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries C4x's feedback current in fine, switches only while AZ holds the island
+XMPK ISX FINE PARK VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ joins the parking capacitor in acquisition; wide, or ISX and PARK part in the transfer and leave a slow tail
+XMPR PARK FINEB VR VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ rests PARK on VR in fine, slow is enough
 
 * tracking switch
 XMTN N2 TRK SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ R*C2 under 2 ns at 0.5 V at ss_cold
@@ -62,8 +69,10 @@ XMTP N2 TRKB SENSE VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd
 XMVL N2 XFR VL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small charge, and its standard Vth opens it after the output switch
 
 * output switch
-XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ scaled with VFB's capacitance, so its charge moves VFB as before
-XMXP OUT XFRB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.4 ps=7.4  $ 4x XMXN, whose overdrive is the larger near the lock VFB, so the two charges cancel
+XMXN OUT XFR VFB VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ wide against the 5 pF that C4x and its parking capacitor hang on VFB in acquisition
+XMXP OUT XFRB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 4x XMXN, whose overdrive is the larger near the lock VFB, so the two charges nearly cancel
+XMXND VFB XFRB VFB VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ half of XMXN, VFB's share of its charge
+XMXPD VFB XFR VFB VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ half of XMXP
 
 * preset switch
 XMPN VPRE PRE VFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 us of preset allows a weak switch, long L for low leakage
@@ -73,9 +82,24 @@ XMPP VPRE PREB VFB VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2
 XC2 ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ two of 1 pF: the kT/C of both samples, referred to V_end, falls as C2 grows
 XC2B ISL N2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XC3 ISL VR sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.25 pF offset store, small because C_tot/C2 multiplies the island noise
-XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5  $ two of 1.51 pF, C2/C4 = 0.66 sets the loop gain, which the VCO's K/f0 of 1.57 /V at ff hot with high passives would otherwise pull under 0.8
-XC4B ISL VFB sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ two of 0.4 pF, C4 + CH = 4 pF holds VFB
+XC4 ISL VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, with C4x and its parking capacitor sets the acquisition gain near 0.66
+
+* tracking capacitor C4x, its island plate ISX and its parking capacitor on PARK
+* In acquisition ISX and PARK leave the island together as AZ opens, so they hold the island's own level,
+* offset included, and C4x carries only the transfer's step; when AZ closes again they give part of it back,
+* which sets the acquisition gain. In fine ISX stays on the island and PARK rests on VR.
+XC4X1 ISX VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ five of 1.8 pF, C2/(C4 + C4x) = 0.185 is 0.27 of the acquisition gain
+XC4X2 ISX VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4X3 ISX VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4X4 ISX VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4X5 ISX VFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCP1 PARK VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29  $ five of 1.68 pF, the share of the step that ISX keeps sets the acquisition gain
+XCP2 PARK VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCP3 PARK VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCP4 PARK VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCP5 PARK VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+XCH VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ two of 0.4 pF, holds VFB with C4 and C4x on the held island
 XCHB VFB VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * wiring
@@ -83,10 +107,12 @@ CwISL ISL VSS 15f
 CwN2 N2 VSS 20f
 CwOUT OUT VSS 10f
 CwVFB VFB VSS 20f
+CwISX ISX VSS 30f
+CwPARK PARK VSS 20f
 .ends erramp_net
 
 * error amplifier
-.subckt erramp VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB
+.subckt erramp VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE IB VFB
 XOTA VDD VSS VR ISL OUT IB erramp_ota
-XNET VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT erramp_net
+XNET VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE VFB ISL OUT erramp_net
 .ends erramp
