@@ -63,7 +63,6 @@ aseq [rstn_d clk_d] [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d 
 adac [fine_d arm_d wide_d ready_d code0_d xfr_d run_d trk_d az_d rst_d pre_d] [fine arm wide ready code0 xfr run trk az rst pre] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 Rready ready 0 1meg
-Rfine fine 0 1meg
 
 * control lines through kit cells, as in the top level
 Xbuf_pre pre 0 0 vdd vdd pre_t sky130_fd_sc_hd__buf_2
@@ -82,6 +81,8 @@ Xbuf_arm arm 0 0 vdd vdd arm_t sky130_fd_sc_hd__buf_2
 Xinv_arm arm 0 0 vdd vdd arm_b sky130_fd_sc_hd__inv_2
 Xbuf_xfr xfr 0 0 vdd vdd xfr_t sky130_fd_sc_hd__buf_2
 Xinv_xfr xfr 0 0 vdd vdd xfr_b sky130_fd_sc_hd__inv_2
+Xbuf_fine fine 0 0 vdd vdd fine_t sky130_fd_sc_hd__buf_2
+Xinv_fine fine 0 0 vdd vdd fine_b sky130_fd_sc_hd__inv_2
 Xcazb rst 0 0 vddc vddc cazb sky130_fd_sc_hd__inv_2
 
 * the blocks of the forward path as the top level joins them, with its wire loads on the mirror gates;
@@ -90,7 +91,7 @@ Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
 Xvco vdd 0 vco_fb ib_vco ph1 ph1b ph2 ph2b vco
 Xvi vdd 0 vref vcm ph1 ph1b ph2 ph2b ib_vi vb0f vb1f x vi
 Xint vdd 0 vh vb0f vb1f rst_t rst_b wide_t wide_b arm_t arm_b run_t run_b ib_int ramp integrator
-Xerr vdd 0 sense vl vh az_t az_b trk_t trk_b xfr_t xfr_b pre_t pre_b vpre ib_err vfb erramp
+Xerr vdd 0 sense vl vh az_t az_b trk_t trk_b xfr_t xfr_b pre_t pre_b fine_t fine_b vpre ib_err vfb erramp
 Cw_vb0f vb0f 0 20f
 Cw_vb1f vb1f 0 20f
 Cw_vfb vfb 0 10f

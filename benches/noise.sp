@@ -28,7 +28,7 @@ Rvref vref_s vref 200
 Cvref vref 0 100p
 Vvpre vpre 0 0.85
 
-* control levels frozen mid-ramp: RUN and ARM on, RST and WIDE off, AZ and TRK closed, C01's switches open
+* control levels frozen mid-ramp: RUN and ARM on, RST and WIDE off, AZ and TRK closed, FINE on, C01's switches open
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
@@ -36,7 +36,7 @@ Xbias vdd 0 ib_int ib_err ib_vi ib_vco bias
 XMvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvi vdd 0 vref vcm lo hi lo hi ib_vi vb0f vb1f x vi
 Xint vdd 0 vh vb0f vb1f lo hi lo hi hi lo hi lo ib_int ramp integrator
-Xerr vdd 0 sense vl vh hi lo hi lo lo hi lo hi vpre ib_err vfb erramp
+Xerr vdd 0 sense vl vh hi lo hi lo lo hi lo hi hi lo vpre ib_err vfb erramp
 Xload ramp sense vddc 0 vddc vsig vbn column_load
 Ibn vddc vbn 2u
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,11 +1,14 @@
-"""The err_noise measurements, run on a stand-in error amplifier whose noise has a known answer.
+"""The err_noise measurements, run on a stand-in error amplifier and ramp path whose noise has a known answer.
 
-The stand-in OTA is a noiseless gain of 1e5 and its switches are noiseless conductances, so the only noise
-comes from the bench: the 200 Ohm and 100 pF of VR and of VL (kT/C = 6.43 uV each) and the 1 kOhm on
-SENSE. With C2 = 1 pF, C3 = 0.5 pF, C4 = 2 pF and CH = 1 pF:
-  auto-zero: the island follows VR exactly, 6.43 uV
-  transfer: VFB = 1.5 VR - 0.5 VL, 10.17 uV
-  island charge: 1.667 VR - N2, where N2 holds half of kT/C2 through the 1 kOhm and the 1 kOhm switch
+The stand-in OTA is a noiseless gain of 1e5, its switches are noiseless conductances of 1 mS (behavioural
+sources carry no thermal noise), and it has no tracking capacitor. The other noise comes from the bench: the 200 Ohm and 100 pF of VR and of VL
+(kT/C = 6.43 uV each). With C2 = 1 pF, C3 = 0.5 pF, C4 = 2 pF and CH = 1 pF:
+  auto-zero: the island follows VR exactly, 6.43 uV, and VFB follows it by k = C4/(C4 + CH) = 2/3
+  transfer: VFB = 1.5 VR - 0.5 VL, 10.17 uV, and the island stays at VR, so VFB is held as it is
+  island charge: (C_tot/C2 - C3/C2 - k C4/C2) VR - N2 = 1.667 VR, N2 being quiet with SENSE on an ideal source
+  charge ratio: (C2 + C3 + C4 (1 - k))/C2 = 2.167
+The stand-in ramp path is an ideal buffer of kT/C on 10 pF behind 1 kOhm (20.3 uV, corner 15.9 MHz). The charge
+follows it through the tracking switch and C2, a pole ten times higher, which keeps 10/11 of its power.
 """
 
 import math
@@ -24,7 +27,7 @@ Eo OUT VSS INP INN 1e5
 Rib IB VSS 100k
 .ends erramp_ota
 
-.subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE VFB ISL OUT
+.subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE VFB ISL OUT
 Baz OUT ISL I = V(OUT,ISL)*(1m*u(V(AZ,VSS) - 0.9) + 1e-12)
 Btrk N2 SENSE I = V(N2,SENSE)*(1m*u(V(TRK,VSS) - 0.9) + 1e-12)
 Bvl N2 VL I = V(N2,VL)*(1m*u(V(XFR,VSS) - 0.9) + 1e-12)
@@ -35,16 +38,33 @@ C3 ISL VR 0.5p
 C4 ISL VFB 2p
 CH VFB VSS 1p
 .ends erramp_net
+
+.subckt ramp_path VDD SENSE
+Vramp RAMP 0 0.5
+Rn NN 0 1k
+Cn NN 0 10p
+En SENSE RAMP NN 0 1
+.ends ramp_path
 """
 
 KT = 1.380649e-23 * 300.15
 VR_UV = 1e6 * math.sqrt(KT / 100e-12)
 
 
+def band(corner, low, high):
+    """Share of a first-order low-pass's noise power that falls between low and high."""
+    return (math.atan(high / corner) - math.atan(low / corner)) / (math.pi / 2)
+
+
+RAMP_UV = 1e6 * math.sqrt(KT / 10e-12 * band(1 / (2 * math.pi * 1e3 * 10e-12), 1e5, 2e9))
+
+
 def run(tmp_path, c2="1p", drop=None):
     with open(DECK) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include $root/blocks/")]
+    body = [line.replace("$ROOT", ROOT) for line in lines[1:]
+            if not line.lower().startswith((".include $root/blocks/", ".include $root/benches/lib/column_load",
+                                            ".include $root/benches/lib/ramp_path"))]
     if drop:
         body = [line for line in body if not line.startswith(drop)]
     text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", STAND_IN, *body])
@@ -60,24 +80,29 @@ def test_ratios_from_the_ac_runs(tmp_path):
     assert figures["ctot_c2"] == pytest.approx(3.5, rel=1e-3)
     assert figures["c3_c2"] == pytest.approx(0.5, rel=1e-3)
     assert figures["k_hold"] == pytest.approx(2 / 3, rel=1e-3)
+    assert figures["charge_ratio"] == pytest.approx(1 + 0.5 + 2 / 3, rel=1e-3)
 
 
 def test_noise_figures_have_their_known_values(tmp_path):
     code, figures = run(tmp_path)
     assert code == 0
-    island = VR_UV
     vfb = VR_UV * math.sqrt(1.5**2 + 0.5**2)
-    period = math.hypot(3.5 * island, vfb / 0.5)
-    assert figures["island_az_uv"] == pytest.approx(island, rel=0.03)
+    charge = (3.5 - 0.5 - 2 * 2 / 3) * VR_UV
+    ramp = RAMP_UV * math.sqrt(10 / 11)
+    assert figures["island_az_uv"] == pytest.approx(VR_UV, rel=0.03)
     assert figures["vfb_xfr_uv"] == pytest.approx(vfb, rel=0.03)
-    assert figures["period_noise_uv"] == pytest.approx(period, rel=0.03)
-    assert figures["sampled_noise_uv"] == pytest.approx(period * math.sqrt(1.2 / 0.8), rel=0.03)
-
-    n2 = 1e6 * math.sqrt(KT / 1e-12 / 2)
-    charge = math.hypot((3.5 - 0.5 - 2 * 2 / 3) * VR_UV, n2)
     assert figures["island_charge_uv"] == pytest.approx(charge, rel=0.03)
     assert figures["vfb_held_uv"] == pytest.approx(vfb, rel=0.03)
-    assert figures["sampled_charge_uv"] == pytest.approx(math.hypot(charge, vfb / 0.5) * math.sqrt(1.5), rel=0.03)
+    assert figures["held_term_uv"] == pytest.approx(vfb / 0.5, rel=0.03)
+    assert figures["sense_noise_uv"] == pytest.approx(RAMP_UV, rel=0.03)
+    assert figures["ramp_sense_uv"] == pytest.approx(ramp, rel=0.03)
+    assert figures["store_sample_uv"] == pytest.approx(40)
+    period = math.sqrt(charge**2 + ramp**2 + (vfb / 0.5) ** 2 + 40**2)
+    assert figures["period_charge_uv"] == pytest.approx(period, rel=0.03)
+    # the steady error at L = 0.35: sqrt(L/(2 - L)) of a period's
+    assert figures["sampled_noise_uv"] == pytest.approx(period * math.sqrt(0.35 / 1.65), rel=0.03)
+    assert figures["sampled_island_uv"] == pytest.approx(
+        math.hypot(3.5 * VR_UV, vfb / 0.5) * math.sqrt(0.35 / 1.65), rel=0.03)
 
 
 def test_larger_c2_lowers_the_referral(tmp_path):
@@ -94,4 +119,11 @@ def test_missing_ratio_run_fails(tmp_path):
     code, figures = run(tmp_path, drop="Xv ")
     assert code != 0
     assert "sampled_noise_uv" not in figures
-    assert "sampled_charge_uv" not in figures
+    assert "charge_ratio" not in figures
+
+
+def test_missing_ramp_path_fails(tmp_path):
+    # without the ramp path SENSE of the noisy state floats, and the deck must stop at its operating point
+    code, figures = run(tmp_path, drop="Xr ")
+    assert code != 0
+    assert "sampled_noise_uv" not in figures
