@@ -26,6 +26,10 @@ err_noise: error amplifier sampled noise per period in fine, followed by its cha
 .csparam vt_c={vt}
 .csparam lwin=0.35
 .param r_isl=1.6 r_c3=0.1 r_c4=5.3
+* C4x's share of C4 + C4x: five of six equal plates. In fine C4x's island plate ISX hangs on the island through
+* XMSF, whose noise moves charge between ISX and the island but not onto the two together, so each charge below
+* takes C4x's plate at ISX's own voltage.
+.param r_x={5/6}
 * The store's sample is not computed here: it enters at the store_noise row's limit, 40 uV, which that row holds
 * at every corner, so the term is an upper bound.
 .csparam store_uv=40
@@ -51,9 +55,12 @@ Xv VDD erramp_xfr vt={vt} vrac=1
 
 * charge left on the island by the AZ opening, referred to V_end, and VFB as held after AZ closes
 Bqa QA 0 V = {r_isl}*v(xa.isl) - v(xa.xnet.n2) - {r_c3}*v(xa.vr) - {r_c4}*v(xa.vfb)
++ + {r_x*r_c4}*(v(xa.xnet.isx) - v(xa.isl))
 Bqq QQ 0 V = {r_isl}*v(xq.isl) - v(xq.xnet.n2) - {r_c3}*v(xq.vr) - {r_c4}*v(xq.vfb)
++ + {r_x*r_c4}*(v(xq.xnet.isx) - v(xq.isl))
 Bqk QK 0 V = {r_isl}*v(xk.isl) - v(xk.xnet.n2) - {r_c3}*v(xk.vr) - {r_c4}*v(xk.vfb)
-Bqx QX 0 V = v(xx.vfb) - {k_hold}*(v(xx.isl) - v(xx.vr))
++ + {r_x*r_c4}*(v(xk.xnet.isx) - v(xk.isl))
+Bqx QX 0 V = v(xx.vfb) - {k_hold}*((1 - {r_x})*v(xx.isl) + {r_x}*v(xx.xnet.isx) - v(xx.vr))
 .param k_hold=0.9
 
 .control

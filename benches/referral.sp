@@ -6,8 +6,10 @@ referral: V_end's move for an offset that rises in auto-zero and vanishes after 
 * err_noise refers the island's sample to V_end by the charge it leaves, (C2 + C3 + (C4 + C4x)(1 - k))/C2, from its
 * AC runs. This transient checks that ratio: the OTA's offset rises by 1 mV while AZ holds the island, VFB
 * follows the island as it floats on CH, the offset vanishes once AZ has opened, and the transfer moves VFB as a
-* ramp ending vos/ratio above VL would. Runs: a, with the offset; b, without it; c, without it and the second
-* ramp ending 1 mV above VL. island_referral = (VFB_a - VFB_b)/(VFB_c - VFB_b), both steps being 1 mV.
+* ramp ending ratio*vos below VL would: the island stored high, so the OTA pulls it down through C4 and C4x.
+* Runs: a, with the offset; b, without it; c, without it and the second ramp ending 1 mV above VL, both steps
+* being 1 mV. island_referral = -(VFB_a - VFB_b)/(VFB_c - VFB_b), positive when the transient agrees in sign
+* with the charge ratio, which counts the island's charge against the ramp's end.
 
 * the differences are a fraction of a millivolt on VFB, so the tolerances are tight
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
@@ -126,7 +128,7 @@ if dvend <= 0 or abs(step - 1m) > 0.05m
   echo "ERROR: the ramp ending 1 mV above VL did not move VFB up"
   quit 1
 end
-let referral = dos/dvend
+let referral = -dos/dvend
 let charge = $ratio
 let rr = referral/charge
 echo "island_referral = $&referral"

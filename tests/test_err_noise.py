@@ -1,7 +1,7 @@
 """The err_noise measurements, run on a stand-in error amplifier and ramp path whose noise has a known answer.
 
 The stand-in OTA is a noiseless gain of 1e5, its switches are noiseless conductances of 1 mS (behavioural
-sources carry no thermal noise), and it has no tracking capacitor. The other noise comes from the bench: the 200 Ohm and 100 pF of VR and of VL
+sources carry no thermal noise), and it has no tracking capacitor: its ISX is the island itself. The other noise comes from the bench: the 200 Ohm and 100 pF of VR and of VL
 (kT/C = 6.43 uV each). With C2 = 1 pF, C3 = 0.5 pF, C4 = 2 pF and CH = 1 pF:
   auto-zero: the island follows VR exactly, 6.43 uV, and VFB follows it by k = C4/(C4 + CH) = 2/3
   transfer: VFB = 1.5 VR - 0.5 VL, 10.17 uV, and the island stays at VR, so VFB is held as it is
@@ -37,6 +37,7 @@ C2 ISL N2 {c2}
 C3 ISL VR 0.5p
 C4 ISL VFB 2p
 CH VFB VSS 1p
+Visx ISX ISL 0
 .ends erramp_net
 
 .subckt ramp_path VDD SENSE
@@ -59,7 +60,12 @@ def band(corner, low, high):
 RAMP_UV = 1e6 * math.sqrt(KT / 10e-12 * band(1 / (2 * math.pi * 1e3 * 10e-12), 1e5, 2e9))
 
 
-def run(tmp_path, c2="1p", drop=None):
+# C4 split as the circuit has it, one sixth on the island and five sixths on ISX, which hangs on the island
+# through a noisy 10 kOhm as XMSF does
+SPLIT = (("C4 ISL VFB 2p", "C4 ISL VFB {2p/6}\nC4X ISX VFB {10p/6}"), ("Visx ISX ISL 0", "Risx ISX ISL 10k"))
+
+
+def run(tmp_path, c2="1p", drop=None, split=False):
     with open(DECK) as handle:
         lines = handle.read().splitlines()
     body = [line.replace("$ROOT", ROOT) for line in lines[1:]
@@ -67,7 +73,11 @@ def run(tmp_path, c2="1p", drop=None):
                                             ".include $root/benches/lib/ramp_path"))]
     if drop:
         body = [line for line in body if not line.startswith(drop)]
-    text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", STAND_IN, *body])
+    stand_in = STAND_IN
+    if split:
+        for old, new in SPLIT:
+            stand_in = stand_in.replace(old, new)
+    text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", stand_in, *body])
     path = tmp_path / "err_noise_stand_in.sp"
     path.write_text(text + "\n")
     return run_deck(path)
@@ -103,6 +113,19 @@ def test_noise_figures_have_their_known_values(tmp_path):
     assert figures["sampled_noise_uv"] == pytest.approx(period * math.sqrt(0.35 / 1.65), rel=0.03)
     assert figures["sampled_island_uv"] == pytest.approx(
         math.hypot(3.5 * VR_UV, vfb / 0.5) * math.sqrt(0.35 / 1.65), rel=0.03)
+
+
+def test_island_plate_switch_counts_only_its_share(tmp_path):
+    # In auto-zero the 10 kOhm's noise moves ISX against the floating VFB. Charge that stays between ISX and the
+    # island is no error; what the OTA must supply is C4x (1 - k) v_ISX, with ISX on C4x in series with
+    # C4 + CH (0.741 pF): 0.556 of 74.7 uV. Taking C4x's plate at the island's voltage would give 0.926 of it.
+    code, figures = run(tmp_path, split=True)
+    assert code == 0
+    assert figures["ctot_c2"] == pytest.approx(3.5, rel=1e-3)
+    assert figures["k_hold"] == pytest.approx(2 / 3, rel=1e-3)
+    v_isx = 1e6 * math.sqrt(KT / ((5 / 3) * (4 / 3) / 3 * 1e-12))
+    charge = math.hypot((3.5 - 0.5 - 2 * 2 / 3) * VR_UV, 5 / 9 * v_isx)
+    assert figures["island_charge_uv"] == pytest.approx(charge, rel=0.03)
 
 
 def test_larger_c2_lowers_the_referral(tmp_path):
