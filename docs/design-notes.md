@@ -50,6 +50,22 @@ at tt, and the switch is 12 µm wide. The gain in the RUN state falls by about 3
 ss_hot, RAMP = 1.3 V, under the 70 dB aimed at), most likely through the input device's gate-drain capacitance
 onto the floating INP.
 
+**Noise held by the store.** The first store (5 pF through one switch at about 5 MHz) froze the op-amp's wideband
+noise at every reset, an offset that every column of a row shares: a reset-state `.noise` of V(INP) − V(A) gave
+59 µV rms at tt and 77 µV at ff_hot. kT/C alone
+at 5 pF is 31 µV at 85 °C. Caz is now 10 pF in eight of C1's plates, a wide path on WIDE settles the 0.8 V reset
+step, and for the last 75 cycles of reset (600 ns) only a 34 kΩ poly resistor joins A to RAMP, a band of about
+0.5 MHz. `store_noise` adds the remnant of the wide band, which decays with the narrow path's own time constant and
+which a stationary `.noise` cannot see. It gives 30.6 µV at tt and 36.0 µV at ff_hot against 40 (kT/Caz 20.4 and
+23.7 µV; reset-loop margin 73° and 61° in the wide phase; `signoff sim ... store_noise`, schematic).
+
+**Three steps at the RUN edge.** The RUN edge moved the store's plate A to VH, dropped the start lift and steered
+I_REF at once. The first two ride on the op-amp's offset and on the buffers' skew, and the worst DNL and INL of the
+whole circuit sat at codes 0 to 6 at ss_cold and ss_hot (−0.19 and 0.47 LSB). ARM now does the first two, four
+cycles into hold, so the ramp rests at its start level before RUN and the RUN edge only steers. `int_start` runs
+to code 32 with kit buffers on every line; at tt it gives 0.047 LSB of INL and 0.009 LSB of DNL over the first 32
+codes against their own fitted LSB.
+
 **Rz width.** Rz was res_high_po at w = 1 µm, which the kit's generators do not draw. It is now 1.41 µm wide and
 34 µm long, the same 24 squares. `int_ac` gives 86.7° at tt and 74.6° at ff_hot on the schematic, as before.
 
@@ -155,7 +171,33 @@ The same bench also follows the charges through one period. In auto-zero VFB flo
 through C4 (k = C4/(C4 + CH), about 0.8), noise that C2 couples from SENSE above the loop's band moves the island
 without changing its charge, and after XFR AZ pulls the island back to VR with VFB following by k. Counted that
 way (`sampled_charge_uv`) the estimate is 197 / 164 / 199 / 238 µV. Which of the two referrals holds for the chip
-is not settled by a silent transient, so the row stays on the first.
+was not settled by a silent transient then, so the row stayed on the first. The offset transient of `referral`
+settles it for the charge referral (below).
+
+**Joining the tracking capacitor.** In `fine` C4x (five 1.8 pF plates) joins C4 and the loop gain falls to the
+tracking window. The OTA holds the island at VR plus its offset, so a C4x parked on VR would step VFB by about
+0.7 V_os when it joins (σ(V_os) about 1.9 mV), and a C4x parked on VFB would load VFB in every transfer. C4x's
+island plate ISX now stays on the island while AZ holds it, and leaves with it at the AZ opening together with a
+parking capacitor (five 1.68 pF plates), so it holds the island's own level. The park switch XMPK had first been
+narrow, and ISX and PARK parted during the transfer and left a slow tail on VFB. At 8 µm it settles them within
+reset. `err_xfr` gives VFB's move at the fine edge as −0.006 mV at tt.
+
+**Referral of an island sample.** `sampled_noise` referred the island's voltage to V_end by C_tot/C2 (2.68). In
+auto-zero VFB floats on CH and follows the island through C4, so an island sample moves V_end by
+(C2 + C3 + C4 (1 − k))/C2, and in `fine` by 1.589 at tt with C4x in. `referral` checks the ratio by a transient:
+the OTA's offset rises by 1 mV in auto-zero and vanishes after AZ opens, and the next VFB moves as a ramp ending
+1.597 mV low would (tt, 1.005 of the charge ratio). Its first run printed −1.005, because an island stored high
+reads as a ramp that ended low; the bench now gives the ratio with the charge ratio's sign.
+
+**Sampled noise in fine.** Counted by its charges, with the ramp's own noise at SENSE and the store's sample, the
+steady noise in `fine` at L = 0.35 first read 169 µV at tt against 150. The terms were 248 µV from the island at
+the AZ opening and 251 µV from VFB as held, each per period at V_end. Twice the Miller capacitance lowered it only
+to 164 µV, and a `.noise` contribution list showed why: 160 µV of the island term came from XMSF, the switch that
+joins ISX to the island. Its noise moves charge between ISX and the island and not onto the two together, but the
+bench took C4x's plate at the island's voltage. With ISX at its own voltage the same switch adds
+C4x (1 − k) v_ISX instead of k C4x v_ISX, and a stand-in test with a noisy resistor in XMSF's place checks it. The
+figure is now 96.7 / 81.8 / 98.5 / 115.2 µV at tt / ss_cold / ss_hot / ff_hot (`signoff sim ... err_noise`,
+schematic, .noise estimate). The Miller capacitance stays at 6 pF.
 
 **Open-loop gaps.** XFR now lasts 61 cycles, one cycle before AZ closes again (was 56). The VFB kick did not
 shrink (343 / 268 mV at the XFR edge and at AZ closing, tt): both are charge sharing at the switch edges. At the
