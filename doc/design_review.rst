@@ -161,10 +161,10 @@ were reproduced by runs.
      - serious
      - ``benches/err_noise.sp`` estimates it by ``.noise`` in the auto-zero and transfer states. The OTA was
        redesigned (a weak-inversion input pair, filtered and degenerated current sources, Cc 6 pF, C2 2 pF,
-       C3 0.25 pF), from 1563 to 419 uV at tt. XFR now ends one cycle before AZ closes. Five recorded attempts
-       left the row at 353 to 496 uV against 250, so it is listed with its best figure.
-     - project row ``sampled_noise`` on ``err_noise`` at every corner, in ``signoff/pending``; the attempts are
-       in ``docs/design-notes.md``.
+       C3 0.25 pF), from 1563 to 419 uV at tt. XFR now ends one cycle before AZ closes. The figure was then
+       recounted by its charges and the loop given a tracking gain (R3 and Q2 of the later reviews).
+     - project row ``sampled_noise`` on ``err_noise`` at every corner; the attempts are in
+       ``docs/design-notes.md``.
    * - S3
      - The integrator's offset sets the ramp's start: sigma 1.04 mV at tt in a 30-sample run, 0.4 % of slope at
        3 sigma against +/-0.1 %.
@@ -268,6 +268,91 @@ Review of the plan's second part (P1 to P5)
      - planted fault ``tests/faults/xfr_cut_to_two_cycles.patch`` must fail ``logic_bench`` (339 failed checks:
        the XFR boundary in every period, and no lock, since two cycles move -0.38 of the step at tt);
        ``tests/test_model.py`` runs the model under a sequencer with XFR cut to 2 and 3 cycles.
+
+Review of the second landing (R1 to R4)
+---------------------------------------
+
+The netlists and benches of the second landing and a clean-clone CI run were read as a designer would read them.
+R1 to R4 here are this review's own numbers, apart from those of the first review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The RUN edge moved the store's plate A to VH, dropped the start lift and steered I_REF at once, so the
+       whole circuit's worst DNL and INL sat at codes 0 to 6 at ss_cold and ss_hot (-0.19 and 0.47 LSB).
+     - serious
+     - A sequencer line ARM, four cycles into hold, moves A to VH and drops the lift; the RUN edge only steers.
+       The store's dummies were trimmed again with kit buffers on the lines.
+     - ``int_start`` to code 32 with kit buffers, printing the first codes' INL and DNL against their own
+       fitted LSB; ``mismatch`` prints dnl_first_lsb for each of 30 samples, held by the project row
+       ``dnl_first_mismatch`` (at most 0.25 LSB, mean + 3 sigma); ``ramp`` inl and dnl rows at every corner; the
+       logic bench checks ARM at every cycle.
+   * - R2
+     - Each reset froze the op-amp's wideband noise on the store, 59 uV at tt and 77 uV at ff_hot, an offset
+       of the whole ramp that every column of a row shares.
+     - serious
+     - Caz 10 pF; the wide path on WIDE settles the reset step, then a 34 kOhm poly resistor leaves a band of
+       about 0.5 MHz for the last 600 ns of reset (N_QUIET = 75).
+     - ``store_noise`` (reset-state ``.noise``, kT/Caz on its own line, the wide band's remnant added), held by
+       the project row ``store_noise`` (at most 40 uV) at every corner; the planted fault
+       ``tests/faults/store_narrow_phase_skipped.patch`` must fail it.
+   * - R3
+     - ``sampled_noise`` referred the island's voltage by C_tot/C2, which the circuit does not have, and left
+       out the ramp's own noise at SENSE and the store's sample.
+     - serious
+     - ``err_noise`` counts the charge that each period leaves: the island at the AZ opening with the ramp path
+       driving SENSE, VFB as held after AZ closes, and the store's sample at its row's limit. C4x's island plate
+       is taken at its own voltage.
+     - ``referral`` (a 1 mV offset that rises in auto-zero and vanishes after AZ opens, transient) against
+       ``err_noise``'s charge ratio, project row ``referral`` (0.9 to 1.1) at every corner; project row
+       ``sampled_noise`` (at most 150 uV) at every corner; ``tests/test_err_noise.py`` on stand-ins with known
+       answers.
+   * - R4
+     - ``sampled_noise`` had been listed as out of reach.
+     - serious
+     - Not asked for: R3 changed the figure and the design, and with the tracking gain (Q2 below) the row is
+       met.
+     - as R3.
+
+Review of the plan's third part (Q1, Q2)
+----------------------------------------
+
+The plan's sections on row noise, the first codes and the modes were read against the netlists, with cases worked
+by hand from the kit's mismatch coefficients. Q3 to Q5 of that review concern the gain modes, which are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The store's row cannot be met with Caz = 5 pF (kT/C 31 uV at 85 C), and a stationary ``.noise`` cannot
+       see what the wide band leaves.
+     - serious
+     - Caz 10 pF and the narrow band for 600 ns (R2); the bench adds e^(-2t/tau) of the wide band's variance.
+     - ``store_noise`` at every corner.
+   * - Q2
+     - Joining C4x moves VFB: the island sits at VR plus the OTA's offset, so a plate parked on VR steps VFB by
+       about 0.7 V_os, and a plate parked on VFB loads it in every transfer.
+     - serious
+     - C4x's island plate stays on the island while AZ holds it and leaves with it, with a parking capacitor of
+       its own, at the AZ opening; FINE joins it N_ACQ = 8 periods after power-up, at cycle 32 of the period.
+     - ``mismatch`` prints fine_step_mv for each sample, project row ``fine_step`` (+/-0.3 mV, mean +/- 3 sigma);
+       project row ``loop_gain_track`` (0.2 to 0.35) on ``ramp``; ``pm_transfer`` and the share table in both
+       states (``err_ac``, ``err_xfr``); ``referral`` with C4x joined; the locked row ``lock`` counts through the
+       fine edge; the model applies the step on its ``fine`` line.
 
 Minor findings
 --------------

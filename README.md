@@ -16,11 +16,11 @@ so I_REF = (Vref − VCM)·f0·C01 and the slope I_REF/C1 holds at every corner.
               C01 = 122 fF, OTA holds X at VCM, cascode mirror, RC low-pass         │
                  │ VB0F, VB1F                                                       │
  VH ────────► integrator: two-stage Miller op-amp, C1 = 10 pF, regulated-cascode   │
-              PMOS mirror steered by RUN                                            │
+              PMOS mirror steered by RUN, offset store on the op-amp's input       │
                  │ RAMP                                                            │
               column ladder 10 × (200 Ω, 2 pF), 8 comparators at the end           │
                  │ SENSE                                                           │
- VL, VR ────► erramp: two-stage OTA, C2 (sample), C3 (offset), C4 (transfer) ──────┘
+ VL, VR ────► erramp: two-stage OTA, C2 (sample), C3 (offset), C4 + C4x (transfer) ─┘
  VPRE ─────► preset switch onto VFB during power-up
 ```
 
@@ -37,10 +37,10 @@ receives them, so every `IB` pin sits near 0.5 to 0.7 V.
 |---|---|---|---|
 | `bias` | VDD VSS IB_INT IB_ERR IB_VI IB_VCO | self-biased beta multiplier with start-up, sources 10 µA into each output | ≤ 50 µA |
 | `vi` | VDD VSS VREF VCM PH1 PH1B PH2 PH2B IB VB0F VB1F X | C01 toggles between VREF (PH1) and X (PH2), an OTA holds X at VCM through an NMOS sink, NMOS copy into a wide-swing PMOS cascode reference, RC low-pass to VB0F and VB1F; X is brought out for the noise and loop benches only | ≤ 80 µA |
-| `integrator` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP | wrapper of `integrator_core` and `integrator_az` | ≤ 500 µA |
-| `integrator_core` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB IB RAMP SUM INN MA MAG INP | the drawn leaf: summing node held at the op-amp's INP, C1 = 10 pF from the summing node to RAMP, RST shorts C1, mirror current steered into the summing node during RUN and into a buffered dump node near VH otherwise; the benches split SUM from INN and MA from MAG | |
-| `integrator_az` | VDD VSS VH RST RSTB RUN RUNB RAMP INP | offset store: in reset a 5 pF capacitor takes the op-amp's offset (INP on VH, its other plate on RAMP); from the RUN edge its other plate sits on VH, so RAMP starts at VH | |
-| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 = 2 pF from SENSE (through TRK) to the island, C3 = 0.25 pF from the island to VR, C4 = 3.0 pF from the island to VFB (C2/C4 = 0.66), 0.8 pF hold capacitor on VFB | ≤ 120 µA |
+| `integrator` | VDD VSS VH VB0F VB1F RST RSTB WIDE WIDEB ARM ARMB RUN RUNB IB RAMP | wrapper of `integrator_core` and `integrator_az` | ≤ 500 µA |
+| `integrator_core` | VDD VSS VH VB0F VB1F RST RSTB RUN RUNB ARM IB RAMP SUM INN MA MAG INP | the drawn leaf: summing node held at the op-amp's INP, C1 = 10 pF from the summing node to RAMP, RST shorts C1, mirror current steered into the summing node during RUN and into a buffered dump node near VH otherwise, start lift dropped by ARM; the benches split SUM from INN and MA from MAG | |
+| `integrator_az` | VDD VSS VH RST RSTB WIDE WIDEB ARM ARMB RAMP INP | offset store: in reset Caz = 10 pF takes the op-amp's offset (INP on VH, plate A on RAMP), through a wide switch while WIDE and a 34 kΩ poly resistor for the last 600 ns; from ARM plate A sits on VH, so RAMP rests at VH before RUN | |
+| `erramp` | VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE IB VFB | two-stage OTA with NMOS input at VR, C2 = 2 pF from SENSE (through TRK) to the island, C3 = 0.25 pF from the island to VR, C4 = 1.8 pF from the island to VFB, 0.8 pF hold capacitor on VFB; the tracking capacitor C4x = 9 pF from VFB to a plate that FINE keeps on the island, and that leaves with the island at each AZ opening before FINE | ≤ 120 µA |
 | `vco` | VDD VSS VFB IB PH1 PH1B PH2 PH2B | five-stage current-starved ring, f0 rises with VFB, two non-overlapping phases and their complements | ≤ 150 µA |
 | `gabramp` | see `blocks/gabramp.spice` | the top level: the blocks and the kit buffers on every control line | ≤ 1.2 mA |
 
@@ -61,6 +61,14 @@ ramp bench reads through `scripts/seq_counts.py`, and the loop model follows by 
 | ramp | 12 + 1024 | RUN steers I_REF into the summing node; `code0` marks cycle 12; AZ opens at the code-1024 edge, TRK one cycle later |
 | calibrate | 64 | XFR for 61 cycles from the second cycle: C2's near plate to VL, the OTA output to VFB; AZ closes one cycle after it |
 
+Three lines act within these phases. WIDE joins the offset store's wide path for the first 53 cycles of reset,
+so the last 75 cycles (600 ns) leave only its narrow path. ARM rises four cycles into hold, at least one cycle
+after RST opens: it moves the store's plate A to VH and drops the start lift, so the ramp rests at its start level
+and the RUN edge only steers I_REF. It falls with RUN. FINE rises at cycle 32 of the ninth period, once AZ has
+settled the island after eight periods of acquisition, and stays high until reset. It joins C4x beside C4, which
+lowers the transfer gain from about 0.67 to 0.19 and the loop gain from 0.8–1.2 to the tracking window 0.2–0.35,
+so the loop averages the noise that each period samples.
+
 One period is 1244 cycles (9.95 µs), and `ready` rises on the boundary that ends the sixteenth period. In the
 transistor runs the sequencer runs in Icarus through ngspice's `d_cosim`, and each bridge drives a kit buffer
 (`sky130_fd_sc_hd__buf_2` and `__inv_2` in `blocks/gabramp.spice`), never an analog node. `rst_n` is an
@@ -75,7 +83,7 @@ controller releases it from its own reset synchroniser.
 | the model against the transistors at one condition, from a start 20 mV off VL | `make model-check CORNER=tt` |
 | the block runs alone (model parameters, preset, K/f0, loop gain) at any condition | `make loop-gain CORNER=ff VDD=1.89 TEMP=85 PASSIVES=high` |
 | the whole-circuit testbench alone from a preset | `make whole VPRE=0.79` |
-| the whole circuit on transistors from f0 25 % off, both signs, twelve periods | `make lock` |
+| the whole circuit on transistors from f0 −25 %, twenty periods through the fine edge (`START="-25 25"` for both signs) | `make lock` |
 | the sequencer's self-checking bench and reset test, then its OpenROAD flow | `make logic` (`make flow` alone) |
 | the datasheet's tables and curves from a finished sign-off run | `make datasheet SIGNOFF_RUN=build/signoff/gabramp` |
 | one bench deck at the five crossings of the ranges | `make crossings BENCH=vi_ac` |
@@ -141,13 +149,15 @@ lines, and at each ramp
     VFB_n+1 = clamp(VFB_n + G s(N) (e_n − e_res) − d, V_lo, V_hi)
 
 where F is the VCO sweep read through a monotone cubic in ln f, a and b the forward line, G, e_res and d the
-transfer gain, residual and droop of `err_xfr`, s(N) the share of the step that an XFR pulse of N cycles moves
+transfer gain, residual and droop of `err_xfr` (its fine state's once the sequencer's `fine` line is high, when
+VFB also steps by the move that `err_xfr` measures across the fine edge), s(N) the share of the step that an XFR pulse of N cycles moves
 (1 for the whole pulse), and V_lo, V_hi the error amplifier's swing (where its open-loop gain stays within 6 dB
 of its peak, 0.35 to 1.47 V at tt) within the sweep's span. N is the length of the XFR pulse that the sequencer
 gave, so a sequencer that cuts the transfer short changes the model's loop gain. SENSE falls from the code-0
 level (a line in f0 from the forward runs) to V_end at the code-1024 edge, and the 64-column check reads it at
-every clock. The model prints the settled error e* = e_res + d/G, the settled VFB and f0, K and L there, and the
-lock count: the ramps that end outside 2.0 mV before every later one stays inside (at least eight more).
+every clock. The model prints the settled error e* = e_res + d/G, the settled VFB and f0, K and L there in both
+states (`loop_gain`, `loop_gain_track`), and the lock count from power-up through the fine edge: the ramps that
+end outside 2.0 mV before every later one stays inside (at least eight more).
 `model/nominal.txt` holds the parameters of one tt ramp run, for the benches that make no block runs.
 
 `lock` (`scripts/lock.py`) runs at each corner, for each of f0 −25 % and +25 %, the VCO sweep, `err_xfr`,
@@ -160,10 +170,37 @@ prints `lock_periods`; its trajectory is `trajectory.csv` in the run folder.
 `err_xfr`, an operating point of the vi reference against the integrator's source device (the mirror ratio, read
 where the current leaves the core at SUM) and `int_start` (reset, hold and the pre-roll to code 0 through the
 offset store, with the column load), and the model turns them into the settled end error (`end_signed_mv`) and
-the slope from this sample's code-0 level to its settled end (`slope_error_pct`). No run of this bench sweeps
+the slope from this sample's code-0 level to its settled end (`slope_error_pct`). It also prints the worst
+|DNL| of the sample's first 32 codes from `int_start` (`dnl_first_lsb`) and the move of V_end that the fine edge
+leaves (`fine_step_mv`, VFB's step through K and b). No run of this bench sweeps
 the VCO or clocks the forward path, so b comes from the drawn C01 and C1 times the sample's mirror ratio, F from
 K/f0 = 1.8 /V through 10 MHz at 0.85 V, and the window from the VCO's design range, 0.45 to 1.25 V. The settled
 error and the slope depend on none of these stand-ins; only the printed lock count does.
+
+## Row noise
+
+Noise that every column of a row shares shows as banding, so three benches follow what each period leaves behind.
+ngspice has no periodic noise analysis, so each is a `.noise` estimate in frozen states.
+
+`store_noise` takes the integrator in reset with its offset store. The store keeps the op-amp's noise at the instant
+RST opens, an offset of the whole ramp. The deck runs `.noise` once with the wide path and once with the narrow
+one, from 10 kHz (slower noise is still there when the ramp runs and cancels against the stored sample), and
+joins them as σ² = σ_narrow² + (σ_wide² − σ_narrow²) e^(−2t/τ) over the 600 ns of the narrow phase, τ being the
+narrow path's own time constant from an AC run. It prints `store_noise_uv`, kT/Caz on its own line, and the reset
+loop's phase margin in both phases.
+
+`err_noise` counts the charges that each period leaves, in `fine` at the top of the tracking window (L = 0.35),
+each referred to V_end: the island's charge at the AZ opening, with the ramp path at the end of the ramp driving
+SENSE (its own noise counted from 100 kHz, as the ramp noise row counts it); VFB as it is held once AZ closes
+again; and the store's sample, entered at its row's limit of 40 µV as an upper bound. The steady error is the
+per-period sum times √(L/(2 − L)). In auto-zero VFB floats on CH and follows the island, so an island sample
+moves V_end by (C2 + C3 + (C4 + C4x)(1 − k))/C2, about 1.59, and C4x's plate is counted at its own voltage. The
+island's voltage referred by C_tot/C2, the first estimate, is still printed (`sampled_island_uv`) and gates
+nothing.
+
+`referral` checks that charge ratio by a transient: the OTA's offset rises by 1 mV in auto-zero and vanishes
+after AZ opens, and the next VFB moves as a ramp ending `island_referral` millivolts low would. It prints the
+ratio of the two (`referral_ratio`).
 
 ## Logic and flow
 
