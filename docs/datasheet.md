@@ -30,7 +30,7 @@ error amplifier's residual offset and charge injection.
                  │ RAMP                                                            │
               column ladder 10 × (200 Ω, 2 pF), 8 comparator pairs at the end      │
                  │ SENSE                                                           │
- VL, VH ────► erramp: two-stage OTA, C2 (sample), C3 (offset), C4 (transfer) ──────┘
+ VL, VH ────► erramp: two-stage OTA, C2 (sample), C3 (offset), C4 + C4x (transfer) ─┘
  VPRE ─────► preset switch onto VFB during power-up
 ```
 
@@ -50,10 +50,10 @@ The top level is `gabramp` in `blocks/gabramp.spice`.
 | VCM | reference input | 0.5 V | level at which the V-I converter holds its node X |
 | VREF | reference input | 1.3 V | top of C01's swing. The pin takes a charge packet of about 98 fC every VCO cycle |
 | VPRE | analog input | 0.45 to 1.25 V | preset for VFB, connected through PRE during power-up |
-| PRE, RST, AZ, TRK, RUN, XFR | logic inputs | 0 / VDD | control lines from `seq`, each buffered by kit cells (`sky130_fd_sc_hd__buf_2`, `__inv_2`) inside the top level |
+| PRE, RST, AZ, TRK, RUN, XFR, WIDE, ARM, FINE | logic inputs | 0 / VDD | control lines from `seq`, each buffered by kit cells (`sky130_fd_sc_hd__buf_2`, `__inv_2`) inside the top level |
 | RAMP | analog output | 1.3 to 0.5 V | integrator output, drives the near end of the column ladder |
 | SENSE | analog input | follows RAMP | far end of the column ladder, sampled onto C2 |
-| VFB | analog output | 0.45 to 1.25 V | the VCO's control voltage, held on C4 and a 0.8 pF capacitor between transfers. It is brought out for observation, and any load on it adds leakage to the droop |
+| VFB | analog output | 0.45 to 1.25 V | the VCO's control voltage, held on C4 (with C4x once FINE is high) and a 0.8 pF capacitor between transfers. It is brought out for observation, and any load on it adds leakage to the droop |
 
 The sequencer is `seq` in `rtl/seq.sv`, clocked by the column clock.
 
@@ -67,6 +67,9 @@ The sequencer is `seq` in `rtl/seq.sv`, clocked by the column clock.
 | trk | output | C2 tracks SENSE |
 | run | output | mirror current into the summing node, so the ramp runs |
 | xfr | output | C2's near plate to VL and the OTA output to VFB |
+| wide | output | the offset store's wide path, for the first 53 cycles of reset |
+| arm | output | from four cycles into hold to the code-1024 edge: the store's plate on VH and the start lift dropped |
+| fine | output | the tracking capacitor C4x joined, from cycle 32 of the ninth period until reset |
 | code0 | output | one-cycle pulse on code 0. The column counters start on it |
 | ready | output | asserted once the loop has run the periods given below, and held |
 
@@ -80,14 +83,22 @@ held by the `vr_ripple` row.
 After `rst_n` is released the sequencer runs power-up once. The bias starts, PRE holds VFB at VPRE, and RST, AZ
 and TRK are closed. Then the same period repeats:
 
-1. Reset and auto-zero. RST shorts C1, so RAMP sits at VH. AZ holds the error amplifier in unity gain and stores its
-   offset on C3, and TRK lets C2 follow SENSE while the ramp is at rest.
-2. Hold. RST opens, and the mirror current still flows into the dump node.
+1. Reset and auto-zero. RST shorts C1, so RAMP sits at VH, and the integrator's offset store takes the op-amp's
+   offset, through its wide path while WIDE is high and through a narrow band of about 0.5 MHz for the last
+   600 ns. AZ holds the error amplifier in unity gain and stores its offset on C3, and TRK lets C2 follow SENSE
+   while the ramp is at rest.
+2. Hold. RST opens, and the mirror current still flows into the dump node. Four cycles in, ARM moves the store's
+   plate to VH and drops the start lift, so the ramp rests at its start level before RUN.
 3. Ramp. RUN steers the current into the summing node. Code 0 comes after a short pre-roll, which covers the lag
    of the ladder's far end, and `code0` marks it. At the code-1024 edge AZ opens and RUN stops, and TRK
    opens one cycle later. C2 then holds the far end's level at that instant.
 4. Calibrate. XFR moves C2's near plate to VL and connects the OTA output to VFB with C4 in feedback, so VFB moves
    by (C2/C4)·(V_end − VL). A ramp that ends high raises f0. AZ closes again at the start of the next period.
+
+For the first eight periods the loop acquires with a loop gain of 0.8 to 1.2. FINE then joins the tracking
+capacitor C4x beside C4, which cuts the transfer gain by about 3.6 and the loop gain to 0.2 to 0.35, so the loop
+averages the noise that each period samples (row noise common to all columns). C4x's island-side plate holds the
+island's own level until it joins, so the join moves V_end by microvolts (`fine_step`).
 
 `ready` is asserted after the number of periods given below. A column ADC should take codes only while it is
 high. Code 0 sits at VH to within the integrator's stored offset (the far end's level at code 0 is listed under
