@@ -276,10 +276,14 @@ def test_bench_sees_fine_rise_a_cycle_early(tmp_path):
 
 
 def test_lock_is_counted_through_the_fine_edge(tmp_path):
-    # 20 mV of VFB where C4x joins moves V_end by about 32 mV, which L = 0.29 takes 9 ramps to bring inside 2 mV
-    model = nominal_with(tmp_path, "fine_dvfb 0\n", "fine_dvfb 0.02\n")
+    # 20 mV of VFB where C4x joins moves V_end by about 32 mV, which L near 0.3 takes 7 or 8 ramps to bring inside
+    # 2 mV, so the count from power-up reaches 16 or 17
+    line = re.search(r"(?m)^fine_dvfb .*\n", open(os.path.join(ROOT, logic.MODEL_PARAMETERS)).read()).group(0)
+    model = nominal_with(tmp_path, line, "fine_dvfb 0.02\n")
     failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;", periods=30, model=model)
-    assert "FAIL lock after 17 periods, more than 12" in failures
+    counts = [int(match.group(1)) for failure in failures
+              if (match := re.fullmatch(r"FAIL lock after (\d+) periods, more than 12", failure))]
+    assert len(counts) == 1 and 16 <= counts[0] <= 17
     failures = bench_failures(tmp_path, "N_CAL     = 64;", "N_CAL     = 64;", periods=30, start_pct=-25)
     assert not any(failure.startswith("FAIL lock") for failure in failures)
 
