@@ -251,6 +251,18 @@ gives 0.89, and with the error amplifier's island behind it 0.85, so the larger 
 auto-zero loop and the offset store's RUN-edge step (the hold level sits 2.1 mV low with buffered control lines)
 each take a share. Both rows still hold (1 and 0.25 LSB), and it is not mended yet.
 
+**Settled end after the store and C4x.** With the offset store on ARM and C4x in the error amplifier, the whole
+circuit settles 0.2 to 0.4 mV from the model's settled point: after one calibrate period from the model's preset
+the end is −0.37 / 0.42 / 0.21 / −0.64 mV at tt / ss_cold / ss_hot / ff_hot against the model's −0.16 / 0.04 /
+0.04 / −0.27 mV (clean-clone sign-off run at 03914dc, extracted core, other blocks schematic). Before, the two
+agreed within 0.17 mV. End error and model agreement hold their rows, but the stretch end error (0.5 mV) is now
+missed at ff_hot. The first ramp agrees within 0.41 mV, so the forward line is not the cause. An `err_xfr` with kit
+buffers on its control lines, as in the top level, was tried as the model's source of e_res: its residual moved
+by −0.35 / −0.51 / +0.29 mV at tt / ss_cold / ff_hot (VFB = 0.85 V), and from it the model agreed worse at tt
+(0.66 mV after one period, 0.92 mV from the 20 mV start, `signoff sim ... ramp`), so the deck keeps ideal edges.
+The cause is not isolated yet. The XFR edge's kick on VFB, which the VCO and vi see during calibrate and which no
+first ramp has, is the next suspect.
+
 **XFR edge.** At the XFR edge the OTA's output, which sat at VR in auto-zero, is joined to VFB, and VFB jumps to
 about 1.13 V for some tens of nanoseconds before the loop pulls it back. The VCO and vi see this, but vi settles
 before the next code 0 (INL 0.07 to 0.1 LSB at the four corners).
