@@ -257,8 +257,9 @@ the end is −0.37 / 0.42 / 0.21 / −0.64 mV at tt / ss_cold / ss_hot / ff_hot 
 0.04 / −0.27 mV (clean-clone sign-off run at 03914dc, extracted core, other blocks schematic). Before, the two
 agreed within 0.17 mV. End error and model agreement hold their rows, but the stretch end error (0.5 mV) is now
 missed at ff_hot. The first ramp agrees within 0.41 mV, so the forward line is not the cause. An `err_xfr` with kit
-buffers on its control lines, as in the top level, was tried as the model's source of e_res: its residual moved
-by −0.35 / −0.51 / +0.29 mV at tt / ss_cold / ff_hot (VFB = 0.85 V), and from it the model agreed worse at tt
+buffers on its control lines, as in the top level, was tried as the model's source of e_res: its residual read
+−0.15 / −0.54 / 0.57 mV at tt / ss_cold / ff_hot (VFB = 0.85 V; 0.19 mV at tt with ideal edges), and from it
+the model agreed worse at tt
 (0.66 mV after one period, 0.92 mV from the 20 mV start, `signoff sim ... ramp`), so the deck keeps ideal edges.
 The cause is not isolated yet. The XFR edge's kick on VFB, which the VCO and vi see during calibrate and which no
 first ramp has, is the next suspect.
