@@ -41,7 +41,7 @@ def main():
     axis.set_yscale("symlog", linthresh=2.0)
     axis.set_xlabel("ramp period")
     axis.set_ylabel("V_end - VL (mV)")
-    axis.set_title(f"Lock from f0 off its settled value ({sys.argv[3]})", fontsize=10)
+    axis.set_title(f"Lock from f0 off its settled value\n{sys.argv[3]}", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

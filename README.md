@@ -220,70 +220,76 @@ and `hold_slack_ns`.
 ## Results
 
 The figures below are from a clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
-`signoff/integrator.toml`, commit d96ea7d). Every bench simulates the drawn integrator core from its extracted
-netlist (C only, `signoff extract`) and the other blocks from their schematics; signoff labels a figure
-"schematic" where any block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on the
-extracted core alone. The figures of `ramp` come from whole-circuit transients, the noise figures are `.noise`
+`signoff/integrator.toml`, commit e5bb7d7, both SIGNOFF PASS). Every bench simulates the drawn integrator core
+from its extracted netlist (C only, `signoff extract`) and the other blocks from their schematics; signoff labels a
+figure "schematic" where any block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on
+the extracted core alone. The figures of `ramp` come from whole-circuit transients, the noise figures are `.noise`
 estimates, `lock` and `mismatch` come from the loop model fed by block runs, and `logic` and `flow` from Icarus
 and OpenROAD. `docs/datasheet.md` has every row with its margin, made by `make datasheet` from the same run.
 
 | row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.058 | 0.076 | 0.137 | 0.241 | `ramp` |
-| INL, LSB (≤ 1) | 0.199 | 0.443 | 0.465 | 0.078 | `ramp` |
-| DNL, LSB (≤ 0.25) | 0.103 | 0.176 | 0.186 | 0.055 | `ramp` |
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.366 | 0.425 | 0.211 | 0.640 (stretch missed) | `ramp` |
+| INL, LSB (≤ 1) | 0.054 | 0.056 | 0.066 | 0.042 | `ramp` |
+| DNL, LSB (≤ 0.25) | 0.007 | 0.017 | 0.010 | 0.009 | `ramp` |
 | supply current, mA (≤ 1.2 at tt) | 0.363 | | | | `ramp` |
-| model against transistors after one calibrate period, mV (≤ 1) | 0.172 | 0.134 | 0.027 | 0.149 | `ramp` and the model |
-| lock from f0 −25 % / +25 %, ramps before lock (≤ 12), model | 2 / 2 | 2 / 2 | 2 / 2 | 1 / 2 | `lock` |
-| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples), model | −0.077 to 0.312 | | | | `mismatch` |
-| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 94.4 | | 103.5 | | `noise` |
-| integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 85.0 | 86.6 | 88.5 | 73.6 | `int_ac` |
-| error amplifier phase margin, deg (≥ 55) | 75.8 | 81.2 | 76.9 | 69.9 | `err_ac` |
+| model against transistors after one calibrate period, mV (≤ 1) | 0.206 | 0.390 | 0.173 | 0.366 | `ramp` and the model |
+| lock from f0 −25 % / +25 %, ramps before lock through the fine edge (≤ 12), model | 2 / 2 | 2 / 2 | 2 / 2 | 1 / 2 | `lock` |
+| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples), model in fine | −0.020 to 0.496 | | | | `mismatch` |
+| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 93.0 | | 102.1 (stretch missed) | | `noise` |
+| integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 84.7 | 87.2 | 88.1 | 73.3 | `int_ac` |
+| error amplifier phase margin, deg (≥ 55), worst of acquisition and fine | 74.6 | 80.0 | 75.8 | 68.8 | `err_ac` |
 | V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
-| mirror regulator phase margin, deg (≥ 55), extracted core | 83.2 | 84.7 | 84.8 | 81.8 | `rc_ac` |
+| mirror regulator phase margin, deg (≥ 55), extracted core | 83.1 | 84.6 | 84.7 | 81.7 | `rc_ac` |
 | bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
 | sequencer bench, failed checks (0) | 0 | | | | `logic` |
 | sequencer outputs unknown after reset (0) | 0 | | | | `logic` |
-| routing violations (0); setup and hold slack, ns (≥ 0), worst of slow and fast, 5 % derate | 0; 0.881; 0.225 | | | | `flow` |
+| routing violations (0); setup and hold slack, ns (≥ 0), worst of slow and fast, 5 % derate | 0; 0.777; 0.227 | | | | `flow` |
+
+The whole circuit's INL and DNL now sit at 0.04 to 0.07 LSB and 0.007 to 0.017 LSB at every corner, against 0.08 to
+0.47 LSB and 0.055 to 0.19 LSB before ARM took the store's plate and the start lift off the RUN edge. The first
+codes no longer hold the worst point.
 
 Project rows, which guard findings of the design review:
 
 | row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| model against transistors on the first ramp, mV (≤ 1) | 0.017 | 0.062 | 0.157 | 0.008 | `ramp` and the model |
-| model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.432 | | | | `ramp` and the model |
-| transfer gain dVFB/(V_end − VL) (0.4 to 0.9) | 0.666 | 0.667 | 0.667 | 0.666 | `err_xfr` |
-| transfer-connection phase margin, deg (≥ 55) | 85.2 | 83.9 | 85.4 | 82.1 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.010 | 0.021 | 0.057 | 0.001 | `ramp` |
-| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.013 to 0.047 | | | | `mismatch` |
-| cut of a 20 mV end error in one calibrate period (≥ 3) | 13.0 | | | | `ramp` |
-| loop gain L (0.8 to 1.2), model | 1.06 | 0.940 | 0.952 | 1.03 | `ramp` |
-| sampled noise of the loop, µV (≤ 250), .noise estimate | 419 (missed) | 355 (missed) | 430 (missed) | 496 (missed) | `err_noise` |
+| model against transistors on the first ramp, mV (≤ 1) | 0.003 | 0.410 | 0.250 | 0.038 | `ramp` and the model |
+| model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.495 | | | | `ramp` and the model |
+| transfer gain dVFB/(V_end − VL) in acquisition at the lock VFB (0.4 to 0.9) | 0.675 | 0.677 | 0.677 | 0.674 | `ramp` (`err_xfr`) |
+| transfer-connection phase margin, deg (≥ 55), worst of both states | 77.1 | 76.6 | 78.1 | 75.0 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.066 | 0.027 | 0.087 | 0.055 | `ramp` |
+| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.045 to 0.031 | | | | `mismatch` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 9.31 | | | | `ramp` |
+| loop gain L in acquisition (0.8 to 1.2), model | 1.08 | 0.954 | 0.966 | 1.04 | `ramp` |
+| loop gain L in fine (0.2 to 0.35), model | 0.298 | 0.263 | 0.267 | 0.287 | `ramp` |
+| sampled noise of the loop in fine at L = 0.35, µV (≤ 150), .noise estimate | 96.7 | 81.8 | 98.5 | 115.2 | `err_noise` |
+| offset store's noise when RST opens, µV (≤ 40), .noise estimate | 30.6 | 26.8 | 34.1 | 36.0 | `store_noise` |
+| island referral, transient over charge ratio (0.9 to 1.1) | 1.005 | 1.001 | 0.997 | 1.003 | `referral` |
+| move of V_end at the fine edge, mV (± 0.3, mean ± 3 sigma of 30 samples), model | 0.003 to 0.017 | | | | `mismatch` |
+| worst \|DNL\| over codes 0 to 31, LSB (≤ 0.25, mean + 3 sigma of 30 samples) | 0.006 to 0.011 | | | | `mismatch` (`int_start`) |
 | saturation margin, integrator, mV (≥ 50), extracted core | 79.1 | 64.2 | 78.6 | 92.7 | `int_ac` |
 | saturation margin, error amplifier, mV (≥ 50) | 108.1 | 84.7 | 117.4 | 72.9 | `err_ac` |
 | saturation margin, vi, mV (≥ 50) | 81.2 | 91.9 | 72.6 | 67.4 | `vi_ac` |
 | mirror source V_SD, mV (≥ 100), extracted core | 196.6 | 171.0 | 214.3 | 222.1 | `rc_ac` |
-| error amplifier residual, mV (± 0.7) | −0.114 | −0.210 | 0.111 | 0.092 | `err_xfr` |
-| droop of VFB, µV a period (± 200) | 0.44 | 0.00 | −0.87 | 0.00 | `err_xfr` |
-| ripple on VR over the ramp, µV (≤ 100) | 2.98 | 2.89 | 3.32 | 1.29 | `ramp` |
+| error amplifier residual at the lock VFB, mV (± 0.7) | 0.159 | −0.035 | −0.037 | 0.273 | `ramp` (`err_xfr`) |
+| droop of VFB at the lock VFB, µV a period (± 200) | 0.66 | −0.22 | −0.66 | 0.00 | `ramp` (`err_xfr`) |
+| ripple on VR over the ramp, µV (≤ 100) | 1.07 | 6.87 | 3.06 | 0.15 | `ramp` |
+| reset test on the routed netlist, failures (0) | 0 | | | | `flow` |
 
-The sampled-noise row is missed at every corner and stands in `signoff/pending` with its attempts
-(`docs/design-notes.md`). The same bench counts the charges through one period as well (`sampled_charge_uv`),
-which gives 196, 164, 199 and 237 µV.
+The sampled noise per period at tt is 139 µV from the island's charge at the AZ opening, 128 µV from VFB as held,
+83 µV from the ramp's own noise at SENSE and 40 µV entered for the store, 210 µV in all, which the tracking gain
+averages down to 96.7 µV. The island's voltage referred by C_tot/C2, the first estimate, reads 424 µV there and
+gates nothing (see `docs/design-notes.md`, erramp).
 
-Other figures of the same run: the model settles at f0 = 9.38 to 9.50 MHz with VFB from 0.764 V (ff_hot) to
-0.908 V (ss_cold) and K/f0 there of 1.77 to 2.01 /V. From that preset the transistors' first ramp ended −0.27 to
-0.27 mV from VL, within 0.16 mV of the model's. The run from 20 mV off VL at tt cut a 20.3 mV first error to
-−1.56 mV (L measured 1.077, the model's 1.064). The VCO in the forward run read within 0.014 % of the sweep at
-every corner. The drawn core is 141.1 x 131.6 µm (18,573 µm²) and checks clean in DRC and LVS. The three planted
-faults of `signoff/gabramp.toml` were caught: C4 at half size (`lock`: no lock in the 100 periods run at tt and
-ff_hot, 35 to 47 ramps before lock at ss_cold and ss_hot), XFR cut to two cycles (`logic`: 335 failed checks)
-and the Miller capacitor a decade small (`int_ac`: 26.2 to 30.7 degrees).
-
-INL and DNL at ss_cold and ss_hot sit at the start of the ramp (DNL −0.18 and −0.19 LSB at code 0, INL 0.44
-and 0.47 LSB at code 6).
-With C2 at 2 pF and the offset store's RUN-edge step the far end takes longer to reach full slope than before
-(0.15 and 0.08 LSB at ss_hot with the first error amplifier and no store).
+Other figures of the same run: the model settles at f0 = 9.38 to 9.51 MHz with VFB from 0.764 V (ff_hot) to
+0.909 V (ss_cold) and K/f0 there of 1.77 to 2.01 /V. From that preset the transistors' first ramp ended within
+0.41 mV of the model's, and after one calibrate period the whole circuit settles 0.2 to 0.4 mV from the model's
+settled point (an open observation in `docs/design-notes.md`, whole circuit). The run from 20 mV off VL at tt cut
+a 20.3 mV first error to −2.18 mV. The drawn core checks clean in DRC and LVS. The four planted faults of
+`signoff/gabramp.toml` were caught: C4 at half size (`lock`: 16 to 21 ramps before lock), XFR cut to two cycles
+(`logic`: 351 failed checks), the Miller capacitor a decade small (`int_ac`: 25.9 to 30.1 degrees) and the store's
+narrow phase skipped (`store_noise`: 57.7 to 94.1 µV).
 
 The measured ramp at tt (`ramp`, drawn core extracted, other blocks schematic, the run above) is plotted in
 `docs/ramp_inl_dnl.png`, and its first and last codes in `docs/ramp_ends_dnl.png` (`make plots` redraws them from
@@ -291,20 +297,20 @@ the last tt run). The drawn core is in `docs/integrator_core_layout.png`.
 
 ### Lock on transistors
 
-`make lock` runs the whole circuit at tt from the model's VFB for f0 25 % below and 25 % above its settled f0, for
-twelve periods each, with the drawn core's extracted netlist and the other blocks' schematics, after the same
-block runs as `ramp`. It reads V_end at every code-1024 edge and counts, as the model does, the ramps that end
-outside 2.0 mV before every later one stays inside. The figures are from `make lock` on a clean clone at commit
-7f8c52e.
+`make lock` runs the whole circuit at tt from the model's VFB for f0 25 % below its settled f0, for twenty periods,
+so through the fine edge in the ninth, with the drawn core's extracted netlist and the other blocks' schematics,
+after the same block runs as `ramp` (`START="-25 25"` runs +25 % beside it). It reads V_end at every code-1024
+edge and counts, as the model does, the ramps that end outside 2.0 mV before every later one stays inside. The
+figures are from `make lock` on the circuit and benches of commit 64f5e1f (the run started from its working tree
+before it was committed, four print lines of `scripts/ramp.py` short of it); no later commit changes a block, a deck or a script that the run uses.
 
-| start | VPRE | end error of periods 1 to 4, mV | ramps before lock, transistors / model | error from period 5 on |
-|---|---|---|---|---|
-| f0 −25 % | 0.683 V | 200.1, −11.3, 0.76, −0.15 | 2 / 2 | −0.07 to −0.10 mV |
-| f0 +25 % | 0.931 V | −199.3, 16.2, −1.32, −0.003 | 2 / 2 | −0.07 to −0.12 mV |
+| start | VPRE | end error of periods 1 to 4, mV | ramps before lock, transistors / model | periods 5 to 9 (acquisition) | periods 10 to 20 (fine) |
+|---|---|---|---|---|---|
+| f0 −25 % | 0.683 V | 199.8, −14.9, 0.98, −0.55 | 2 / 2 | −0.38 to −0.42 mV | −0.34 to −0.15 mV |
 
-Each run took 47 minutes on one ngspice thread, the two side by side, the last twenty minutes of them beside a CI
-run. The trajectories are plotted in `docs/lock_trajectory.png`. The model with `model/nominal.txt` (tt) takes
-nearly the same path from −25 %: 198.4, −9.69, 0.75, 0.07 mV.
+The run took 1 h 57 min on one ngspice thread, beside two CI runs. The trajectory is plotted in
+`docs/lock_trajectory.png`. The fine edge moved V_end by less than the period-to-period spread of about 0.05 mV,
+and the end then drifts slowly, at the tracking loop's gain of about 0.3, toward the fine state's settled point.
 
 ### Crossings outside CI
 
@@ -312,7 +318,9 @@ Each changed block's shortest bench was run once at the crossings that the speci
 outside CI, with the drawn core's extracted netlist and the other blocks' schematics:
 ff 1.89 V −20 °C, ff 1.71 V 85 °C and ss 1.71 V −20 °C and 85 °C with low passives, and ff 1.89 V 85 °C with high
 passives (`make crossings BENCH=...`, and `make loop-gain` for the VCO and the loop gain). The bias and the VCO
-are unchanged since their last runs there.
+are unchanged since their last runs there. These runs predate the offset store's narrow path and ARM, C4x and the
+FINE line, and were not repeated with them, so the table below holds for the earlier integrator and error
+amplifier only.
 
 | block | worst figure at the crossings | where |
 |---|---|---|
@@ -320,11 +328,11 @@ are unchanged since their last runs there.
 | vi | phase margin 58.1°, saturation margin 57.0 mV | ss 1.71 V 85 °C low passives |
 | bias | start-up 0.25 µs | over the crossings |
 | erramp | phase margin 63.3°, transfer 74.1°, saturation margin 58.8 mV, residual 0.32 mV, droop 48 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
-| erramp, sampled noise | 398 to 494 µV (charge-based 190 to 236 µV), missed as at the corners | over the crossings |
 | integrator_az | code 0 from 1.29982 to 1.30075 V (`int_start`) | over the crossings |
 | loop gain | 0.83 (K/f0 1.57 /V) to 1.18 (K/f0 2.24 /V) | ff 1.89 V 85 °C high passives; ff 1.89 V −20 °C low passives |
 
-Everything at the crossings meets its row except the sampled noise, which misses as it does at the corners.
+Everything at the crossings met its row then, except the sampled noise as it was counted at the time (398 to
+494 µV by the island-voltage referral against 250).
 
 ### Run times
 
