@@ -819,13 +819,18 @@ def generate(args):
         def ramp_log(corner):
             return os.path.join(run.spec, "ramp", corner, "command.log")
 
+        def err_noise_log(corner):
+            return os.path.join(run.spec, "err_noise", corner, "run.log")
+
         lines = ["| figure | " + " | ".join(corners) + " | bench | from |",
                  "|---|" + "---|" * len(corners) + "---|---|"]
         for title, bench, name, folder_of in (
-                ("end error sampled from the error amplifier's noise, \u00b5V (.noise estimate)", "err_noise",
-                 "sampled_noise_uv", lambda corner: os.path.join(run.spec, "err_noise", corner, "run.log")),
-                ("the same, from the charges through one period, \u00b5V", "err_noise", "sampled_charge_uv",
-                 lambda corner: os.path.join(run.spec, "err_noise", corner, "run.log")),
+                ("steady end error from the charges each period leaves, in fine at L = 0.35, \u00b5V "
+                 "(.noise estimate)", "err_noise", "sampled_noise_uv", err_noise_log),
+                ("the same charges in one period, before the loop averages them, \u00b5V", "err_noise",
+                 "period_charge_uv", err_noise_log),
+                ("the island's voltage referred by C_tot/C2 (first estimate, no row), \u00b5V", "err_noise",
+                 "sampled_island_uv", err_noise_log),
                 ("supply current, mean over a period, mA", "ramp", "idd_ma", ramp_log),
                 ("f0 at lock (the model's settled point), MHz", "ramp", "settled_f0_mhz", ramp_log),
                 ("VFB at lock (the preset), V", "ramp", "vpre_v", ramp_log),

@@ -338,15 +338,18 @@ Everything at the crossings met its row then, except the sampled noise as it was
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 27 min 8 s | 8-core machine, nothing else running (27 min 41 s at 7c15d58, beside `make lock`) |
-| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 16 min 54 s | the same run |
-| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`) | 7 min 45 s | the same run |
-| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 9 min, then 8 min 21 s to 8 min 39 s | the same run, two ngspice threads in the block runs |
-| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread) | 2 min 48 s to 3 min 52 s | the same run |
-| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | about 40 s | the same run |
-| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 1 min 24 s | the same run |
-| `logic` (two bench runs and the reset test in Icarus) | 23 s | the same run |
-| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | about 20 s | the same run |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 6 s | 8-core machine, at e5bb7d7, its first 11 minutes beside the last of a `make lock` run (33 min 4 s at 03914dc, wholly beside it) |
+| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 18 min 0 s | the same run |
+| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 9 min 31 s | the same run |
+| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 7 min 30 s, then 10 min 26 s to 10 min 40 s | the same run, two ngspice threads in the block runs |
+| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread) | 2 min 21 s to 3 min 25 s | the same run |
+| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | 57 to 69 s | the same run |
+| `referral` at each corner (three transients of two periods and the AC states) | 1 min 52 s to 2 min 13 s | the same run |
+| `err_noise` and `store_noise` at each corner | 15 to 17 s and 3 to 4 s | the same run |
+| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 1 min 51 s | the same run |
+| `logic` (two bench runs and the reset test in Icarus) | 25 s | the same run |
+| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | about 30 s | the same run |
+| `make lock`, twenty periods from f0 −25 % at tt | 1 h 57 min | one thread, beside two CI runs |
 
 The benches take at most two ngspice threads (`RAMP_JOBS`), because sign-off runs eight benches at once: with
 three threads each the first complete run took 54 minutes.

@@ -5,7 +5,7 @@ The tables, the figures and their captions between the `generated` marker commen
 around them is written by hand.
 
 <!-- generated: run -->
-Generated from the sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
+Generated from the sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
 <!-- end: run -->
 
 ## Overview
@@ -112,13 +112,13 @@ high. Code 0 sits at VH to within the integrator's stored offset (the far end's 
 | phase | cycles | count | what happens |
 |---|---|---|---|
 | power-up, once | 512 | `N_POWERUP` | PRE connects VPRE to VFB and opens one cycle before the end; RST, AZ and TRK closed |
-| reset and auto-zero | 128 | `N_RESET` | RST shorts C1; AZ and TRK closed |
-| hold | 16 | `N_HOLD` | RST open; AZ and TRK closed |
+| reset and auto-zero | 128 | `N_RESET` | RST shorts C1; AZ and TRK closed; the offset store settles through its wide path (WIDE) for the first 53 cycles and through its narrow one for the last 75 |
+| hold | 16 | `N_HOLD` | RST open; AZ and TRK closed; ARM moves the store's plate to VH and drops the start lift 4 cycles in, so the ramp rests at its start level before RUN |
 | pre-roll | 12 | `N_PRE` | RUN on, so the far end of the ladder reaches the ramp's full slope |
 | ramp | 1024 | `N_CODES` | codes 0 to 1023, CODE0 high during code 0; AZ opens and RUN stops at the code-1024 edge, TRK one cycle later |
 | calibrate | 64 | `N_CAL` | XFR for 61 cycles from the second cycle; AZ closes again at the next period |
 
-One period is 1244 cycles (9.952 µs at 125 MHz), and READY rises 16 periods after power-up.
+One period is 1244 cycles (9.952 µs at 125 MHz). FINE rises 32 cycles into period 9, once the loop has acquired, and joins C4x beside C4 for the tracking loop gain; READY rises 16 periods after power-up. ARM and WIDE repeat every period; FINE and READY stay high until reset.
 <!-- end: sequence -->
 
 ## Characteristics
@@ -138,54 +138,60 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.0583 |  |  |  | 1.94 | extracted core, schematic blocks | met |
-| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.0583 | 0.0762 | 0.1369 | 0.2407 | 1.76 | extracted core, schematic blocks | met |
-| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.0583 | 0.0762 | 0.1369 | 0.2407 | 0.259 | extracted core, schematic blocks | stretch, met |
-| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.1989 | 0.4429 | 0.4647 | 0.078 | 0.535 | extracted core, schematic blocks | met |
-| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.1032 | 0.1758 | 0.1861 | 0.0553 | 0.0639 | extracted core, schematic blocks | met |
+| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.3661 |  |  |  | 1.63 | extracted core, schematic blocks | met |
+| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.3661 | 0.4248 | 0.2105 | 0.6396 | 1.36 | extracted core, schematic blocks | met |
+| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.3661 | 0.4248 | 0.2105 | 0.6396 | −0.14 | extracted core, schematic blocks | stretch, missed |
+| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.054 | 0.0559 | 0.0656 | 0.0417 | 0.934 | extracted core, schematic blocks | met |
+| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.0069 | 0.0173 | 0.0099 | 0.0088 | 0.233 | extracted core, schematic blocks | met |
 | Supply current, mean over a ramp period (`idd`) | ≤ 1.2 | mA | 0.3626 |  |  |  | 0.837 | extracted core, schematic blocks | met |
-| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV | 0.1719 | 0.1343 | 0.027 | 0.1486 | 0.828 | extracted core, schematic blocks | met |
+| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV | 0.2062 | 0.3895 | 0.1728 | 0.3663 | 0.611 | extracted core, schematic blocks | met |
 | Ramp periods until \|V_end - VL\| <= 2.0 mV and stays, from f0 off by the given percent (`lock`) | ≤ 12 | periods | 2 | 2 | 2 | 2 | 10 | model | met |
-| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.07733 to 0.3115 |  |  |  | 1.69 | model | met |
-| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 94.44 |  | 103.5 |  | 46.5 | extracted core, schematic blocks | met |
-| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 94.44 |  | 103.5 |  | −3.47 | extracted core, schematic blocks | stretch, missed |
-| Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
-| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 75.8 | 81.2 | 76.94 | 69.89 | 14.9 | schematic | met |
+| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.02027 to 0.4959 |  |  |  | 1.5 | model | met |
+| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 93.04 |  | 102.1 |  | 47.9 | extracted core, schematic blocks | met |
+| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 93.04 |  | 102.1 |  | −2.05 | extracted core, schematic blocks | stretch, missed |
+| Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 84.66 | 87.15 | 88.14 | 73.27 | 18.3 | extracted core, schematic blocks | met |
+| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.62 | 80 | 75.78 | 68.76 | 13.8 | schematic | met |
 | Phase margin of the V-I converter's loop that holds its node at VCM (`pm_vi`) | ≥ 55 | deg | 59.56 | 59.42 | 60.08 | 58.97 | 3.97 | schematic | met |
-| Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.21 | 84.68 | 84.78 | 81.8 | 26.8 | extracted layout | met |
+| Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.11 | 84.58 | 84.7 | 81.69 | 26.7 | extracted core, schematic blocks | met |
 | Bias generator within 1% of its final current after the supply reaches 90% (`startup`) | ≤ 2 | us | 0.218 | 0.282 | 0.24 | 0.162 | 1.72 | schematic | met |
 | Self-checking sequencer bench around the model: failed checks (`logic_bench`) | ≤ 0 |  | 0 |  |  |  | 0 | model | met |
 | Outputs unknown after reset in Icarus (`logic_reset`) | ≤ 0 |  | 0 |  |  |  | 0 | model | met |
 | Routing violations after the stock flow (`flow_violations`) | ≤ 0 |  | 0 |  |  |  | 0 | OpenROAD flow | met |
-| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 | ns | 0.8812 |  |  |  | 0.881 | OpenROAD flow | met |
-| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 | ns | 0.225 |  |  |  | 0.225 | OpenROAD flow | met |
+| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | ≥ 0 | ns | 0.7765 |  |  |  | 0.776 | OpenROAD flow | met |
+| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | ≥ 0 | ns | 0.2274 |  |  |  | 0.227 | OpenROAD flow | met |
 
 **Rows of the project, which guard findings of the design review**
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Signed transfer gain dVFB/(V_end - VL) of the error amplifier; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6664 | 0.6668 | 0.667 | 0.6659 | 0.233 | schematic | met |
-| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 85.23 | 83.88 | 85.39 | 82.14 | 27.1 | schematic | met |
-| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 13.01 |  |  |  | 10 | extracted core, schematic blocks | met |
-| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | 0.0099 | 0.0211 | 0.0574 | 0.0007 | 0.0426 | extracted core, schematic blocks | met |
-| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.064 | 0.9401 | 0.9523 | 1.029 | 0.136 | extracted core, schematic blocks | met |
-| Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted layout | met |
+| Signed transfer gain dVFB/(V_end - VL) of the error amplifier in acquisition, from err_xfr at this corner's lock VFB; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6747 | 0.6772 | 0.6769 | 0.6738 | 0.223 | extracted core, schematic blocks | met |
+| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 77.12 | 76.64 | 78.05 | 74.98 | 20 | schematic | met |
+| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 9.313 |  |  |  | 6.31 | extracted core, schematic blocks | met |
+| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | 0.0661 | 0.027 | 0.0869 | 0.055 | 0.0131 | extracted core, schematic blocks | met |
+| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.077 | 0.9544 | 0.9661 | 1.041 | 0.123 | extracted core, schematic blocks | met |
+| Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted core, schematic blocks | met |
 | Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 108.1 | 84.72 | 117.4 | 72.86 | 22.9 | schematic | met |
 | Least saturation margin of the V-I converter's OTA, sink and cascode reference (`sat_vi`) | ≥ 50 | mV | 81.18 | 91.87 | 72.63 | 67.37 | 17.4 | schematic | met |
-| Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted layout | met |
-| Error amplifier residual referred to V_end at V_end = VL: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | −0.1143 | −0.2105 | 0.1113 | 0.09209 | 0.49 | schematic | met |
-| Droop of the held VFB over one period (`droop`) | −200 to 200 | uV | 0.4368 | 0 | −0.8736 | 0 | 199 | schematic | met |
-| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 2.982 | 2.888 | 3.324 | 1.289 | 96.7 | extracted core, schematic blocks | met |
-| Steady end error from the error amplifier's noise sampled each period, referred to V_end through C_tot/C2, at L = 1.2 (.noise estimate) (`sampled_noise`) | ≤ 250 | uV | 419.2 | 355.4 | 429.7 | 495.9 | −246 | schematic | open: missed after three recorded attempts ... (missed in this run) |
-| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.0128 to 0.04653 |  |  |  | 0.0535 | model | met |
-| \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0173 | 0.0621 | 0.1567 | 0.0075 | 0.843 | extracted core, schematic blocks | met |
-| \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4322 |  |  |  | 0.568 | extracted core, schematic blocks | met |
+| Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted core, schematic blocks | met |
+| Error amplifier residual referred to V_end at V_end = VL, from err_xfr at this corner's lock VFB: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | 0.1589 | −0.035 | −0.0367 | 0.2733 | 0.427 | extracted core, schematic blocks | met |
+| Droop of the held VFB over one period, from err_xfr at this corner's lock VFB (`droop`) | −200 to 200 | uV | 0.655 | −0.218 | −0.655 | 0 | 199 | extracted core, schematic blocks | met |
+| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 1.065 | 6.868 | 3.061 | 0.1452 | 93.1 | extracted core, schematic blocks | met |
+| Steady end error from the charges that each period leaves (the island at the AZ opening with the ramp's own noise at SENSE, VFB as held, the store's sample), in fine at L = 0.35, the top of the tracking window (.noise estimate) (`sampled_noise`) | ≤ 150 | uV | 96.69 | 81.81 | 98.48 | 115.2 | 34.8 | extracted core, schematic blocks | met |
+| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.04521 to 0.03126 |  |  |  | 0.0548 | model | met |
+| \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0028 | 0.4101 | 0.2496 | 0.0378 | 0.59 | extracted core, schematic blocks | met |
+| \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4948 |  |  |  | 0.505 | extracted core, schematic blocks | met |
+| Reset test on the routed netlist with the kit's cell models: outputs unknown or wrong after reset (`flow_netlist`) | ≤ 0 |  | 0 |  |  |  | 0 | OpenROAD flow | met |
+| Noise the offset store holds when RST opens: the narrow band's sample plus what the wide band leaves after the quiet cycles, from 10 kHz (.noise estimate) (`store_noise`) | ≤ 40 | uV | 30.62 | 26.82 | 34.09 | 36.03 | 3.97 | extracted core, schematic blocks | met |
+| Ratio of V_end's move for an offset that rises during auto-zero and vanishes after AZ opens (transient) to the charge ratio of err_noise's AC runs (`referral`) | 0.9 to 1.1 |  | 1.005 | 1.001 | 0.9971 | 1.003 | 0.0951 | schematic | met |
+| Loop gain L in fine, after the tracking capacitor C4x joins, from err_xfr in the fine state and the model (`loop_gain_track`) | 0.2 to 0.35 |  | 0.2976 | 0.2634 | 0.2668 | 0.2875 | 0.0524 | extracted core, schematic blocks | met |
+| Move of V_end that the fine edge leaves, mean +/- 3 sigma of 30 samples (`fine_step`) | −0.3 to 0.3 | mV | 0.002845 to 0.01695 |  |  |  | 0.283 | model | met |
+| Worst \|DNL\| over codes 0 to 31 against the first codes' own fitted LSB, mean + 3 sigma of 30 samples (`dnl_first_mismatch`) | ≤ 0.25 | LSB | 0.006182 to 0.01108 |  |  |  | 0.239 | model | met |
 
 **Rows of the drawn core alone (extracted layout)**
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Integrator loop phase margin with C1 and the column load over the ramp's swing, on the drawn core's extracted netlist (`pm_integrator`) | ≥ 55 | deg | 85.02 | 86.64 | 88.53 | 73.62 | 18.6 | extracted layout | met |
+| Integrator loop phase margin with C1 and the column load over the ramp's swing, on the drawn core's extracted netlist (`pm_integrator`) | ≥ 55 | deg | 84.66 | 87.15 | 88.14 | 73.27 | 18.3 | extracted layout | met |
 <!-- end: rows -->
 
 ## Noise, supply current and area
@@ -199,15 +205,16 @@ devices are silent in a transient.
 <!-- generated: operating -->
 | figure | tt | ss_cold | ss_hot | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| end error sampled from the error amplifier's noise, µV (.noise estimate) | 419.2 | 355.4 | 429.7 | 495.9 | `err_noise` | schematic |
-| the same, from the charges through one period, µV | 196.1 | 163.9 | 199 | 236.8 | `err_noise` | schematic |
-| supply current, mean over a period, mA | 0.3626 | 0.2859 | 0.3642 | 0.4888 | `ramp` | extracted core, schematic blocks |
-| f0 at lock (the model's settled point), MHz | 9.502 | 9.484 | 9.38 | 9.441 | `ramp` | extracted core, schematic blocks |
-| VFB at lock (the preset), V | 0.8086 | 0.9084 | 0.8241 | 0.7639 | `ramp` | extracted core, schematic blocks |
-| K/f0 at lock, 1/V | 2.013 | 1.768 | 1.806 | 1.978 | `ramp` | extracted core, schematic blocks |
-| far end (SENSE) at code 0, V | 1.3 | 1.3002 | 1.3003 | 1.2998 | `ramp` | extracted core, schematic blocks |
+| steady end error from the charges each period leaves, in fine at L = 0.35, µV (.noise estimate) | 96.69 | 81.81 | 98.48 | 115.2 | `err_noise` | schematic |
+| the same charges in one period, before the loop averages them, µV | 209.9 | 177.6 | 213.8 | 250.1 | `err_noise` | schematic |
+| the island's voltage referred by C_tot/C2 (first estimate, no row), µV | 424.1 | 358.5 | 441.2 | 500.3 | `err_noise` | schematic |
+| supply current, mean over a period, mA | 0.3626 | 0.2859 | 0.3643 | 0.4888 | `ramp` | extracted core, schematic blocks |
+| f0 at lock (the model's settled point), MHz | 9.509 | 9.489 | 9.381 | 9.447 | `ramp` | extracted core, schematic blocks |
+| VFB at lock (the preset), V | 0.809 | 0.9087 | 0.8242 | 0.7641 | `ramp` | extracted core, schematic blocks |
+| K/f0 at lock, 1/V | 2.012 | 1.767 | 1.806 | 1.977 | `ramp` | extracted core, schematic blocks |
+| far end (SENSE) at code 0, V | 1.3002 | 1.3006 | 1.3009 | 1.2998 | `ramp` | extracted core, schematic blocks |
 
-The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
+The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
 <!-- end: operating -->
 
 ## Curves
@@ -215,35 +222,36 @@ The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from 
 <!-- generated: vco -->
 ![f0 against VFB](vco_f0.png)
 
-f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC. A cross marks the lock point that the bench presets.
+f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC. A cross marks the lock point that the bench presets.
 <!-- end: vco -->
 
 <!-- generated: linearity -->
 ![INL and DNL](ramp_linearity.png)
 
-INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
+INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
 <!-- end: linearity -->
 
 <!-- generated: lock -->
 ![lock](lock_model.png)
 
-End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC.
+End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
 <!-- end: lock -->
 
-The same two starts were also run on transistors at tt with `make lock` (whole circuit, the drawn core's extracted
-netlist and the other blocks' schematics, outside CI, twelve periods each). That run is plotted in
-`docs/lock_trajectory.png`, where both starts reach the 2.0 mV bound by the third period.
+The start from f0 −25 % was also run on transistors at tt with `make lock` (whole circuit, the drawn core's
+extracted netlist and the other blocks' schematics, outside CI, twenty periods through the fine edge). That run is
+plotted in `docs/lock_trajectory.png`: it reaches the 2.0 mV bound by the third period, as the model does, and the
+fine edge in the ninth moves the end by less than its period-to-period spread.
 
 <!-- generated: noise -->
 ![noise density](noise_density.png)
 
-Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit d96ea7d, finished 2026-12-22 07:14 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
+Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
 <!-- end: noise -->
 
 <!-- generated: phase_margin -->
 ![phase margin](pm_integrator.png)
 
-Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit d96ea7d, finished 2026-12-22 07:22 UTC.
+Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit e5bb7d7, finished 2026-12-22 20:27 UTC.
 <!-- end: phase_margin -->
 
 ![integrator core layout](integrator_core_layout.png)
