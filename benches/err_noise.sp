@@ -39,8 +39,10 @@ Vdd VDD 0 {vdd}
 Vnin NIN 0 dc 0 ac 1
 Rnin NIN 0 1k
 
-* the ramp path at the end of the ramp drives SENSE of the auto-zero state
-Xr VDD SENSE_R ramp_path
+* the ramp path at the end of the ramp drives SENSE of the auto-zero state; its stand-in for C01 is trimmed to
+* the lock current below, as in the noise bench
+.param rlen=1262
+Xr VDD SENSE_R ramp_path rlen={rlen}
 Xa VDD SENSE_R erramp_az vt={vt}
 * the same state on an ideal SENSE source: its own noise, and the island's referral
 Vq SENSE_Q 0 0.5
@@ -64,7 +66,34 @@ Bqx QX 0 V = v(xx.vfb) - {k_hold}*((1 - {r_x})*v(xx.isl) + {r_x}*v(xx.xnet.isx) 
 .param k_hold=0.9
 
 .control
+* The bench-only source across C1 holds RAMP at its end level whatever the mirror carries, so the level proves
+* nothing: the mirror's current must be near C1 S before the trim, and at it after, with both mirror devices
+* saturated.
 op
+let iend = -1
+let iend = i(v.xr.vend)
+let untrimmed = iend/0.9766e-6
+if abs(untrimmed - 1) > 0.25
+  echo "ERROR: the ramp path's untrimmed stand-in gives $&untrimmed of the lock current; the reference is not working"
+  quit 1
+end
+let trimmed = 1262*untrimmed
+alterparam rlen = $&trimmed
+reset
+op
+let mirror = -1
+let mirror = 1e6*i(v.xr.vend)
+let vsd_source = v(vdd) - v(xr.xint.ma)
+let vsd_cascode = v(xr.xint.ma) - v(xr.xint.sum)
+echo "mirror_ua = $&mirror"
+if abs(mirror/0.9766 - 1) > 0.05
+  echo "ERROR: the ramp path's mirror runs at $&mirror uA, more than 5 % from I_REF (C1 S, 0.9766 uA)"
+  quit 1
+end
+if vsd_source < 0.1 or vsd_cascode < 0.1
+  echo "ERROR: the ramp path's mirror is out of saturation (V_SD $&vsd_source V and $&vsd_cascode V)"
+  quit 1
+end
 let vfbx = -1
 let islq = -1
 let outq = 1

@@ -8,15 +8,17 @@ sources carry no thermal noise), and it has no tracking capacitor: its ISX is th
   island charge: (C_tot/C2 - C3/C2 - k C4/C2) VR - N2 = 1.667 VR, N2 being quiet with SENSE on an ideal source
   charge ratio: (C2 + C3 + C4 (1 - k))/C2 = 2.167
 The stand-in ramp path is an ideal buffer of kT/C on 10 pF behind 1 kOhm (20.3 uV, corner 15.9 MHz). The charge
-follows it through the tracking switch and C2, a pole ten times higher, which keeps 10/11 of its power.
+follows it through the tracking switch and C2, a pole ten times higher, which keeps 10/11 of its power. Its mirror
+stand-in carries C1 S through Vend at the untrimmed length.
 """
 
 import math
 import os
+import subprocess
 
 import pytest
 
-from deck_run import run_deck
+from deck_run import stand_in_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "err_noise.sp")
@@ -40,11 +42,15 @@ CH VFB VSS 1p
 Visx ISX ISL 0
 .ends erramp_net
 
-.subckt ramp_path VDD SENSE
+.subckt ramp_path VDD SENSE rlen=1262
 Vramp RAMP 0 0.5
 Rn NN 0 1k
 Cn NN 0 10p
 En SENSE RAMP NN 0 1
+Vma xint.ma 0 1.0
+Vsum xint.sum 0 0.6
+Vend xint.sum endp 0
+Rend endp 0 {0.6*rlen/(1262*0.9766u)}
 .ends ramp_path
 """
 
@@ -65,22 +71,16 @@ RAMP_UV = 1e6 * math.sqrt(KT / 10e-12 * band(1 / (2 * math.pi * 1e3 * 10e-12), 1
 SPLIT = (("C4 ISL VFB 2p", "C4 ISL VFB {2p/6}\nC4X ISX VFB {10p/6}"), ("Visx ISX ISL 0", "Risx ISX ISL 10k"))
 
 
-def run(tmp_path, c2="1p", drop=None, split=False):
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    body = [line.replace("$ROOT", ROOT) for line in lines[1:]
-            if not line.lower().startswith((".include $root/blocks/", ".include $root/benches/lib/column_load",
-                                            ".include $root/benches/lib/ramp_path"))]
-    if drop:
-        body = [line for line in body if not line.startswith(drop)]
+def run(tmp_path, c2="1p", drop=None, split=False, stand_in_edit=None):
     stand_in = STAND_IN
     if split:
         for old, new in SPLIT:
             stand_in = stand_in.replace(old, new)
-    text = "\n".join([lines[0], ".param vdd=1.8", f".param c2={c2}", stand_in, *body])
-    path = tmp_path / "err_noise_stand_in.sp"
-    path.write_text(text + "\n")
-    return run_deck(path)
+    if stand_in_edit:
+        stand_in = stand_in.replace(*stand_in_edit)
+    return stand_in_deck(DECK, tmp_path / "err_noise_stand_in.sp", ROOT,
+                         "\n".join([".param vdd=1.8", f".param c2={c2}", stand_in]),
+                         skip=("blocks/", "benches/lib/column_load", "benches/lib/ramp_path"), drop=drop)
 
 
 def test_ratios_from_the_ac_runs(tmp_path):
@@ -149,4 +149,14 @@ def test_missing_ramp_path_fails(tmp_path):
     # without the ramp path SENSE of the noisy state floats, and the deck must stop at its operating point
     code, figures = run(tmp_path, drop="Xr ")
     assert code != 0
+    assert "sampled_noise_uv" not in figures
+
+
+def test_dead_ramp_path_fails(tmp_path):
+    # RAMP sits at its end level whatever the mirror carries, so a mirror at a tenth of I_REF must stop the deck
+    code, figures = run(tmp_path, stand_in_edit=("Rend endp 0 {0.6*rlen", "Rend endp 0 {6*rlen"))
+    assert code != 0
+    output = subprocess.run(["ngspice", "-b", str(tmp_path / "err_noise_stand_in.sp")], capture_output=True,
+                            text=True, cwd=tmp_path).stdout
+    assert "reference is not working" in output
     assert "sampled_noise_uv" not in figures

@@ -8,7 +8,7 @@ import os
 
 import pytest
 
-from deck_run import run_deck
+from deck_run import stand_in_deck
 from test_err_noise import STAND_IN
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -17,18 +17,9 @@ RATIO = 1 + 0.5 + 2 / 3
 
 
 def run(tmp_path, drop=None, replace=None):
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    body = [line.replace("$ROOT", ROOT) for line in lines[1:]
-            if not line.lower().startswith(".include $root/blocks/")]
-    if drop:
-        body = [line for line in body if not line.startswith(drop)]
-    if replace:
-        body = [line.replace(*replace) for line in body]
-    text = "\n".join([lines[0], ".param vdd=1.8", ".param c2=1p", STAND_IN, *body])
-    path = tmp_path / "referral_stand_in.sp"
-    path.write_text(text + "\n")
-    return run_deck(path)
+    return stand_in_deck(DECK, tmp_path / "referral_stand_in.sp", ROOT,
+                         "\n".join([".param vdd=1.8", ".param c2=1p", STAND_IN]),
+                         skip=("blocks/",), drop=drop, replace=replace)
 
 
 def test_transient_and_charge_ratio_agree(tmp_path):

@@ -197,7 +197,11 @@ joins ISX to the island. Its noise moves charge between ISX and the island and n
 bench took C4x's plate at the island's voltage. With ISX at its own voltage the same switch adds
 C4x (1 − k) v_ISX instead of k C4x v_ISX, and a stand-in test with a noisy resistor in XMSF's place checks it. The
 figure is now 96.7 / 81.8 / 98.5 / 115.2 µV at tt / ss_cold / ss_hot / ff_hot (`signoff sim ... err_noise`,
-schematic, .noise estimate). The Miller capacitance stays at 6 pF.
+schematic, .noise estimate). The Miller capacitance stays at 6 pF. The ramp path that drives SENSE there first kept its stand-in for C01
+at the untrimmed length, and its only check was RAMP's level, which the bench-only source across C1 holds whatever
+the mirror carries, so a dead mirror would have passed. It is now trimmed to C1 S and its mirror current and V_SD
+are checked, as in the noise bench, and a stand-in test with a mirror at a tenth of I_REF must fail. The figure
+moved to 96.7 / 82.0 / 98.7 / 115.0 µV (`signoff sim ... err_noise`, schematic).
 
 **Open-loop gaps.** XFR now lasts 61 cycles, one cycle before AZ closes again (was 56). The VFB kick did not
 shrink (343 / 268 mV at the XFR edge and at AZ closing, tt): both are charge sharing at the switch edges. At the
