@@ -308,8 +308,9 @@ R1 to R4 here are this review's own numbers, apart from those of the first revie
        out the ramp's own noise at SENSE and the store's sample.
      - serious
      - ``err_noise`` counts the charge that each period leaves: the island at the AZ opening with the ramp path
-       driving SENSE, VFB as held after AZ closes, and the store's sample at its row's limit. C4x's island plate
-       is taken at its own voltage.
+       driving SENSE (its stand-in for C01 trimmed to C1 S, its mirror's current and V_SD checked), VFB as held
+       after AZ closes, and the store's sample at its row's limit, an upper bound. C4x's island plate is taken
+       at its own voltage.
      - ``referral`` (a 1 mV offset that rises in auto-zero and vanishes after AZ opens, transient) against
        ``err_noise``'s charge ratio, project row ``referral`` (0.9 to 1.1) at every corner; project row
        ``sampled_noise`` (at most 150 uV) at every corner; ``tests/test_err_noise.py`` on stand-ins with known

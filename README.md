@@ -220,7 +220,7 @@ and `hold_slack_ns`.
 ## Results
 
 The figures below are from a clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
-`signoff/integrator.toml`, commit e5bb7d7, both SIGNOFF PASS). Every bench simulates the drawn integrator core
+`signoff/integrator.toml`, commit 60a72e5, both SIGNOFF PASS). Every bench simulates the drawn integrator core
 from its extracted netlist (C only, `signoff extract`) and the other blocks from their schematics; signoff labels a
 figure "schematic" where any block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on
 the extracted core alone. The figures of `ramp` come from whole-circuit transients, the noise figures are `.noise`
@@ -263,7 +263,7 @@ Project rows, which guard findings of the design review:
 | cut of a 20 mV end error in one calibrate period (≥ 3) | 9.31 | | | | `ramp` |
 | loop gain L in acquisition (0.8 to 1.2), model | 1.08 | 0.954 | 0.966 | 1.04 | `ramp` |
 | loop gain L in fine (0.2 to 0.35), model | 0.298 | 0.263 | 0.267 | 0.287 | `ramp` |
-| sampled noise of the loop in fine at L = 0.35, µV (≤ 150), .noise estimate | 96.7 | 81.8 | 98.5 | 115.2 | `err_noise` |
+| sampled noise of the loop in fine at L = 0.35, µV (≤ 150), .noise estimate | 96.7 | 82.0 | 98.7 | 115.0 | `err_noise` |
 | offset store's noise when RST opens, µV (≤ 40), .noise estimate | 30.6 | 26.8 | 34.1 | 36.0 | `store_noise` |
 | island referral, transient over charge ratio (0.9 to 1.1) | 1.005 | 1.001 | 0.997 | 1.003 | `referral` |
 | move of V_end at the fine edge, mV (± 0.3, mean ± 3 sigma of 30 samples), model | 0.003 to 0.017 | | | | `mismatch` |
@@ -338,7 +338,7 @@ Everything at the crossings met its row then, except the sampled noise as it was
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 6 s | 8-core machine, at e5bb7d7, its first 11 minutes beside the last of a `make lock` run (33 min 4 s at 03914dc, wholly beside it) |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 6 s | 8-core machine, at e5bb7d7, its first 11 minutes beside the last of a `make lock` run (33 min 4 s at 03914dc, wholly beside it; 32 min 25 s at 60a72e5, nothing else running) |
 | its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 18 min 0 s | the same run |
 | its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 9 min 31 s | the same run |
 | `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 7 min 30 s, then 10 min 26 s to 10 min 40 s | the same run, two ngspice threads in the block runs |

@@ -5,7 +5,7 @@ The tables, the figures and their captions between the `generated` marker commen
 around them is written by hand.
 
 <!-- generated: run -->
-Generated from the sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
+Generated from the sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
 <!-- end: run -->
 
 ## Overview
@@ -176,7 +176,7 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 | Error amplifier residual referred to V_end at V_end = VL, from err_xfr at this corner's lock VFB: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | 0.1589 | −0.035 | −0.0367 | 0.2733 | 0.427 | extracted core, schematic blocks | met |
 | Droop of the held VFB over one period, from err_xfr at this corner's lock VFB (`droop`) | −200 to 200 | uV | 0.655 | −0.218 | −0.655 | 0 | 199 | extracted core, schematic blocks | met |
 | Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 1.065 | 6.868 | 3.061 | 0.1452 | 93.1 | extracted core, schematic blocks | met |
-| Steady end error from the charges that each period leaves (the island at the AZ opening with the ramp's own noise at SENSE, VFB as held, the store's sample), in fine at L = 0.35, the top of the tracking window (.noise estimate) (`sampled_noise`) | ≤ 150 | uV | 96.69 | 81.81 | 98.48 | 115.2 | 34.8 | extracted core, schematic blocks | met |
+| Steady end error from the charges that each period leaves (the island at the AZ opening with the ramp's own noise at SENSE, VFB as held, the store's sample), in fine at L = 0.35, the top of the tracking window (.noise estimate) (`sampled_noise`) | ≤ 150 | uV | 96.72 | 81.99 | 98.7 | 115 | 35 | extracted core, schematic blocks | met |
 | Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.04521 to 0.03126 |  |  |  | 0.0548 | model | met |
 | \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0028 | 0.4101 | 0.2496 | 0.0378 | 0.59 | extracted core, schematic blocks | met |
 | \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4948 |  |  |  | 0.505 | extracted core, schematic blocks | met |
@@ -205,8 +205,8 @@ devices are silent in a transient.
 <!-- generated: operating -->
 | figure | tt | ss_cold | ss_hot | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| steady end error from the charges each period leaves, in fine at L = 0.35, µV (.noise estimate) | 96.69 | 81.81 | 98.48 | 115.2 | `err_noise` | schematic |
-| the same charges in one period, before the loop averages them, µV | 209.9 | 177.6 | 213.8 | 250.1 | `err_noise` | schematic |
+| steady end error from the charges each period leaves, in fine at L = 0.35, µV (.noise estimate) | 96.72 | 81.99 | 98.7 | 115 | `err_noise` | schematic |
+| the same charges in one period, before the loop averages them, µV | 210 | 178 | 214.3 | 249.7 | `err_noise` | schematic |
 | the island's voltage referred by C_tot/C2 (first estimate, no row), µV | 424.1 | 358.5 | 441.2 | 500.3 | `err_noise` | schematic |
 | supply current, mean over a period, mA | 0.3626 | 0.2859 | 0.3643 | 0.4888 | `ramp` | extracted core, schematic blocks |
 | f0 at lock (the model's settled point), MHz | 9.509 | 9.489 | 9.381 | 9.447 | `ramp` | extracted core, schematic blocks |
@@ -214,7 +214,7 @@ devices are silent in a transient.
 | K/f0 at lock, 1/V | 2.012 | 1.767 | 1.806 | 1.977 | `ramp` | extracted core, schematic blocks |
 | far end (SENSE) at code 0, V | 1.3002 | 1.3006 | 1.3009 | 1.2998 | `ramp` | extracted core, schematic blocks |
 
-The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
+The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
 <!-- end: operating -->
 
 ## Curves
@@ -222,19 +222,19 @@ The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from 
 <!-- generated: vco -->
 ![f0 against VFB](vco_f0.png)
 
-f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC. A cross marks the lock point that the bench presets.
+f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC. A cross marks the lock point that the bench presets.
 <!-- end: vco -->
 
 <!-- generated: linearity -->
 ![INL and DNL](ramp_linearity.png)
 
-INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
+INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
 <!-- end: linearity -->
 
 <!-- generated: lock -->
 ![lock](lock_model.png)
 
-End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC.
+End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
 <!-- end: lock -->
 
 The start from f0 −25 % was also run on transistors at tt with `make lock` (whole circuit, the drawn core's
@@ -245,13 +245,13 @@ fine edge in the ninth moves the end by less than its period-to-period spread.
 <!-- generated: noise -->
 ![noise density](noise_density.png)
 
-Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit e5bb7d7, finished 2026-12-22 20:17 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
+Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
 <!-- end: noise -->
 
 <!-- generated: phase_margin -->
 ![phase margin](pm_integrator.png)
 
-Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit e5bb7d7, finished 2026-12-22 20:27 UTC.
+Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit 60a72e5, finished 2026-12-22 22:12 UTC.
 <!-- end: phase_margin -->
 
 ![integrator core layout](integrator_core_layout.png)
