@@ -77,7 +77,7 @@ def main():
     # the model from the start
     result = lm.run_model(corner["dir"], parameters, "model", args.periods, ("f0_start_pct", start_pct),
                           os.path.join(corner["dir"], "trajectory.csv"))
-    for name in ("settled_f0_mhz", "settled_vfb_v", "loop_gain", "start_vfb_v"):
+    for name in ("settled_f0_mhz", "settled_vfb_v", "loop_gain", "settled_error_track_mv", "start_vfb_v"):
         if name in result["figures"]:
             print(f"{name} = {result['figures'][name]:.6f}")
     periods, note = lock_count(result, args.periods)
