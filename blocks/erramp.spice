@@ -50,16 +50,19 @@ Cw1 O1 VSS 5f
 * switches and capacitors around the OTA, ISL is the island
 .subckt erramp_net VDD VSS SENSE VL VR AZ AZB TRK TRKB XFR XFRB PRE PREB FINE FINEB VPRE VFB ISL OUT
 
+* The PMOS switches on the island, ISX and PARK are standard Vt. In fine the XFR edge lifts the island to within
+* 70 mV of a 1.71 V supply, where a 4 um lvt switch with its gate at VDD leaks about 0.1 uA at ff and 85 C.
+
 * auto-zero switch and its dummy
-XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for drive at 1.3 V, sized with the island so its RC stays well above the crossover
-XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMAZ, takes back its channel charge at the sampling edge
+XMAZ OUT AZB ISL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the on-resistance of an lvt 4/0.35 at 1.3 V at ss_cold, so the island's RC stays well above the crossover
+XMAZD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.2 ad=1.073 as=1.073 pd=7.98 ps=7.98  $ a little under half of XMAZ, takes back its channel charge at the sampling edge and centres the residual
 
 * C4x's island plate: with AZ in acquisition, always in fine
-XMSA ISX AZB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens at the sampling edge, so small; settles ISX and PARK within reset
-XMSAD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as large as XMSA: in fine all of its charge lands on the island, and in acquisition the share on ISX returns to VFB almost whole at AZ closing
-XMSF ISX FINEB ISL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries C4x's feedback current in fine, switches only while AZ holds the island
-XMPK ISX FINE PARK VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ joins the parking capacitor in acquisition; wide, or ISX and PARK part in the transfer and leave a slow tail
-XMPR PARK FINEB VR VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ rests PARK on VR in fine, slow is enough
+XMSA ISX AZB ISL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens at the sampling edge, so small; settles ISX and PARK within reset
+XMSAD ISL AZ ISL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as large as XMSA: in fine all of its charge lands on the island, and in acquisition the share on ISX returns to VFB almost whole at AZ closing
+XMSF ISX FINEB ISL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries C4x's feedback current in fine, switches only while AZ holds the island
+XMPK ISX FINE PARK VDD sky130_fd_pr__pfet_01v8 w=16 l=0.2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ joins the parking capacitor in acquisition; wide, or ISX and PARK part in the transfer and leave a slow tail
+XMPR PARK FINEB VR VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rests PARK on VR in fine, slow is enough
 
 * tracking switch
 XMTN N2 TRK SENSE VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ R*C2 under 2 ns at 0.5 V at ss_cold
