@@ -19,14 +19,14 @@ CROSSINGS = [
 ]
 
 
-def run_one(bench, process, vdd, temp, passives):
+def run_one(deck, process, vdd, temp, passives):
     args = argparse.Namespace(process=process, vdd=vdd, temp=temp, passives=passives, folder="crossings")
     corner = bench.corner_from_arguments(args)
-    corner["dir"] = os.path.join(corner["dir"], bench)
+    corner["dir"] = os.path.join(corner["dir"], deck)
     os.makedirs(corner["dir"], exist_ok=True)
     with open(os.path.join(corner["dir"], ".spiceinit"), "w") as handle:
         handle.write(bench.SPICEINIT)
-    output = bench.run_deck(corner, bench, bench.deck_from_file(corner, f"benches/{bench}.sp"))
+    output = bench.run_deck(corner, deck, bench.deck_from_file(corner, f"benches/{deck}.sp"))
     return bench.figures_in(output)
 
 
