@@ -355,6 +355,25 @@ yet.
        states (``err_ac``, ``err_xfr``); ``referral`` with C4x joined; the locked row ``lock`` counts through the
        fine edge; the model applies the step on its ``fine`` line.
 
+Fine state at the crossings (C1)
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In fine at ff, 1.71 V, 85 C the XFR kick lifts the island near VDD, off lvt switches leak, and the end
+       settles 3.7 mV low.
+     - serious
+     - Standard-Vt switches on the island, ISX and PARK.
+     - ``end_error_fine_low_supply``, ``lock_low_supply``.
+
 Minor findings
 --------------
 

@@ -318,21 +318,27 @@ Each changed block's shortest bench was run once at the crossings that the speci
 outside CI, with the drawn core's extracted netlist and the other blocks' schematics:
 ff 1.89 V −20 °C, ff 1.71 V 85 °C and ss 1.71 V −20 °C and 85 °C with low passives, and ff 1.89 V 85 °C with high
 passives (`make crossings BENCH=...`, and `make loop-gain` for the VCO and the loop gain). The bias and the VCO
-are unchanged since their last runs there. These runs predate the offset store's narrow path and ARM, C4x and the
-FINE line, and were not repeated with them, so the table below holds for the earlier integrator and error
-amplifier only.
+are unchanged since their last runs there. The error amplifier's rows come from `err_ac`, `err_xfr` (VFB =
+0.85 V) and `err_noise` on the circuit of commit a716f4f, in both states. The other rows predate the offset
+store's narrow path and ARM, C4x and the FINE line, and were not repeated with them, so they hold for the earlier
+integrator only.
 
 | block | worst figure at the crossings | where |
 |---|---|---|
 | integrator | phase margin 73.7°, A0 73.4 dB, saturation margin 64.2 mV; regulator 81.9°, V_SD 171 mV | ff 1.71 V 85 °C; ss 1.71 V −20 °C; ff 1.89 V −20 °C |
 | vi | phase margin 58.1°, saturation margin 57.0 mV | ss 1.71 V 85 °C low passives |
 | bias | start-up 0.25 µs | over the crossings |
-| erramp | phase margin 63.3°, transfer 74.1°, saturation margin 58.8 mV, residual 0.32 mV, droop 48 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
+| erramp, acquisition | phase margin 65.4°, transfer 69.5°, saturation margin 60.9 mV, residual 0.42 mV, droop 6.2 µV a period | ss 1.71 V 85 °C and −20 °C low passives; ff 1.89 V 85 °C high passives; ff 1.71 V 85 °C |
+| erramp, fine | phase margin 65.7°, transfer 71.2°, residual −0.35 mV, droop −7.8 µV a period, sampled noise 115.9 µV | ss 1.71 V 85 °C and −20 °C low passives; ff 1.71 V 85 °C |
 | integrator_az | code 0 from 1.29982 to 1.30075 V (`int_start`) | over the crossings |
 | loop gain | 0.83 (K/f0 1.57 /V) to 1.18 (K/f0 2.24 /V) | ff 1.89 V 85 °C high passives; ff 1.89 V −20 °C low passives |
 
-Everything at the crossings met its row then, except the sampled noise as it was counted at the time (398 to
-494 µV by the island-voltage referral against 250).
+Everything at the crossings met its row, except the sampled noise as it was counted before the charge referral
+(398 to 494 µV by the island-voltage referral against 250). The fine state at ff 1.71 V 85 °C with low passives is
+now held in CI by the project rows `end_error_fine_low_supply` and `lock_low_supply`. Beyond the crossings,
+`err_xfr` was run over tt, ss and ff, 1.71, 1.8 and 1.89 V, −20, 27 and 85 °C, every passive corner and VFB from
+0.65 to 0.95 V (324 runs, schematic), and the settled end lies within −0.20 to 0.48 mV in fine and −0.84 to
+0.37 mV in acquisition (`docs/design-notes.md`, erramp).
 
 ### Run times
 

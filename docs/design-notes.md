@@ -219,6 +219,44 @@ more current through XRBP. XM7 and XM8 at L = 0.5 µm lower V_SG by 65 to 110 mV
 119 / 98 mV (tt / ss_cold / ss_hot / ff_hot, `err_ac`, schematic). `err_ac` now reads XMBP and XMBN, and a test
 checks that every OTA device whose drain is not its own gate stands in one of its lists.
 
+**Island switches at low supply.** At ff, 1.71 V, 85 °C with low passives the fine state settled about 3.7 mV
+below VL, against 2.0 mV, and the loop never locked. At the XFR edge the OTA's output, which sat at VR in
+auto-zero, is joined to VFB at its lock level (0.69 V there). VFB jumps to about 1.15 V, and in fine C4 and C4x
+carry the island with it to 1.64 V, 70 mV under VDD, for about 90 ns. The switches on the island and on ISX were
+lvt PMOS with their gates at VDD while open, and at that bias a 4/0.35 lvt device carries 114 nA at ff and 85 °C. Zero-volt
+sources in series showed 3.6 fC leaving the island through XMAZ and 4.1 fC through XMPK in the fine period of
+`err_xfr` at VFB = 0.70 V. The OTA restores that charge through C4 and C4x, so the end moves by about Q/C2. In
+acquisition the island rises only to 1.46 V. The jump grows as the lock VFB falls, and the margin to VDD shrinks
+with the supply, so the case needs fast transistors, heat and the low supply together. The one fast-hot corner of
+sign-off has 1.89 V, `ramp` never reaches FINE, and `make lock` had run the fine state at tt alone.
+
+The switches on the island, ISX and PARK are now standard-Vt PMOS at L = 0.2 µm with twice their lvt width, which
+gives XMAZ the on-resistance of the lvt 4/0.35 at 1.3 V at ss_cold. A standard 4/0.2 device leaks 2.4 pA at the
+bias above. With the dummy at half of XMAZ (4 µm) the acquisition residual rose by 0.12 to 0.16 mV at every corner,
+and at 3.7 µm it lies within 0.07 mV of its earlier value (0.157 / 0.031 / 0.020 / 0.218 mV at tt / ss_cold /
+ss_hot / ff_hot at each corner's lock VFB, `signoff sim ... err_xfr`, schematic). The settled ends
+−resid − droop/G from `err_xfr` over tt, ss and ff, 1.71, 1.8 and 1.89 V, −20, 27 and 85 °C, low, typical and
+high passives and VFB = 0.65, 0.75, 0.85 and 0.95 V (324 runs, schematic, outside CI):
+
+| switches | settled end in fine, mV | settled end in acquisition, mV |
+|---|---|---|
+| lvt, 4/0.35 for XMAZ | −16.45 to 0.63 (−16.45 at ff 1.71 V 85 °C low passives, VFB 0.65 V) | −0.99 to 0.55 |
+| standard Vt, 8/0.2 for XMAZ | −0.20 to 0.48 | −0.84 to 0.37 |
+
+The project rows `end_error_fine_low_supply` and `lock_low_supply` hold the crossing. Before the repair the lock
+bench there read a settled end of −7.69 mV in fine and no lock within 100 periods from f0 −25 % or +25 %, and
+after it 0.43 mV and 3 ramps (`signoff sim ... lock --corner ff_hot --at vdd=1.71`, extracted core, other blocks
+schematic). `make lock CORNER=ff VDD=1.71 TEMP=85 PASSIVES=low PERIODS=16` ran the whole circuit from f0 −25 %
+once on each circuit (extracted core, other blocks schematic, about an hour each):
+
+| circuit | periods 5 to 9 (acquisition), mV | periods 10 to 16 (fine), mV | ramps before lock |
+|---|---|---|---|
+| lvt switches, commit 7e7c0e5 | −0.38 to −0.71 | −1.75, −2.46, −2.97, −3.26, −3.51, −3.66, −3.71 | never |
+| standard-Vt switches, commit 4303f93 | −0.21 to −0.51 | −0.34 to −0.24 | 3 (model 3) |
+
+The repaired circuit's fine periods end about 0.7 mV below the model's settled point in fine at this crossing
+(0.43 mV), a larger gap than the one noted under whole circuit.
+
 ## vco
 
 **Gap.** Delay inverters at L = 4 µm with 10 fF made a 16 ns non-overlap gap. At L = 0.5 µm the gap is 1.1 ns
