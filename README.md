@@ -258,7 +258,7 @@ Project rows, which guard findings of the design review:
 | model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.495 | | | | `ramp` and the model |
 | transfer gain dVFB/(V_end − VL) in acquisition at the lock VFB (0.4 to 0.9) | 0.675 | 0.677 | 0.677 | 0.674 | `ramp` (`err_xfr`) |
 | transfer-connection phase margin, deg (≥ 55), worst of both states | 77.1 | 76.6 | 78.1 | 75.0 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1) | 0.066 | 0.027 | 0.087 | 0.055 | `ramp` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1), after one calibrate period from the preset; a settled loop misses it at ss_hot | 0.066 | 0.027 | 0.087 | 0.055 | `ramp` |
 | slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.045 to 0.031 | | | | `mismatch` |
 | cut of a 20 mV end error in one calibrate period (≥ 3) | 9.31 | | | | `ramp` |
 | loop gain L in acquisition (0.8 to 1.2), model | 1.08 | 0.954 | 0.966 | 1.04 | `ramp` |

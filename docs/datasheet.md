@@ -102,8 +102,10 @@ island's own level until it joins, so the join moves V_end by microvolts (`fine_
 
 `ready` is asserted after the number of periods given below. A column ADC should take codes only while it is
 high. Code 0 sits at VH to within the integrator's stored offset (the far end's level at code 0 is listed under
-"Noise, supply current and area"), and the `slope` row holds the slope from code 0 to the code-1024 edge within
-0.1 % of 0.8 V in 8.192 µs. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0
+"Noise, supply current and area"). The `slope` row reads the slope from code 0 to the code-1024 edge against
+0.8 V in 8.192 µs after one calibrate period from the model's preset, before the whole circuit has settled. At
+ss_hot the slope of a settled loop falls outside ±0.1 %, which is a failure, so a gain-error budget should not
+take ±0.1 % from that row. The preset on VPRE only shortens acquisition. The `lock` row covers starts with f0
 25 % off its lock point.
 
 <!-- generated: sequence -->
@@ -128,7 +130,8 @@ that is swept (the integrator over RAMP, for example) shows its worst point at e
 shows its mean ± 3 sigma. The margin is that of the worst corner, in the row's unit, and is negative where the
 row is missed. The column "from" says what was simulated: the model, the schematic, the drawn core's extracted
 netlist (C only) with the other blocks' schematics, or that extracted layout alone. Rows that still stand in
-`signoff/pending` are marked open with the start of their reason.
+`signoff/pending` are marked open with the start of their reason. The `slope` row is read after one calibrate
+period from the model's preset and does not show the settled loop's failure at ss_hot (see Operation).
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high passives), ss_hot (ss, 1.71 V, 85 °C,
 high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
