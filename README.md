@@ -164,7 +164,9 @@ end outside 2.0 mV before every later one stays inside (at least eight more).
 `err_swing` and two short runs of vi and the integrator clocked by the bench at 9.6 and 10.4 MHz
 (`benches/slope.sp`), whose slope a microsecond into the ramp gives b; a is estimated from the same runs, and
 lock does not depend on it. The model starts at the VFB where f0 is the given percent off its settled f0 and
-prints `lock_periods`; its trajectory is `trajectory.csv` in the run folder.
+prints `lock_periods` and its settled end in fine (`settled_error_track_mv`); its trajectory is `trajectory.csv`
+in the run folder. Two project rows run the same bench at ff_hot's transistors and passives with VDD = 1.71 V,
+where the lock VFB is lowest and the XFR edge lifts the error amplifier's island nearest VDD.
 
 `mismatch` (`scripts/mismatch.py`) runs once for each of 30 fixed seeds at tt. Under the sample's seed it runs
 `err_xfr`, an operating point of the vi reference against the integrator's source device (the mirror ratio, read
@@ -220,7 +222,7 @@ and `hold_slack_ns`.
 ## Results
 
 The figures below are from a clean-clone run of `.ci/run` (`signoff run` on `signoff/gabramp.toml` and
-`signoff/integrator.toml`, commit 60a72e5, both SIGNOFF PASS). Every bench simulates the drawn integrator core
+`signoff/integrator.toml`, commit a81eccc, both SIGNOFF PASS). Every bench simulates the drawn integrator core
 from its extracted netlist (C only, `signoff extract`) and the other blocks from their schematics; signoff labels a
 figure "schematic" where any block of its bench is a schematic. `pm_integrator` in `signoff/integrator.toml` is on
 the extracted core alone. The figures of `ramp` come from whole-circuit transients, the noise figures are `.noise`
@@ -229,16 +231,16 @@ and OpenROAD. `docs/datasheet.md` has every row with its margin, made by `make d
 
 | row (specification's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.366 | 0.425 | 0.211 | 0.640 (stretch missed) | `ramp` |
-| INL, LSB (≤ 1) | 0.054 | 0.056 | 0.066 | 0.042 | `ramp` |
-| DNL, LSB (≤ 0.25) | 0.007 | 0.017 | 0.010 | 0.009 | `ramp` |
+| end error, mV (≤ 2.0; stretch ≤ 0.5) | 0.338 | 0.407 | 0.208 | 0.491 | `ramp` |
+| INL, LSB (≤ 1) | 0.055 | 0.046 | 0.052 | 0.042 | `ramp` |
+| DNL, LSB (≤ 0.25) | 0.007 | 0.014 | 0.009 | 0.009 | `ramp` |
 | supply current, mA (≤ 1.2 at tt) | 0.363 | | | | `ramp` |
-| model against transistors after one calibrate period, mV (≤ 1) | 0.206 | 0.390 | 0.173 | 0.366 | `ramp` and the model |
+| model against transistors after one calibrate period, mV (≤ 1) | 0.181 | 0.432 | 0.225 | 0.275 | `ramp` and the model |
 | lock from f0 −25 % / +25 %, ramps before lock through the fine edge (≤ 12), model | 2 / 2 | 2 / 2 | 2 / 2 | 1 / 2 | `lock` |
-| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples), model in fine | −0.020 to 0.496 | | | | `mismatch` |
-| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 93.0 | | 102.1 (stretch missed) | | `noise` |
+| end error under mismatch, mV (± 2.0, mean ± 3 sigma of 30 samples), model in fine | 0.024 to 0.490 | | | | `mismatch` |
+| ramp noise, µVrms (≤ 150; stretch ≤ 100), .noise estimate | 93.0 | | 102.0 (stretch missed) | | `noise` |
 | integrator phase margin, deg (≥ 55), worst over RAMP = 0.5, 0.9, 1.3 V, extracted core | 84.7 | 87.2 | 88.1 | 73.3 | `int_ac` |
-| error amplifier phase margin, deg (≥ 55), worst of acquisition and fine | 74.6 | 80.0 | 75.8 | 68.8 | `err_ac` |
+| error amplifier phase margin, deg (≥ 55), worst of acquisition and fine | 74.5 | 79.9 | 75.4 | 67.3 | `err_ac` |
 | V-I loop phase margin, deg (≥ 55) | 59.6 | 59.4 | 60.1 | 59.0 | `vi_ac` |
 | mirror regulator phase margin, deg (≥ 55), extracted core | 83.1 | 84.6 | 84.7 | 81.7 | `rc_ac` |
 | bias start-up, µs (≤ 2) | 0.22 | 0.28 | 0.24 | 0.16 | `startup` |
@@ -246,7 +248,7 @@ and OpenROAD. `docs/datasheet.md` has every row with its margin, made by `make d
 | sequencer outputs unknown after reset (0) | 0 | | | | `logic` |
 | routing violations (0); setup and hold slack, ns (≥ 0), worst of slow and fast, 5 % derate | 0; 0.777; 0.227 | | | | `flow` |
 
-The whole circuit's INL and DNL now sit at 0.04 to 0.07 LSB and 0.007 to 0.017 LSB at every corner, against 0.08 to
+The whole circuit's INL and DNL now sit at 0.04 to 0.06 LSB and 0.007 to 0.014 LSB at every corner, against 0.08 to
 0.47 LSB and 0.055 to 0.19 LSB before ARM took the store's plate and the start lift off the RUN edge. The first
 codes no longer hold the worst point.
 
@@ -254,39 +256,41 @@ Project rows, which guard findings of the design review:
 
 | row (project's limit) | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|
-| model against transistors on the first ramp, mV (≤ 1) | 0.003 | 0.410 | 0.250 | 0.038 | `ramp` and the model |
-| model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.495 | | | | `ramp` and the model |
+| model against transistors on the first ramp, mV (≤ 1) | 0.009 | 0.324 | 0.172 | 0.033 | `ramp` and the model |
+| model against transistors after a 20 mV start, mV (≤ 1 at tt) | 0.476 | | | | `ramp` and the model |
 | transfer gain dVFB/(V_end − VL) in acquisition at the lock VFB (0.4 to 0.9) | 0.675 | 0.677 | 0.677 | 0.674 | `ramp` (`err_xfr`) |
-| transfer-connection phase margin, deg (≥ 55), worst of both states | 77.1 | 76.6 | 78.1 | 75.0 | `err_ac` |
-| slope error from code 0 to the code-1024 edge, % (± 0.1), after one calibrate period from the preset; a settled loop misses it at ss_hot | 0.066 | 0.027 | 0.087 | 0.055 | `ramp` |
-| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.045 to 0.031 | | | | `mismatch` |
-| cut of a 20 mV end error in one calibrate period (≥ 3) | 9.31 | | | | `ramp` |
-| loop gain L in acquisition (0.8 to 1.2), model | 1.08 | 0.954 | 0.966 | 1.04 | `ramp` |
+| transfer-connection phase margin, deg (≥ 55), worst of both states | 76.9 | 76.0 | 77.8 | 74.8 | `err_ac` |
+| slope error from code 0 to the code-1024 edge, % (± 0.1), after one calibrate period from the preset; a settled loop misses it at ss_hot | 0.061 | 0.029 | 0.085 | 0.036 | `ramp` |
+| slope error under mismatch, % (± 0.1, mean ± 3 sigma of 30 samples), model | −0.042 to 0.023 | | | | `mismatch` |
+| cut of a 20 mV end error in one calibrate period (≥ 3) | 9.36 | | | | `ramp` |
+| loop gain L in acquisition (0.8 to 1.2), model | 1.08 | 0.955 | 0.966 | 1.04 | `ramp` |
 | loop gain L in fine (0.2 to 0.35), model | 0.298 | 0.263 | 0.267 | 0.287 | `ramp` |
-| sampled noise of the loop in fine at L = 0.35, µV (≤ 150), .noise estimate | 96.7 | 82.0 | 98.7 | 115.0 | `err_noise` |
+| sampled noise of the loop in fine at L = 0.35, µV (≤ 150), .noise estimate | 97.6 | 82.3 | 100.3 | 116.6 | `err_noise` |
 | offset store's noise when RST opens, µV (≤ 40), .noise estimate | 30.6 | 26.8 | 34.1 | 36.0 | `store_noise` |
-| island referral, transient over charge ratio (0.9 to 1.1) | 1.005 | 1.001 | 0.997 | 1.003 | `referral` |
-| move of V_end at the fine edge, mV (± 0.3, mean ± 3 sigma of 30 samples), model | 0.003 to 0.017 | | | | `mismatch` |
+| island referral, transient over charge ratio (0.9 to 1.1) | 0.998 | 1.000 | 1.008 | 1.004 | `referral` |
+| move of V_end at the fine edge, mV (± 0.3, mean ± 3 sigma of 30 samples), model | −0.00001 to 0.005 | | | | `mismatch` |
 | worst \|DNL\| over codes 0 to 31, LSB (≤ 0.25, mean + 3 sigma of 30 samples) | 0.006 to 0.011 | | | | `mismatch` (`int_start`) |
 | saturation margin, integrator, mV (≥ 50), extracted core | 79.1 | 64.2 | 78.6 | 92.7 | `int_ac` |
 | saturation margin, error amplifier, mV (≥ 50) | 108.1 | 84.7 | 117.4 | 72.9 | `err_ac` |
 | saturation margin, vi, mV (≥ 50) | 81.2 | 91.9 | 72.6 | 67.4 | `vi_ac` |
 | mirror source V_SD, mV (≥ 100), extracted core | 196.6 | 171.0 | 214.3 | 222.1 | `rc_ac` |
-| error amplifier residual at the lock VFB, mV (± 0.7) | 0.159 | −0.035 | −0.037 | 0.273 | `ramp` (`err_xfr`) |
-| droop of VFB at the lock VFB, µV a period (± 200) | 0.66 | −0.22 | −0.66 | 0.00 | `ramp` (`err_xfr`) |
-| ripple on VR over the ramp, µV (≤ 100) | 1.07 | 6.87 | 3.06 | 0.15 | `ramp` |
+| error amplifier residual at the lock VFB, mV (± 0.7) | 0.156 | 0.025 | 0.018 | 0.215 | `ramp` (`err_xfr`) |
+| droop of VFB at the lock VFB, µV a period (± 200) | 0.55 | −0.33 | −0.98 | 0.00 | `ramp` (`err_xfr`) |
+| ripple on VR over the ramp, µV (≤ 100) | 4.06 | 3.03 | 2.74 | 1.88 | `ramp` |
 | reset test on the routed netlist, failures (0) | 0 | | | | `flow` |
+| settled end in fine at ff_hot with 1.71 V, mV (± 2.0), model | | | | 0.431 | `lock` (`err_xfr`) |
+| lock at ff_hot with 1.71 V from f0 −25 % / +25 %, ramps before lock through the fine edge (≤ 12), model | | | | 3 / 3 | `lock` |
 
-The sampled noise per period at tt is 139 µV from the island's charge at the AZ opening, 128 µV from VFB as held,
-83 µV from the ramp's own noise at SENSE and 40 µV entered for the store, 210 µV in all, which the tracking gain
-averages down to 96.7 µV. The island's voltage referred by C_tot/C2, the first estimate, reads 424 µV there and
+The sampled noise per period at tt is 142 µV from the island's charge at the AZ opening, 128 µV from VFB as held,
+83 µV from the ramp's own noise at SENSE and 40 µV entered for the store, 212 µV in all, which the tracking gain
+averages down to 97.6 µV. The island's voltage referred by C_tot/C2, the first estimate, reads 425 µV there and
 gates nothing (see `docs/design-notes.md`, erramp).
 
 Other figures of the same run: the model settles at f0 = 9.38 to 9.51 MHz with VFB from 0.764 V (ff_hot) to
 0.909 V (ss_cold) and K/f0 there of 1.77 to 2.01 /V. From that preset the transistors' first ramp ended within
-0.41 mV of the model's, and after one calibrate period the whole circuit settles 0.2 to 0.4 mV from the model's
+0.33 mV of the model's, and after one calibrate period the whole circuit settles 0.18 to 0.43 mV from the model's
 settled point (an open observation in `docs/design-notes.md`, whole circuit). The run from 20 mV off VL at tt cut
-a 20.3 mV first error to −2.18 mV. The drawn core checks clean in DRC and LVS. The four planted faults of
+a 20.3 mV first error to −2.17 mV. The drawn core checks clean in DRC and LVS. The four planted faults of
 `signoff/gabramp.toml` were caught: C4 at half size (`lock`: 16 to 21 ramps before lock), XFR cut to two cycles
 (`logic`: 351 failed checks), the Miller capacitor a decade small (`int_ac`: 25.9 to 30.1 degrees) and the store's
 narrow phase skipped (`store_noise`: 57.7 to 94.1 µV).
@@ -297,20 +301,22 @@ the last tt run). The drawn core is in `docs/integrator_core_layout.png`.
 
 ### Lock on transistors
 
-`make lock` runs the whole circuit at tt from the model's VFB for f0 25 % below its settled f0, for twenty periods,
-so through the fine edge in the ninth, with the drawn core's extracted netlist and the other blocks' schematics,
-after the same block runs as `ramp` (`START="-25 25"` runs +25 % beside it). It reads V_end at every code-1024
-edge and counts, as the model does, the ramps that end outside 2.0 mV before every later one stays inside. The
-figures are from `make lock` on the circuit and benches of commit 64f5e1f (the run started from its working tree
-before it was committed, four print lines of `scripts/ramp.py` short of it); no later commit changes a block, a deck or a script that the run uses.
+`make lock` runs the whole circuit from the model's VFB for f0 25 % below its settled f0, through the fine edge
+in the ninth period, with the drawn core's extracted netlist and the other blocks' schematics, after the same
+block runs as `ramp` (`START="-25 25"` runs +25 % beside it). It reads V_end at every code-1024 edge and counts, as
+the model does, the ramps that end outside 2.0 mV before every later one stays inside. The runs below are on the
+circuit and benches of commit a716f4f (4303f93 for the second), one ngspice thread each.
 
-| start | VPRE | end error of periods 1 to 4, mV | ramps before lock, transistors / model | periods 5 to 9 (acquisition) | periods 10 to 20 (fine) |
-|---|---|---|---|---|---|
-| f0 −25 % | 0.683 V | 199.8, −14.9, 0.98, −0.55 | 2 / 2 | −0.38 to −0.42 mV | −0.34 to −0.15 mV |
+| condition | periods | VPRE | end error of periods 1 to 4, mV | ramps before lock, transistors / model | periods 5 to 9 (acquisition) | fine periods |
+|---|---|---|---|---|---|---|
+| tt (`make lock`) | 20 | 0.683 V | 199.9, −15.0, 1.06, −0.48 | 2 / 2 | −0.33 to −0.36 mV | −0.31 to −0.16 mV |
+| ff 1.71 V 85 °C, low passives (`make lock CORNER=ff VDD=1.71 TEMP=85 PASSIVES=low PERIODS=16`) | 16 | 0.574 V | 198.1, −31.0, 5.55, −1.57 | 3 / 3 | −0.21 to −0.51 mV | −0.34 to −0.24 mV |
 
-The run took 1 h 57 min on one ngspice thread, beside two CI runs. The trajectory is plotted in
-`docs/lock_trajectory.png`. The fine edge moved V_end by less than the period-to-period spread of about 0.05 mV,
-and the end then drifts slowly, at the tracking loop's gain of about 0.3, toward the fine state's settled point.
+The tt run took 1 h 17 min of whole-circuit transient, 31 minutes of it beside a CI run, and the other 55 min. The tt
+trajectory is plotted in `docs/lock_trajectory.png`, the other in `docs/lock_low_supply.png`. The fine edge moved
+V_end by less than the period-to-period spread of about 0.05 mV, and the end then drifts slowly, at the tracking
+loop's gain of about 0.3, toward the fine state's settled point. At ff 1.71 V 85 °C the circuit before the
+standard-Vt island switches settled 3.7 mV low in fine and never locked (`docs/design-notes.md`, erramp).
 
 ### Crossings outside CI
 
@@ -344,18 +350,18 @@ now held in CI by the project rows `end_error_fine_low_supply` and `lock_low_sup
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 6 s | 8-core machine, at e5bb7d7, its first 11 minutes beside the last of a `make lock` run (33 min 4 s at 03914dc, wholly beside it; 32 min 25 s at 60a72e5, nothing else running) |
-| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 18 min 0 s | the same run |
-| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 9 min 31 s | the same run |
-| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 7 min 30 s, then 10 min 26 s to 10 min 40 s | the same run, two ngspice threads in the block runs |
-| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread) | 2 min 21 s to 3 min 25 s | the same run |
-| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | 57 to 69 s | the same run |
-| `referral` at each corner (three transients of two periods and the AC states) | 1 min 52 s to 2 min 13 s | the same run |
-| `err_noise` and `store_noise` at each corner | 15 to 17 s and 3 to 4 s | the same run |
-| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 1 min 51 s | the same run |
-| `logic` (two bench runs and the reset test in Icarus) | 25 s | the same run |
-| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | about 30 s | the same run |
-| `make lock`, twenty periods from f0 −25 % at tt | 1 h 57 min | one thread, beside two CI runs |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 30 s | 8-core machine, at a81eccc, wholly beside a `make lock` run on one thread (32 min 25 s at 60a72e5, nothing else running) |
+| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 20 min 1 s | the same run |
+| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 8 min 8 s | the same run |
+| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 8 min, then 11 min 9 s to 11 min 16 s | the same run, two ngspice threads in the block runs |
+| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread), ten of them | 2 min 10 s to 3 min 47 s | the same run |
+| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | 58 to 77 s | the same run |
+| `referral` at each corner (three transients of two periods and the AC states) | 1 min 44 s to 2 min 11 s | the same run |
+| `err_noise` and `store_noise` at each corner | 20 to 21 s and 4 s | the same run |
+| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 2 min 4 s | the same run |
+| `logic` (two bench runs and the reset test in Icarus) | 31 s | the same run |
+| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 15 s in its checks | the same run |
+| `make lock`, twenty periods from f0 −25 % at tt | 1 h 20 min | one thread, 31 minutes of it beside a CI run |
 
 The benches take at most two ngspice threads (`RAMP_JOBS`), because sign-off runs eight benches at once: with
 three threads each the first complete run took 54 minutes.

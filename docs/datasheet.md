@@ -5,7 +5,7 @@ The tables, the figures and their captions between the `generated` marker commen
 around them is written by hand.
 
 <!-- generated: run -->
-Generated from the sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
+Generated from the sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC. Every figure says whether it comes from the model, the schematic or an extracted layout.
 <!-- end: run -->
 
 ## Overview
@@ -141,19 +141,19 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.3661 |  |  |  | 1.63 | extracted core, schematic blocks | met |
-| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.3661 | 0.4248 | 0.2105 | 0.6396 | 1.36 | extracted core, schematic blocks | met |
-| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.3661 | 0.4248 | 0.2105 | 0.6396 | −0.14 | extracted core, schematic blocks | stretch, missed |
-| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.054 | 0.0559 | 0.0656 | 0.0417 | 0.934 | extracted core, schematic blocks | met |
-| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.0069 | 0.0173 | 0.0099 | 0.0088 | 0.233 | extracted core, schematic blocks | met |
+| Whole circuit at typical: \|V_end - VL\| after one calibrate period (`function_tt`) | ≤ 2 | mV | 0.3381 |  |  |  | 1.66 | extracted core, schematic blocks | met |
+| End error \|V_end - VL\| at the ladder end after calibration (`end_error`) | ≤ 2 | mV | 0.3381 | 0.4073 | 0.2084 | 0.4907 | 1.51 | extracted core, schematic blocks | met |
+| End error, stretch (`end_error_stretch`) | ≤ 0.5 | mV | 0.3381 | 0.4073 | 0.2084 | 0.4907 | 0.0093 | extracted core, schematic blocks | stretch, met |
+| INL over 1024 codes at the ladder end, LSB = 0.78125 mV (`inl`) | ≤ 1 | LSB | 0.0554 | 0.0461 | 0.0524 | 0.0416 | 0.945 | extracted core, schematic blocks | met |
+| DNL over 1024 codes, f0 ripple included (`dnl`) | ≤ 0.25 | LSB | 0.007 | 0.0139 | 0.0089 | 0.0089 | 0.236 | extracted core, schematic blocks | met |
 | Supply current, mean over a ramp period (`idd`) | ≤ 1.2 | mA | 0.3626 |  |  |  | 0.837 | extracted core, schematic blocks | met |
-| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV | 0.2062 | 0.3895 | 0.1728 | 0.3663 | 0.611 | extracted core, schematic blocks | met |
+| \|V_end model - V_end transistors\| after one calibrate period from the same preset (`model_agreement`) | ≤ 1 | mV | 0.1814 | 0.4317 | 0.2252 | 0.2753 | 0.568 | extracted core, schematic blocks | met |
 | Ramp periods until \|V_end - VL\| <= 2.0 mV and stays, from f0 off by the given percent (`lock`) | ≤ 12 | periods | 2 | 2 | 2 | 2 | 10 | model | met |
-| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | −0.02027 to 0.4959 |  |  |  | 1.5 | model | met |
-| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 93.04 |  | 102.1 |  | 47.9 | extracted core, schematic blocks | met |
-| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 93.04 |  | 102.1 |  | −2.05 | extracted core, schematic blocks | stretch, missed |
+| V_end - VL under mismatch, mean +/- 3 sigma of 30 samples (`end_error_mismatch`) | −2 to 2 | mV | 0.02391 to 0.4904 |  |  |  | 1.51 | model | met |
+| Ramp noise 100 kHz - 50 MHz at the ladder end (.noise estimate) (`noise`) | ≤ 150 | uVrms | 93.04 |  | 102 |  | 48 | extracted core, schematic blocks | met |
+| Ramp noise, stretch (`noise_stretch`) | ≤ 100 | uVrms | 93.04 |  | 102 |  | −2.01 | extracted core, schematic blocks | stretch, missed |
 | Integrator loop phase margin with C1 and the column load, over the ramp's swing (`pm_integrator`) | ≥ 55 | deg | 84.66 | 87.15 | 88.14 | 73.27 | 18.3 | extracted core, schematic blocks | met |
-| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.62 | 80 | 75.78 | 68.76 | 13.8 | schematic | met |
+| Error amplifier phase margin in its unity-gain auto-zero connection, with its capacitor load (`pm_error_amp`) | ≥ 55 | deg | 74.49 | 79.89 | 75.35 | 67.33 | 12.3 | schematic | met |
 | Phase margin of the V-I converter's loop that holds its node at VCM (`pm_vi`) | ≥ 55 | deg | 59.56 | 59.42 | 60.08 | 58.97 | 3.97 | schematic | met |
 | Phase margin of the regulated-cascode mirror's local loop (`pm_mirror`) | ≥ 55 | deg | 83.11 | 84.58 | 84.7 | 81.69 | 26.7 | extracted core, schematic blocks | met |
 | Bias generator within 1% of its final current after the supply reaches 90% (`startup`) | ≤ 2 | us | 0.218 | 0.282 | 0.24 | 0.162 | 1.72 | schematic | met |
@@ -167,28 +167,30 @@ high passives) and ff_hot (ff, 1.89 V, 85 °C, low passives).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| Signed transfer gain dVFB/(V_end - VL) of the error amplifier in acquisition, from err_xfr at this corner's lock VFB; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.6747 | 0.6772 | 0.6769 | 0.6738 | 0.223 | extracted core, schematic blocks | met |
-| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 77.12 | 76.64 | 78.05 | 74.98 | 20 | schematic | met |
-| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 9.313 |  |  |  | 6.31 | extracted core, schematic blocks | met |
-| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | 0.0661 | 0.027 | 0.0869 | 0.055 | 0.0131 | extracted core, schematic blocks | met |
-| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.077 | 0.9544 | 0.9661 | 1.041 | 0.123 | extracted core, schematic blocks | met |
+| Signed transfer gain dVFB/(V_end - VL) of the error amplifier in acquisition, from err_xfr at this corner's lock VFB; positive for negative loop feedback (`xfr_gain`) | 0.4 to 0.9 |  | 0.675 | 0.6773 | 0.6768 | 0.6744 | 0.223 | extracted core, schematic blocks | met |
+| Error amplifier phase margin in the transfer connection, worst over VFB = 0.6, 0.85 and 1.1 V (`pm_transfer`) | ≥ 55 | deg | 76.91 | 75.95 | 77.78 | 74.77 | 19.8 | schematic | met |
+| Factor by which one calibrate period cuts a 20 mV end error, whole circuit (`loop_cut`) | ≥ 3 |  | 9.358 |  |  |  | 6.36 | extracted core, schematic blocks | met |
+| Slope from code 0 to the code-1024 edge against 0.8 V in 8.192 us; 0.1 % is one LSB over the span (`slope`) | −0.1 to 0.1 | % | 0.0606 | 0.0293 | 0.0851 | 0.0359 | 0.0149 | extracted core, schematic blocks | met |
+| Loop gain L = G \|b\| K from this corner's transfer, VCO and forward-path runs; one calibrate period leaves (1 - L) of an error (`loop_gain`) | 0.8 to 1.2 |  | 1.077 | 0.9546 | 0.966 | 1.041 | 0.123 | extracted core, schematic blocks | met |
 | Least saturation margin \|V_DS\| - \|V_DSAT\| of the integrator's op-amp, mirror, regulator and dump buffer (`sat_integrator`) | ≥ 50 | mV | 79.07 | 64.17 | 78.61 | 92.65 | 14.2 | extracted core, schematic blocks | met |
 | Least saturation margin of the error amplifier's OTA in auto-zero, output at VR (`sat_error_amp`) | ≥ 50 | mV | 108.1 | 84.72 | 117.4 | 72.86 | 22.9 | schematic | met |
 | Least saturation margin of the V-I converter's OTA, sink and cascode reference (`sat_vi`) | ≥ 50 | mV | 81.18 | 91.87 | 72.63 | 67.37 | 17.4 | schematic | met |
 | Source-drain voltage of the mirror's source device under its regulated cascode; about 4 kT/q keeps it saturated in weak inversion (`mirror_vsd`) | ≥ 100 | mV | 196.6 | 171 | 214.3 | 222.1 | 71 | extracted core, schematic blocks | met |
-| Error amplifier residual referred to V_end at V_end = VL, from err_xfr at this corner's lock VFB: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | 0.1589 | −0.035 | −0.0367 | 0.2733 | 0.427 | extracted core, schematic blocks | met |
-| Droop of the held VFB over one period, from err_xfr at this corner's lock VFB (`droop`) | −200 to 200 | uV | 0.655 | −0.218 | −0.655 | 0 | 199 | extracted core, schematic blocks | met |
-| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 1.065 | 6.868 | 3.061 | 0.1452 | 93.1 | extracted core, schematic blocks | met |
-| Steady end error from the charges that each period leaves (the island at the AZ opening with the ramp's own noise at SENSE, VFB as held, the store's sample), in fine at L = 0.35, the top of the tracking window (.noise estimate) (`sampled_noise`) | ≤ 150 | uV | 96.72 | 81.99 | 98.7 | 115 | 35 | extracted core, schematic blocks | met |
-| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.04521 to 0.03126 |  |  |  | 0.0548 | model | met |
-| \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0028 | 0.4101 | 0.2496 | 0.0378 | 0.59 | extracted core, schematic blocks | met |
-| \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4948 |  |  |  | 0.505 | extracted core, schematic blocks | met |
+| Error amplifier residual referred to V_end at V_end = VL, from err_xfr at this corner's lock VFB: offset after auto-zero, switch injection and finite gain (`residual`) | −0.7 to 0.7 | mV | 0.1559 | 0.0249 | 0.0183 | 0.2154 | 0.485 | extracted core, schematic blocks | met |
+| Droop of the held VFB over one period, from err_xfr at this corner's lock VFB (`droop`) | −200 to 200 | uV | 0.546 | −0.328 | −0.983 | 0 | 199 | extracted core, schematic blocks | met |
+| Peak-to-peak ripple on VR (the VH pin) over the measured ramp; a tenth of what C01's packets leave on the VREF pin (`vr_ripple`) | ≤ 100 | uV | 4.058 | 3.034 | 2.737 | 1.883 | 95.9 | extracted core, schematic blocks | met |
+| Steady end error from the charges that each period leaves (the island at the AZ opening with the ramp's own noise at SENSE, VFB as held, the store's sample), in fine at L = 0.35, the top of the tracking window (.noise estimate) (`sampled_noise`) | ≤ 150 | uV | 97.61 | 82.29 | 100.3 | 116.6 | 33.4 | extracted core, schematic blocks | met |
+| Slope from code 0 to the settled end under mismatch, mean +/- 3 sigma of 30 samples (loop core fed by this sample's block runs) (`slope_mismatch`) | −0.1 to 0.1 | % | −0.04174 to 0.02296 |  |  |  | 0.0583 | model | met |
+| \|model - transistors\| on the first ramp's end from the same preset; the preset at the settled point hides the forward line's errors from model_agreement (`model_first_ramp`) | ≤ 1 | mV | 0.0086 | 0.3243 | 0.1718 | 0.0333 | 0.676 | extracted core, schematic blocks | met |
+| \|model - transistors\| on the end after one calibrate period from a start 20 mV off VL (`model_step`) | ≤ 1 | mV | 0.4756 |  |  |  | 0.524 | extracted core, schematic blocks | met |
 | Reset test on the routed netlist with the kit's cell models: outputs unknown or wrong after reset (`flow_netlist`) | ≤ 0 |  | 0 |  |  |  | 0 | OpenROAD flow | met |
 | Noise the offset store holds when RST opens: the narrow band's sample plus what the wide band leaves after the quiet cycles, from 10 kHz (.noise estimate) (`store_noise`) | ≤ 40 | uV | 30.62 | 26.82 | 34.09 | 36.03 | 3.97 | extracted core, schematic blocks | met |
-| Ratio of V_end's move for an offset that rises during auto-zero and vanishes after AZ opens (transient) to the charge ratio of err_noise's AC runs (`referral`) | 0.9 to 1.1 |  | 1.005 | 1.001 | 0.9971 | 1.003 | 0.0951 | schematic | met |
-| Loop gain L in fine, after the tracking capacitor C4x joins, from err_xfr in the fine state and the model (`loop_gain_track`) | 0.2 to 0.35 |  | 0.2976 | 0.2634 | 0.2668 | 0.2875 | 0.0524 | extracted core, schematic blocks | met |
-| Move of V_end that the fine edge leaves, mean +/- 3 sigma of 30 samples (`fine_step`) | −0.3 to 0.3 | mV | 0.002845 to 0.01695 |  |  |  | 0.283 | model | met |
+| Ratio of V_end's move for an offset that rises during auto-zero and vanishes after AZ opens (transient) to the charge ratio of err_noise's AC runs (`referral`) | 0.9 to 1.1 |  | 0.9979 | 1 | 1.008 | 1.004 | 0.0924 | schematic | met |
+| Loop gain L in fine, after the tracking capacitor C4x joins, from err_xfr in the fine state and the model (`loop_gain_track`) | 0.2 to 0.35 |  | 0.2976 | 0.2634 | 0.2668 | 0.2874 | 0.0524 | extracted core, schematic blocks | met |
+| Move of V_end that the fine edge leaves, mean +/- 3 sigma of 30 samples (`fine_step`) | −0.3 to 0.3 | mV | −0.00001439 to 0.005201 |  |  |  | 0.295 | model | met |
 | Worst \|DNL\| over codes 0 to 31 against the first codes' own fitted LSB, mean + 3 sigma of 30 samples (`dnl_first_mismatch`) | ≤ 0.25 | LSB | 0.006182 to 0.01108 |  |  |  | 0.239 | model | met |
+| Settled end error in fine at ff_hot's transistors and passives with VDD = 1.71 V, from err_xfr at that condition's lock VFB and the model (`end_error_fine_low_supply`) | −2 to 2 | mV |  |  |  | 0.4306 | 1.57 | model | met |
+| Ramp periods until \|V_end - VL\| <= 2.0 mV and stays through the fine edge, from f0 off by the given percent, at ff_hot's transistors and passives with VDD = 1.71 V (`lock_low_supply`) | ≤ 12 | periods |  |  |  | 3 | 9 | model | met |
 
 **Rows of the drawn core alone (extracted layout)**
 
@@ -208,16 +210,16 @@ devices are silent in a transient.
 <!-- generated: operating -->
 | figure | tt | ss_cold | ss_hot | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| steady end error from the charges each period leaves, in fine at L = 0.35, µV (.noise estimate) | 96.72 | 81.99 | 98.7 | 115 | `err_noise` | schematic |
-| the same charges in one period, before the loop averages them, µV | 210 | 178 | 214.3 | 249.7 | `err_noise` | schematic |
-| the island's voltage referred by C_tot/C2 (first estimate, no row), µV | 424.1 | 358.5 | 441.2 | 500.3 | `err_noise` | schematic |
+| steady end error from the charges each period leaves, in fine at L = 0.35, µV (.noise estimate) | 97.61 | 82.29 | 100.3 | 116.6 | `err_noise` | schematic |
+| the same charges in one period, before the loop averages them, µV | 211.9 | 178.7 | 217.8 | 253.1 | `err_noise` | schematic |
+| the island's voltage referred by C_tot/C2 (first estimate, no row), µV | 425.1 | 358.2 | 444.7 | 502.6 | `err_noise` | schematic |
 | supply current, mean over a period, mA | 0.3626 | 0.2859 | 0.3643 | 0.4888 | `ramp` | extracted core, schematic blocks |
-| f0 at lock (the model's settled point), MHz | 9.509 | 9.489 | 9.381 | 9.447 | `ramp` | extracted core, schematic blocks |
+| f0 at lock (the model's settled point), MHz | 9.509 | 9.489 | 9.382 | 9.446 | `ramp` | extracted core, schematic blocks |
 | VFB at lock (the preset), V | 0.809 | 0.9087 | 0.8242 | 0.7641 | `ramp` | extracted core, schematic blocks |
 | K/f0 at lock, 1/V | 2.012 | 1.767 | 1.806 | 1.977 | `ramp` | extracted core, schematic blocks |
-| far end (SENSE) at code 0, V | 1.3002 | 1.3006 | 1.3009 | 1.2998 | `ramp` | extracted core, schematic blocks |
+| far end (SENSE) at code 0, V | 1.3001 | 1.3006 | 1.3009 | 1.2998 | `ramp` | extracted core, schematic blocks |
 
-The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
+The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from `build/gds/integrator_core.gds`. The figures above are from the sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC.
 <!-- end: operating -->
 
 ## Curves
@@ -225,36 +227,39 @@ The drawn integrator core measures 141.1 × 131.6 µm (18,573 µm²), read from 
 <!-- generated: vco -->
 ![f0 against VFB](vco_f0.png)
 
-f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC. A cross marks the lock point that the bench presets.
+f0 of the VCO alone against VFB at each corner, from the schematic in the `ramp` bench's sweep, sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC. A cross marks the lock point that the bench presets.
 <!-- end: vco -->
 
 <!-- generated: linearity -->
 ![INL and DNL](ramp_linearity.png)
 
-INL and DNL of the second ramp at the ladder end at tt and ss_hot (the corner of the largest INL is ss_hot), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
+INL and DNL of the second ramp at the ladder end at tt (the corner of the largest INL is tt), whole circuit with the drawn core's extracted netlist and the other blocks' schematics, `ramp` bench, sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC.
 <!-- end: linearity -->
 
 <!-- generated: lock -->
 ![lock](lock_model.png)
 
-End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC.
+End error and f0 in the first 16 periods from f0 -25 % and +25 % at tt, on the model fed by that corner's block runs, `lock` bench, sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC.
 <!-- end: lock -->
 
 The start from f0 −25 % was also run on transistors at tt with `make lock` (whole circuit, the drawn core's
 extracted netlist and the other blocks' schematics, outside CI, twenty periods through the fine edge). That run is
 plotted in `docs/lock_trajectory.png`: it reaches the 2.0 mV bound by the third period, as the model does, and the
-fine edge in the ninth moves the end by less than its period-to-period spread.
+fine edge in the ninth moves the end by less than its period-to-period spread. The same start at ff, 1.71 V, 85 °C
+with low passives, where the lock VFB is lowest and the XFR edge lifts the error amplifier's island nearest VDD,
+locks in three ramps and holds −0.24 to −0.34 mV in fine (sixteen periods, `docs/lock_low_supply.png`). Both runs
+are on the circuit of commit 4303f93.
 
 <!-- generated: noise -->
 ![noise density](noise_density.png)
 
-Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit 60a72e5, finished 2026-12-22 22:03 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
+Output noise density at the ladder end at a frozen mid-ramp operating point (`noise` bench, a `.noise` estimate), sign-off run at commit a81eccc, finished 2026-12-23 13:21 UTC; the legend gives each curve integrated from 100 kHz to 50 MHz.
 <!-- end: noise -->
 
 <!-- generated: phase_margin -->
 ![phase margin](pm_integrator.png)
 
-Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit 60a72e5, finished 2026-12-22 22:12 UTC.
+Phase margin of the integrator with C1 and the column load at RAMP = 0.5, 0.9 and 1.3 V, on the drawn core's extracted netlist alone (`int_ac` bench), sign-off run at commit a81eccc, finished 2026-12-23 13:29 UTC.
 <!-- end: phase_margin -->
 
 ![integrator core layout](integrator_core_layout.png)

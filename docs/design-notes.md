@@ -304,7 +304,9 @@ buffers on its control lines, as in the top level, was tried as the model's sour
 the model agreed worse at tt
 (0.66 mV after one period, 0.92 mV from the 20 mV start, `signoff sim ... ramp`), so the deck keeps ideal edges.
 The cause is not isolated yet. The XFR edge's kick on VFB, which the VCO and vi see during calibrate and which no
-first ramp has, is the next suspect.
+first ramp has, is the next suspect. With the standard-Vt island switches (erramp) the end after one calibrate
+period is −0.34 / 0.41 / 0.21 / −0.49 mV against the model's −0.16 / −0.02 / −0.02 / −0.22 mV (clean-clone
+sign-off run at a81eccc), so the stretch end error holds at every corner and the gap is 0.18 to 0.43 mV.
 
 **XFR edge.** At the XFR edge the OTA's output, which sat at VR in auto-zero, is joined to VFB, and VFB jumps to
 about 1.13 V for some tens of nanoseconds before the loop pulls it back. The VCO and vi see this, but vi settles
