@@ -368,6 +368,10 @@ either end.
 variable set on its command line, and iverilog takes TEMP as its temporary folder. The Makefile now unexports TEMP
 and TMP, and the ramp bench removes both from the environment that it gives iverilog.
 
+**Crossings script.** `make crossings` stopped at every crossing's set-up with "'str' object has no attribute
+'corner_from_arguments'": the deck's name, passed as a parameter called `bench`, hid the `bench` module inside
+`run_one`. The parameter is now `deck`, and the error amplifier's crossings were rerun with it.
+
 **VCO curve between sweep points.** Linear interpolation in ln f0 read f0 0.44 % low at 9.6 MHz (tt), about 4 mV
 of V_end, because f0 is close to linear in VFB. The bench used to scale the sweep to the f0 that two whole-circuit
 periods measured, which hid the error. A monotone cubic through the sweep reads the in-circuit f0 within 0.01 %.
