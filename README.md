@@ -350,17 +350,17 @@ now held in CI by the project rows `end_error_fine_low_supply` and `lock_low_sup
 
 | run | time | where |
 |---|---|---|
-| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 30 min 30 s | 8-core machine, at a81eccc, wholly beside a `make lock` run on one thread (32 min 25 s at 60a72e5, nothing else running) |
-| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 20 min 1 s | the same run |
-| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 8 min 8 s | the same run |
-| `ramp` at each corner: block runs, then the whole circuit (24 µs; two of them side by side at tt) | about 8 min, then 11 min 9 s to 11 min 16 s | the same run, two ngspice threads in the block runs |
-| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread), ten of them | 2 min 10 s to 3 min 47 s | the same run |
-| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | 58 to 77 s | the same run |
-| `referral` at each corner (three transients of two periods and the AC states) | 1 min 44 s to 2 min 11 s | the same run |
-| `err_noise` and `store_noise` at each corner | 20 to 21 s and 4 s | the same run |
-| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 2 min 4 s | the same run |
-| `logic` (two bench runs and the reset test in Icarus) | 31 s | the same run |
-| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 15 s in its checks | the same run |
+| `.ci/run` on a fresh clone with an empty HOME, both sign-off configurations included | 28 min 35 s, 2.63 CPU-hours (`/usr/bin/time -v`) | 8-core machine, at 1497ad0, nothing else running (30 min 30 s at a81eccc, beside a `make lock` run on one thread) |
+| its `spec` group of `signoff/gabramp.toml` (every bench at every corner) | 17 min 59 s | the same run (20 min 1 s at a81eccc) |
+| its `faults` group (C4 on `lock` at 8 points, XFR on `logic`, the Miller capacitor on `int_ac`, the store's narrow phase on `store_noise`) | 8 min 15 s | the same run |
+| `ramp` at each corner, the longest bench: block runs, then the whole circuit (24 µs; two of them side by side at tt) | 16 min 49 s to 17 min 23 s in all (about 8 min, then 11 min 9 s to 11 min 16 s at a81eccc) | the same run, two ngspice threads in the block runs; its time-out is 40 min |
+| one `lock` run (five sweep points, slope runs, `err_xfr`, `err_swing`, the model, one thread), ten of them | 2 min 10 s to 3 min 47 s | the run at a81eccc |
+| one `mismatch` sample (`err_xfr`, the mirror, `int_start`, the model) | 58 to 77 s | the run at a81eccc |
+| `referral` at each corner (three transients of two periods and the AC states) | 1 min 44 s to 2 min 11 s | the run at a81eccc |
+| `err_noise` and `store_noise` at each corner | 20 to 21 s and 4 s | the run at a81eccc |
+| `flow` (OpenROAD-flow-scripts and two timing runs, two threads) | 2 min 4 s | the run at a81eccc |
+| `logic` (two bench runs and the reset test in Icarus) | 31 s | the run at a81eccc |
+| `signoff run signoff/integrator.toml` (DRC, LVS, extraction, `int_ac`, the layout fault) | 15 s in its checks | the run at a81eccc |
 | `make lock`, twenty periods from f0 −25 % at tt | 1 h 20 min | one thread, 31 minutes of it beside a CI run |
 
 The benches take at most two ngspice threads (`RAMP_JOBS`), because sign-off runs eight benches at once: with
